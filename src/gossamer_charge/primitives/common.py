@@ -1,0 +1,75 @@
+"""Record validation and the views of one built primitive."""
+
+from __future__ import annotations
+
+import dataclasses
+import re
+import typing
+from pathlib import Path
+
+from ..errors import ParameterError
+from ..kits import Kit
+from ..layout import Canvas, lef_text
+from ..netlist import Subcircuit
+
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,63}")
+
+
+def check_types(record) -> None:
+    """Every field holds its annotated type. An int stands for a float, a bool for nothing else."""
+    if not dataclasses.is_dataclass(record) or isinstance(record, type):
+        raise ParameterError(f"{record!r} is not a parameter record")
+    hints = typing.get_type_hints(type(record))
+    for field in dataclasses.fields(record):
+        wanted, value = hints[field.name], getattr(record, field.name)
+        if wanted is float:
+            good = isinstance(value, (int, float)) and not isinstance(value, bool)
+        elif wanted is int:
+            good = isinstance(value, int) and not isinstance(value, bool)
+        else:
+            good = isinstance(value, wanted)
+        if not good:
+            raise ParameterError(f"{field.name} must be {wanted.__name__}, not {type(value).__name__} ({value!r})")
+    if not NAME.fullmatch(record.name):
+        raise ParameterError(f"cell name {record.name!r} must be a letter and then letters, digits or underscores")
+
+
+def check_length(kit: Kit, what: str, value: float, least: float, most: float) -> None:
+    if value != value or value <= 0:
+        raise ParameterError(f"{what} must be positive, not {value:g} um")
+    if value < least - 1e-9:
+        raise ParameterError(f"{what} {value:g} um is below the least {least:g} um")
+    if value > most + 1e-9:
+        raise ParameterError(f"{what} {value:g} um is above the most {most:g} um")
+    if not kit.on_grid(value):
+        raise ParameterError(f"{what} {value:g} um is off the {kit.grid:g} um manufacturing grid")
+
+
+@dataclasses.dataclass
+class Views:
+    """The schematic, drawing and abstract of one cell."""
+
+    name: str
+    schematic: Subcircuit
+    canvas: Canvas
+    directions: dict[str, str]
+    uses: dict[str, str]
+
+    @property
+    def spice(self) -> str:
+        return self.schematic.text()
+
+    @property
+    def lef(self) -> str:
+        return lef_text(self.canvas, self.directions, self.uses)
+
+    def write(self, out: Path) -> dict[str, Path]:
+        out = Path(out)
+        paths = {"spice": out / "spice" / f"{self.name}.spice", "gds": out / "gds" / f"{self.name}.gds", "lef": out / "lef" / f"{self.name}.lef"}
+        spice, lef = self.spice, self.lef
+        for path in paths.values():
+            path.parent.mkdir(parents=True, exist_ok=True)
+        paths["spice"].write_text(spice)
+        self.canvas.write_gds(paths["gds"])
+        paths["lef"].write_text(lef)
+        return paths
