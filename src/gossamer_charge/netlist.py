@@ -15,7 +15,7 @@ class Device:
     params: tuple[tuple[str, float | int], ...]
 
     def line(self) -> str:
-        values = " ".join(f"{key}={value:g}" if isinstance(value, float) else f"{key}={value}" for key, value in self.params)
+        values = " ".join(f"{key}={value:.15g}" if isinstance(value, float) else f"{key}={value}" for key, value in self.params)
         return f"X{self.name} {' '.join(self.nets)} {self.model} {values}".rstrip()
 
 

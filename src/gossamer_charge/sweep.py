@@ -12,21 +12,46 @@ from .primitives import MimCapacitor, TransmissionGate
 SECTIONS = {"switches": TransmissionGate, "capacitors": MimCapacitor}
 
 
+class _StrictLoader(yaml.SafeLoader):
+    """Refuses a key given twice in one mapping, which PyYAML would otherwise drop."""
+
+
+def _mapping(loader, node, deep=False):
+    keys = [loader.construct_object(key, deep=deep) for key, _ in node.value]
+    repeated = sorted({str(key) for key in keys if keys.count(key) > 1})
+    if repeated:
+        raise yaml.constructor.ConstructorError(None, None, f"key given twice: {', '.join(repeated)}", node.start_mark)
+    return yaml.SafeLoader.construct_mapping(loader, node, deep)
+
+
+_StrictLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
+
+
+def read_yaml(path: Path):
+    """A YAML file with no repeated keys, or ParameterError."""
+    try:
+        return yaml.load(Path(path).read_text(), Loader=_StrictLoader)
+    except (OSError, UnicodeDecodeError, yaml.YAMLError) as error:
+        raise ParameterError(f"cannot read {path}: {error}") from None
+
+
 def load(path: Path) -> tuple[str, list]:
     """(kit name, records) of a sweep file, in file order."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise ParameterError(f"cannot read the sweep {path}: {error}") from None
-    if not isinstance(data, dict) or "kit" not in data:
-        raise ParameterError(f"{path} must be a mapping with a kit")
+    data = read_yaml(path)
+    if not isinstance(data, dict) or not isinstance(data.get("kit"), str):
+        raise ParameterError(f"{path} must be a mapping with a kit name")
     unknown = set(data) - set(SECTIONS) - {"kit"}
     if unknown:
-        raise ParameterError(f"{path} has unknown sections: {', '.join(sorted(unknown))}")
+        raise ParameterError(f"{path} has unknown sections: {', '.join(sorted(map(str, unknown)))}")
     records, names = [], set()
     for section, record_type in SECTIONS.items():
-        for entry in data.get(section) or []:
+        entries = data.get(section) or []
+        if not isinstance(entries, list):
+            raise ParameterError(f"{path}: {section} must be a list of records")
+        for entry in entries:
+            if not isinstance(entry, dict):
+                raise ParameterError(f"{path}: {section} entry {entry!r} must be a mapping")
             try:
                 record = record_type(**entry)
             except TypeError as error:

@@ -18,16 +18,22 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", type=Path, default=Path("build"))
     arguments = parser.parse_args(argv)
     try:
+        planned, names = [], set()
         for sweep in arguments.sweeps:
             kit_name, records = load(sweep)
             kit = get_kit(kit_name)
+            for record in records:
+                if record.name in names:
+                    raise ParameterError(f"{sweep}: the cell name {record.name} is used in another sweep too")
+                names.add(record.name)
+                planned.append((record, kit))
 
-            # Check every record before any file is written
-            for record in records:
-                build(record, kit)
-            for record in records:
-                build(record, kit, arguments.out)
-                print(f"views: {record.name} -> {arguments.out}/{{spice,gds,lef}}")
+        # Check every record of every sweep before any file is written
+        for record, kit in planned:
+            build(record, kit)
+        for record, kit in planned:
+            build(record, kit, arguments.out)
+            print(f"views: {record.name} -> {arguments.out}/{{spice,gds,lef}}")
     except (KitError, ParameterError) as error:
         print(f"views: {error}", file=sys.stderr)
         return 2

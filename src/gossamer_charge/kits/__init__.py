@@ -24,7 +24,7 @@ def get_kit(name: str) -> Kit:
     """The kit of that name, or KitError when it is unknown or not built yet."""
     if isinstance(name, Kit):
         return name
-    if name not in REGISTRY:
+    if not isinstance(name, str) or name not in REGISTRY:
         raise KitError(f"unknown kit {name!r}; known kits are {', '.join(sorted(REGISTRY))}")
     return REGISTRY[name]()
 

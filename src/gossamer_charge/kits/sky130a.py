@@ -94,7 +94,6 @@ RULES = {
     "capm.3": 0.14,  # met3 enclosure of capm
     "capm.4": 0.14,  # capm enclosure of via3
     "capm.11": 0.5,  # capm to unrelated met3
-    "capm.max": 30.0,  # side of the largest unit drawn here
     "nsd.5a": 0.125,  # implant enclosure of diffusion
     "nsdm.1": 0.38,  # implant spacing
     "nsdm.2": 0.38,  # implant width

@@ -1,0 +1,39 @@
+# gossamer-charge views, tests and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SWEEPS := spec/primitives_sky130.yaml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup views test signoff check clean
+
+all: views
+
+# Set up the virtual environment
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+setup: $(VENV)/installed
+
+views: $(VENV)/installed
+	$(PY) -m gossamer_charge.views $(SWEEPS) --out build
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q
+
+# Sign off every configuration, whole
+signoff: views
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+check: views test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

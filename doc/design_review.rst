@@ -1,0 +1,193 @@
+Design review
+=============
+
+This table is the project's own record of every failing case that the reviews of
+the plan found. Rows R1 to R12 come from the design review of the plan, and R13
+comes from the second review of the plan, which was a reading of the plan with
+nothing simulated. Each row gives the case, its severity, the fix that was made
+in the plan or the reason for making none, the test or run that covers it, and
+whether that cover exists today.
+
+At present the project contains the transmission-gate switch and the unit MIM
+capacitor primitives (SPICE, GDS and LEF), signed off for DRC, LVS, extraction
+and LEF by ``signoff`` on a sweep of nine switches and five MIMs, and unit tests
+of parameter validation. The behavioural model, the design study, the capacitor
+array, the comparator, the clock generator, the modulator top, its benches and
+the planted faults are not built yet, so almost every cover below is still
+missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 15 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status of that cover
+   * - R1
+     - With no reset, C_H1, C_H2 and C_H2Z power up near VDD/2 and need 100 to
+       200 periods to reach VCM. The 32- and 64-period benches then see the
+       switches at their weakest, and settle reads about 0.5 at ss_cold on a
+       correct design.
+     - high
+     - RST shorts every filter plate to VCM, holds Y low and clears the clock
+       counter. The model and every bench start from reset. A power-up
+       transient from 0 V is run once per release.
+     - settle, supply and bitstream benches, power-up run
+     - Not built yet. The benches wait for the modulator top, and the power-up
+       run also waits for the clock generator.
+   * - R2
+     - A C_FB of 2.1 fF is below the smallest legal MIM (2.65 fF at tt for
+       capm.1, plus about 1 fF of wiring). The ratio of a minimum MIM to a
+       10 um unit moves by about 15 % over the capacitor corners, which the
+       0.5 % cap_ratio row can never hold.
+     - high
+     - C_FB is one minimum MIM and its wiring (beta about 0.0175). It is left
+       out of cap_ratio, and beta is taken from the extracted values at every
+       corner.
+     - sndr bench printing beta per corner, beta sweep with comparator noise
+       in the design study
+     - Not built yet. Waits for the behavioural model, the modulator top and
+       its benches.
+   * - R3
+     - The cfb_halved fault cannot fail sndr_peak. Any legal halving of C_FB
+       leaves beta near 0.011, where the probe still gives about 80 dB,
+       because the noise floor hides the beta knee.
+     - high
+     - No design change, because catching this fault would cost SNDR. The
+       patch draws C_FB as two minimum MIMs in series and still names
+       spec:sndr_peak. If it escapes, it is listed as a miss with the measured
+       SNDR.
+     - cfb_halved fault and its pending entry
+     - Not built yet. The patch waits for the modulator top and the sndr
+       bench.
+   * - R4
+     - The sampling_switch_quarter fault can be neither built nor seen. The
+       smallest modelled MOS width is 0.42 um, the charge-sharing switches
+       already settle to 1e-7 there, and settle.error left out the sampling
+       event.
+     - high
+     - settle.error includes the sampling event. The input and DAC switches
+       are drawn as four fingers of at least 0.42 um, and the patch keeps one
+       (about 5e-3 at ss_cold against about 1e-9).
+     - sampling_switch_quarter fault, settle bench, four-finger switch drawing
+     - Partly exists. The switch primitive draws every finger as its own gate
+       stripe, and pytest tests it. The fault and the settle bench are not
+       built yet and wait for the modulator top.
+   * - R5
+     - The settle figure divided each residual by the voltage across the
+       switch when it closed, which is microvolts in normal operation. The
+       figure was random and often above 1, and ngspice's default tolerances
+       cannot resolve it.
+     - high
+     - Every event starts from a full-scale step of about 0.5 V set by reset
+       and ``.ic``. The residual is divided by that step, and reltol and
+       vntol resolve 1e-5 of it.
+     - settle bench, one comparison with e^(-T/RC) from the measured
+       on-resistance
+     - Not built yet. Waits for the modulator top and its benches.
+   * - R6
+     - Bit-for-bit agreement over 64 periods is decided by ties and by
+       charge missing from the model. An unforced start gives an exact tie,
+       about 5 % of decisions lie within 5 uV of zero, and a minimum switch
+       opening onto C_FB moves it by 5 mV to 60 mV.
+     - high
+     - Both runs start from reset with Y low, and the stimulus is fixed among
+       the test cases before the run. The model takes each switch's injected
+       charge and feedthrough from static transients of the extracted switch.
+       The bench prints both comparator inputs at every decision, and every
+       differing bit counts.
+     - bitstream bench, injection characterisation bench
+     - Not built yet. Waits for the behavioural model, the modulator top and
+       its benches.
+   * - R7
+     - The sndr_supply stretch row cannot see the supply, because the loop
+       takes only capacitor values and preamplifier noise. At ss, -40 C and
+       1.62 V the switch resistance grows up to seven times and the residuals
+       reach 0.01 to 0.28.
+     - medium
+     - The sndr bench measures each switch's on-resistance and off-leakage at
+       the corner and supply and feeds them into the loop. ss at -40 C and
+       1.62 V joins the crossings.
+     - sndr bench printing each event's residual, crossings run
+     - Not built yet. The bench waits for the modulator top, and no crossings
+       have been run.
+   * - R8
+     - The datasheet and the Verilog-A model were built before signoff had
+       produced the extracted values and spec tables they read.
+     - medium
+     - ``make views`` runs before signoff, and ``make model datasheet`` runs
+       after it.
+     - step order of the CI script
+     - Not built yet. The model and datasheet targets, and their step after
+       signoff in the CI script, wait for the modulator top.
+   * - R9
+     - The SNDR budget came from the paper. At Vr = 0.5 V the comparator sees
+       about 30 uVrms per side, so 90 uVrms of comparator noise dominates, and
+       0.05 % mismatch between the four C_S costs 2 dB to 6 dB more. The
+       margin is about 6 dB, not 14 dB.
+     - medium
+     - The budget is 82 dB without mismatch and 76 dB to 80 dB with it. The
+       comparator noise target is derived from the model at the chosen Vr.
+       VCM = 0.9 V with Vr = 0.7 V and low-threshold switches is studied as a
+       3 dB option.
+     - design study, sndr_mismatch row
+     - Not built yet. The study waits for the behavioural model, and the row
+       for the comparator and the modulator top.
+   * - R10
+     - A single bottom plate for the whole array cannot serve C_S, whose
+       bottom plate is switched between the DAC and VCM.
+     - medium
+     - Each array group has its own bottom plate or shares one.
+     - modulator LVS
+     - Not built yet. Waits for the capacitor array and the modulator top.
+   * - R11
+     - At ss_cold, with the capacitors high and the window left after the
+       comparator and DAC delay, the sampling event had about 2x margin
+       instead of 10x.
+     - medium
+     - Sizing uses C_S at the capacitor-high corner and the real window. The
+       four-finger input and DAC switches reach about 1e-9.
+     - settle bench at ss_cold
+     - Not built yet. Waits for the modulator top and its benches.
+   * - R12
+     - About ten transistor-level runs of 32 to 64 periods take 60 to 120
+       CPU-minutes, which fits the 60-minute CI limit only if they run in
+       parallel.
+     - medium
+     - The CI time is measured and written in every closing note, and the
+       windows stay short.
+     - closing notes
+     - Not covered yet. Only the first closing note gives a CI time, and no
+       transistor-level bench runs in CI yet.
+   * - R13
+     - The sndr bench does not measure the input switch's signal-dependent
+       injection. Its pfet (about 2 um x 0.35 um, 5.6 fF) puts about half its
+       channel charge on C_S only while VIN is above its threshold, which lies
+       inside the 0.3 V to 1.1 V input range. The slope changes there by about
+       2.8/209 = 1.3 %, so 0.1 V past the threshold the error is about 1.3 mV,
+       against 0.13 mV for an error 70 dB below 0.4 V. The SNDR rows could pass
+       while the circuit misses the specification's 70 dB.
+     - high
+     - The sndr bench measures each switch's injected charge at every corner
+       and supply, and for the input switch over VCM - 0.4 V to VCM + 0.4 V.
+       The model takes that curve, not a single number.
+     - sndr bench, behavioural model
+     - Not built yet. The bench and the model do not exist, and the rule is
+       written into the pending entry of sndr_peak.
+
+Closing a row
+-------------
+
+A row stays open until its cover exists and passes. When you close a row, change
+its status to name the run that closed it, for example the signoff run in CI, the
+crossings run of a release or the one-off power-up run, and give the result that
+run printed. A cover that exists but has not yet passed keeps the row open, and
+its status says what failed.
+
+R3 closes in either of two ways. The cfb_halved fault fails sndr_peak in a
+signoff run, or it escapes and is listed as a miss with the SNDR that run
+measured. R12 is never closed for good, because every closing note must give
+its own CI time.

@@ -1,0 +1,103 @@
+"""Netlist and LEF writers."""
+
+import pytest
+
+from gossamer_charge import ParameterError
+from gossamer_charge.kits import get_kit
+from gossamer_charge.layout import Canvas, lef_text
+from gossamer_charge.netlist import Device, Subcircuit
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+@pytest.fixture
+def canvas():
+    return Canvas(get_kit("sky130A"), "cell")
+
+
+# Device lines
+
+@pytest.mark.parametrize("params, text", [
+    ((("w", 0.42), ("l", 0.15)), "w=0.42 l=0.15"),
+    ((("w", 1.0), ("l", 20.0)), "w=1 l=20"),
+    ((("w", 99.995), ("l", 0.355)), "w=99.995 l=0.355"),
+    ((("nf", 2), ("mult", 1)), "nf=2 mult=1"),
+    ((("w", 4.2), ("nf", 4)), "w=4.2 nf=4"),
+], ids=["floats", "whole_floats", "five_digits", "ints", "mixed"])
+def test_device_line(params, text):
+    device = Device("MN1", ("A", "EN", "B", "VSS"), NFET, params)
+    assert device.line() == f"XMN1 A EN B VSS {NFET} {text}"
+
+
+def test_device_line_without_params():
+    assert Device("C1", ("TOP", "BOT"), "cap", ()).line() == "XC1 TOP BOT cap"
+
+
+def test_device_line_keeps_every_digit():
+    value = 12.3456789
+    line = Device("C1", ("TOP", "BOT"), "cap", (("w", value),)).line()
+    assert float(line.split("w=")[1]) == value
+
+
+def test_subcircuit_text():
+    device = Device("MN1", ("A", "EN", "B", "VSS"), NFET, (("w", 0.42), ("l", 0.15)))
+    text = Subcircuit("tg", ("A", "B", "EN", "VSS"), (device,), "tg: one finger").text()
+
+    assert text.splitlines() == [
+        "* tg: one finger",
+        ".subckt tg A B EN VSS",
+        f"XMN1 A EN B VSS {NFET} w=0.42 l=0.15",
+        ".ends tg",
+    ]
+    assert text.endswith("\n")
+
+
+# Canvas and LEF
+
+def test_lef_refuses_canvas_off_origin(canvas):
+    canvas.rect("met1", 1.0, 1.0, 2.0, 2.0)
+    canvas.pin("A", "met1", 1.0, 1.0, 2.0, 2.0)
+
+    with pytest.raises(ValueError, match="origin"):
+        lef_text(canvas, {}, {})
+
+
+def test_lef_after_move_to_origin(canvas):
+    canvas.rect("met1", 1.0, 1.0, 2.0, 2.5)
+    canvas.rect("li", 1.2, 1.2, 1.5, 1.5)
+    canvas.pin("A", "met1", 1.0, 1.0, 2.0, 2.5)
+    canvas.to_origin()
+
+    text = lef_text(canvas, {"A": "INPUT"}, {})
+
+    assert "  SIZE 1.000 BY 1.500 ;" in text
+    assert "    DIRECTION INPUT ;" in text
+    assert "        RECT 0.000 0.000 1.000 1.500 ;" in text
+    assert canvas.pins[0].box == (0.0, 0.0, 1.0, 1.5)
+
+    # Check the li shape went to the obstructions
+    obstruction = text.split("  OBS", 1)[1]
+    assert "LAYER li1 ;" in obstruction
+    assert "RECT 0.200 0.200 0.500 0.500 ;" in obstruction
+
+
+def test_canvas_refuses_off_grid_shape(canvas):
+    with pytest.raises(ParameterError):
+        canvas.rect("met1", 0.0, 0.0, 1.0025, 1.0)
+
+
+def test_canvas_refuses_empty_shape(canvas):
+    with pytest.raises(ValueError):
+        canvas.rect("met1", 0.0, 0.0, 0.0, 1.0)
+
+
+def test_canvas_refuses_unknown_layer(canvas):
+    with pytest.raises(ParameterError):
+        canvas.rect("met9", 0.0, 0.0, 1.0, 1.0)
+
+
+def test_cut_array_fills_region(canvas):
+    placed = canvas.cut_array("via3", 0.0, 0.0, 1.0, 0.6, 0.2, 0.2)
+
+    assert placed == 6
+    assert canvas.region("via3").count() == 6

@@ -1,0 +1,50 @@
+# gossamer-charge
+
+gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The modulator is not built yet.
+
+## Commands
+
+Build every SKY130 view into build/ (the first run creates .venv and installs the package with its dependencies):
+
+    make views
+
+Run the tests and sign off every configuration:
+
+    make check
+
+`make check` runs pytest, then `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs `.ci/run`, which installs what it needs and calls these two commands.
+
+## Required tools
+
+The machine must provide the PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice and the `signoff` command. `signoff` is the project's sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items that all stand in signoff/pending, which is the one list of what is not met yet.
+
+## Primitives
+
+| primitive | record | terminals | devices on sky130A |
+|---|---|---|---|
+| transmission-gate switch | `TransmissionGate` | A, B, EN, ENB, VDD, VSS | nfet_01v8 and pfet_01v8, or nfet_01v8_lvt and pfet_01v8_lvt |
+| unit MIM capacitor | `MimCapacitor` | TOP, BOT | cap_mim_m3_1 |
+
+```python
+from gossamer_charge.primitives import TransmissionGate, build
+
+switch = TransmissionGate("tg_in", nmos_width=0.5, pmos_width=0.5, nmos_length=0.15,
+                          pmos_length=0.35, fingers=4, flavour="lvt")
+views = build(switch, "sky130A", out="build")
+```
+
+`build` checks the whole record against the kit's rules before it draws anything, so an invalid record raises `ParameterError` and leaves no file behind. An unknown kit raises `KitError`. Widths of the switch are per finger, and every finger is its own gate stripe. The body ties sit inside the cell, with VSS on a p+ tap below the nmos row and VDD on an n+ tap in the n-well above the pmos row. Every port is a labelled met1 rail (met4 for TOP and met3 for BOT on the capacitor).
+
+The swept cells are listed in spec/primitives_sky130.yaml and, by the same names, in signoff/primitives_sky130.toml.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| src/gossamer_charge/kits | layer map, rule values, devices and corners of each kit |
+| src/gossamer_charge/layout | drawing on klayout.db and the LEF writer |
+| src/gossamer_charge/primitives | one module per primitive |
+| spec | parameter sweeps |
+| signoff | sign-off configurations, the locked limits (copied from the shared lock, never edited) and pending |
+| tests | pytest, with cases/ for inputs written here |
+| doc | the project's own design review table |
