@@ -10,11 +10,10 @@ whether that cover exists today.
 
 At present the project contains the transmission-gate switch and the unit MIM
 capacitor primitives (SPICE, GDS and LEF), signed off for DRC, LVS, extraction
-and LEF by ``signoff`` on a sweep of nine switches and five MIMs, and unit tests
-of parameter validation. The behavioural model, the design study, the capacitor
-array, the comparator, the clock generator, the modulator top, its benches and
-the planted faults are not built yet, so almost every cover below is still
-missing.
+and LEF by ``signoff`` on a sweep of thirteen switches and five MIMs, unit
+tests, the behavioural model and the design study. The capacitor array, the
+comparator, the clock generator, the modulator top, its benches and the planted
+faults are not built yet, so most covers below are still missing.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +48,10 @@ missing.
        corner.
      - sndr bench printing beta per corner, beta sweep with comparator noise
        in the design study
-     - Not built yet. Waits for the behavioural model, the modulator top and
-       its benches.
+     - Partly exists. The design study's beta sweep with noise gives 81.9 dB
+       at beta 0.0175 against 79.1 dB at 0.01 (``python
+       studies/parameter_sweeps.py``). The sndr bench waits for the modulator
+       top.
    * - R3
      - The cfb_halved fault cannot fail sndr_peak. Any legal halving of C_FB
        leaves beta near 0.011, where the probe still gives about 80 dB,
@@ -61,8 +62,9 @@ missing.
        spec:sndr_peak. If it escapes, it is listed as a miss with the measured
        SNDR.
      - cfb_halved fault and its pending entry
-     - Not built yet. The patch waits for the modulator top and the sndr
-       bench.
+     - Partly exists. The design study predicts an escape at 80.1 dB (``python
+       studies/switch_sizing.py``). The patch waits for the modulator top and
+       the sndr bench.
    * - R4
      - The sampling_switch_quarter fault can be neither built nor seen. The
        smallest modelled MOS width is 0.42 um, the charge-sharing switches
@@ -74,8 +76,11 @@ missing.
        (about 5e-3 at ss_cold against about 1e-9).
      - sampling_switch_quarter fault, settle bench, four-finger switch drawing
      - Partly exists. The switch primitive draws every finger as its own gate
-       stripe, and pytest tests it. The fault and the settle bench are not
-       built yet and wait for the modulator top.
+       stripe, and pytest tests it. The design study sizes the input and DAC
+       switches as four fingers of 0.5 um and predicts 5.2e-7 clean against
+       0.027 with one finger at ss_cold (``python studies/switch_sizing.py``).
+       The fault and the settle bench are not built yet and wait for the
+       modulator top.
    * - R5
      - The settle figure divided each residual by the voltage across the
        switch when it closed, which is microvolts in normal operation. The
@@ -100,8 +105,10 @@ missing.
        The bench prints both comparator inputs at every decision, and every
        differing bit counts.
      - bitstream bench, injection characterisation bench
-     - Not built yet. Waits for the behavioural model, the modulator top and
-       its benches.
+     - Partly exists. The behavioural model starts from reset with Y low, its
+       first decision is tested not to be a tie, and it takes an injected
+       charge per switch opening. The bitstream and injection benches wait for
+       the modulator top.
    * - R7
      - The sndr_supply stretch row cannot see the supply, because the loop
        takes only capacitor values and preamplifier noise. At ss, -40 C and
@@ -113,7 +120,10 @@ missing.
        1.62 V joins the crossings.
      - sndr bench printing each event's residual, crossings run
      - Not built yet. The bench waits for the modulator top, and no crossings
-       have been run.
+       have been run. The design study measured the switches at ss_cold and
+       1.62 V and finds residuals of 0.5 on the standard sharing switches
+       near 0.8 V, so the fix is still open (``python
+       studies/switch_sizing.py``).
    * - R8
      - The datasheet and the Verilog-A model were built before signoff had
        produced the extracted values and spec tables they read.
@@ -134,8 +144,12 @@ missing.
        VCM = 0.9 V with Vr = 0.7 V and low-threshold switches is studied as a
        3 dB option.
      - design study, sndr_mismatch row
-     - Not built yet. The study waits for the behavioural model, and the row
-       for the comparator and the modulator top.
+     - Partly exists. The design study sets the comparator noise target at
+       90 uVrms (82.1 dB, ``python studies/comparator_noise.py``), finds 79.6 dB
+       as the least of 30 mismatch seeds at 0.047 % (``python
+       studies/mismatch.py``), and keeps VCM = 0.7 V, because the 0.9 V option
+       gains only 2.3 dB and its nodes pass VDD + 0.2 V below 1.8 V. The row
+       waits for the comparator and the modulator top.
    * - R10
      - A single bottom plate for the whole array cannot serve C_S, whose
        bottom plate is switched between the DAC and VCM.
@@ -151,7 +165,11 @@ missing.
      - Sizing uses C_S at the capacitor-high corner and the real window. The
        four-finger input and DAC switches reach about 1e-9.
      - settle bench at ss_cold
-     - Not built yet. Waits for the modulator top and its benches.
+     - Partly exists. The design study sizes every switch at ss_cold with the
+       extracted C_S at the capacitor-high corner (244.7 fF) and a window that
+       leaves 6 ns for the comparator and DAC, which gives 5.2e-7 on the
+       sampling event (``python studies/switch_sizing.py``). The settle bench
+       waits for the modulator top.
    * - R12
      - About ten transistor-level runs of 32 to 64 periods take 60 to 120
        CPU-minutes, which fits the 60-minute CI limit only if they run in
@@ -175,8 +193,10 @@ missing.
        and supply, and for the input switch over VCM - 0.4 V to VCM + 0.4 V.
        The model takes that curve, not a single number.
      - sndr bench, behavioural model
-     - Not built yet. The bench and the model do not exist, and the rule is
-       written into the pending entry of sndr_peak.
+     - Partly exists. The behavioural model takes the input switch's
+       injection as a curve against VIN. The bench that measures the curve is
+       not built yet, and the rule is written into the pending entry of
+       sndr_peak.
 
 Closing a row
 -------------

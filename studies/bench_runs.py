@@ -1,0 +1,92 @@
+"""Bench runs through signoff sim"""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/primitives_sky130.toml"
+RUNS = ROOT / "build" / "studies"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+ERROR = re.compile(r"^\s*(error\b|fatal\b)", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def command_line(bench: str, corner: str, vdd: float) -> str:
+    return f"signoff sim {CONFIG} {bench} --corner {corner} --at vdd={vdd:g}"
+
+
+def source_state() -> str:
+    """Commit of the working tree, marked when it holds local changes."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    return f"{commit} with local changes" if git("status", "--porcelain") else commit
+
+
+def parse_figures(text: str) -> dict[str, float]:
+    """Every 'name = number' line; a value that is not a number is kept as nan."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match[1].lower()] = float(match[2])
+        except ValueError:
+            figures[match[1].lower()] = math.nan
+    return figures
+
+
+def run_folder(bench: str, corner: str, vdd: float) -> Path:
+    """Folder of the one deck run that run_bench made at this corner and supply."""
+    out = RUNS / bench / f"{corner}_vdd{vdd:g}"
+    logs = sorted((out / "spec" / bench).glob("*/run.log"))
+    if len(logs) != 1:
+        raise BenchError(f"{command_line(bench, corner, vdd)} left {len(logs)} run logs under {out}, not one")
+    return logs[0].parent
+
+
+def run_bench(bench: str, corner: str, vdd: float, names: list[str]) -> dict[str, float]:
+    """The named figures of one bench run, or BenchError if any is missing."""
+    out = RUNS / bench / f"{corner}_vdd{vdd:g}"
+    command = command_line(bench, corner, vdd)
+    print(f"running {command}", flush=True)
+    done = subprocess.run([*command.split(), "--out", str(out)], cwd=ROOT, capture_output=True, text=True, check=False)
+    if done.returncode != 0:
+        raise BenchError(f"{command} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
+
+    # Read the deck's own log, since signoff shortens what it prints
+    log = run_folder(bench, corner, vdd) / "run.log"
+    text = log.read_text()
+    errors = [line.strip() for line in text.splitlines() if ERROR.match(line)]
+    if errors:
+        raise BenchError(f"{command}: ngspice reported {errors[0]!r} in {log}")
+
+    figures = parse_figures(text)
+    missing = [name for name in names if not math.isfinite(figures.get(name, math.nan))]
+    if missing:
+        raise BenchError(f"{command} printed no number for {', '.join(missing[:5])} "
+                         f"({len(missing)} of {len(names)} figures); see {log}")
+    return {name: figures[name] for name in names}
+
+
+def write_report(out: Path, lines: list[str]) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    print(f"wrote {out.relative_to(ROOT)}")
+
+
+def run_script(main) -> None:
+    """Exit with main's status, or 1 with the message of a failed bench run."""
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

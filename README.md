@@ -1,6 +1,6 @@
 # gossamer-charge
 
-gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The modulator is not built yet.
+gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model and the design study of the modulator exist, and its circuits are not built yet.
 
 ## Commands
 
@@ -37,6 +37,20 @@ views = build(switch, "sky130A", out="build")
 
 The swept cells are listed in spec/primitives_sky130.yaml and, by the same names, in signoff/primitives_sky130.toml.
 
+## Behavioural model and design study
+
+`gossamer_charge.modulator` holds a charge-based, cycle-accurate model of the four-stage charge-sharing-rotation loop, fully differential and starting from reset. Its values come from a `LoopValues` record (capacitors per side and stage, references, residuals, leakage, injected charge, noise), and one call runs many amplitudes, mismatch samples or parameter points at once. `gossamer_charge.measure.sndr` estimates SNDR from a coherent record.
+
+```python
+from gossamer_charge.modulator import LoopValues
+from gossamer_charge.modulator.analysis import amplitude_sweep
+
+values = LoopValues.nominal(gamma=100, beta=0.0175, zeta=0.5, thermal_noise=True, comparator_noise=90e-6)
+print(amplitude_sweep([values]).peak_db)
+```
+
+The scripts in studies/ reproduce the paper's loop studies and size the design. Run them from the repository root after `make views`; each writes its table under doc/results. doc/design_study.md and doc/paper_reproduction.md summarise them, and spec/modulator_sky130.yaml holds the chosen operating point and design values.
+
 ## Layout of the repository
 
 | path | contents |
@@ -44,7 +58,11 @@ The swept cells are listed in spec/primitives_sky130.yaml and, by the same names
 | src/gossamer_charge/kits | layer map, rule values, devices and corners of each kit |
 | src/gossamer_charge/layout | drawing on klayout.db and the LEF writer |
 | src/gossamer_charge/primitives | one module per primitive |
-| spec | parameter sweeps |
+| src/gossamer_charge/modulator | behavioural model, closed forms, the conventional loop and the specification records |
+| src/gossamer_charge/measure | SNDR estimator |
+| spec | parameter sweeps and the modulator's operating point and design values |
+| benches | ngspice testbenches run through `signoff sim` |
+| studies | scripts of the design study and the paper's studies |
 | signoff | sign-off configurations, the locked limits (copied from the shared lock, never edited) and pending |
 | tests | pytest, with cases/ for inputs written here |
-| doc | the project's own design review table |
+| doc | the design study, the paper reproduction, the project's own design review table, and results/ |
