@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SWEEPS := spec/primitives_sky130.yaml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup views test signoff check clean
+.PHONY: all setup views test signoff check check-rings clean
 
 all: views
 
@@ -31,7 +31,11 @@ signoff: views
 		signoff run $$config || exit 1; \
 	done
 
-check: views test signoff
+# Check the guard ring of every layout that marks a guarded region
+check-rings: views
+	$(PY) -m gossamer_charge.measure.rings --skip-unmarked build/gds/*.gds
+
+check: views test check-rings signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

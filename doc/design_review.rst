@@ -10,10 +10,11 @@ whether that cover exists today.
 
 At present the project contains the transmission-gate switch and the unit MIM
 capacitor primitives (SPICE, GDS and LEF), signed off for DRC, LVS, extraction
-and LEF by ``signoff`` on a sweep of thirteen switches and five MIMs, unit
-tests, the behavioural model and the design study. The capacitor array, the
-comparator, the clock generator, the modulator top, its benches and the planted
-faults are not built yet, so most covers below are still missing.
+and LEF by ``signoff`` on a sweep of thirteen switches and five MIMs, the
+common-centroid capacitor array and the guard ring, unit tests, the behavioural
+model and the design study. The comparator, the clock generator, the modulator
+top, its benches and the planted faults are not built yet, so most covers below
+are still missing.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +157,11 @@ faults are not built yet, so most covers below are still missing.
      - medium
      - Each array group has its own bottom plate or shares one.
      - modulator LVS
-     - Not built yet. Waits for the capacitor array and the modulator top.
+     - Partly exists. The array primitive gives each group its own bottom
+       plate or a shared one, and the per-side array cca_modulator_side (four
+       C_S with their own bottom plates, C_H1, C_H2 and C_H2Z on one) passes
+       drc, lvs, pex and lef and holds its ratios within 0.11 % in the
+       primitives signoff run. The modulator LVS waits for the modulator top.
    * - R11
      - At ss_cold, with the capacitors high and the window left after the
        comparator and DAC delay, the sampling event had about 2x margin

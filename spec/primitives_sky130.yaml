@@ -22,3 +22,49 @@ capacitors:
   - {name: mim_w10_l10, width: 10.0, length: 10.0}
   - {name: mim_w5_l20, width: 5.0, length: 20.0}
   - {name: mim_w30_l30, width: 30.0, length: 30.0}
+
+# Common-centroid arrays of 10 um x 10 um units; the first group is the reference of the ratios
+arrays:
+  - name: cca_a4_b4
+    unit_width: 10.0
+    unit_length: 10.0
+    rows: 2
+    groups:
+      - {name: A, units: 4, bottom: BOT_A}
+      - {name: B, units: 4, bottom: BOT_B}
+  - name: cca_a2_b8
+    unit_width: 10.0
+    unit_length: 10.0
+    rows: 2
+    groups:
+      - {name: A, units: 2, bottom: BOT_A}
+      - {name: B, units: 8, bottom: BOT_B}
+  - name: cca_a2_b16_c16
+    unit_width: 10.0
+    unit_length: 10.0
+    rows: 2
+    groups:
+      - {name: A, units: 2, bottom: BOT}
+      - {name: B, units: 16, bottom: BOT}
+      - {name: C, units: 16, bottom: BOT}
+  - name: cca_modulator_side
+    unit_width: 10.0
+    unit_length: 10.0
+    rows: 10
+    groups:
+      - {name: CS0, units: 1, bottom: BOT_CS0}
+      - {name: CS1, units: 1, bottom: BOT_CS1}
+      - {name: CS2, units: 1, bottom: BOT_CS2}
+      - {name: CS3, units: 1, bottom: BOT_CS3}
+      - {name: H1, units: 100, bottom: BOT_H}
+      - {name: H2, units: 100, bottom: BOT_H}
+      - {name: H2Z, units: 100, bottom: BOT_H}
+
+# Tap rings around an inner_width x inner_height region; spacing and width in um
+guard_rings:
+  - {name: gr_ptap_5x5_s50_w50, kind: ptap, inner_width: 5.0, inner_height: 5.0, spacing: 0.5, width: 0.5}
+  - {name: gr_ptap_20x10_s100_w100, kind: ptap, inner_width: 20.0, inner_height: 10.0, spacing: 1.0, width: 1.0}
+  - {name: gr_ptap_2x2_s27_w23, kind: ptap, inner_width: 2.0, inner_height: 2.0, spacing: 0.27, width: 0.23}
+  - {name: gr_ntap_5x5_s50_w50, kind: ntap, inner_width: 5.0, inner_height: 5.0, spacing: 0.5, width: 0.5}
+  - {name: gr_ntap_12x12_s50_w80, kind: ntap, inner_width: 12.0, inner_height: 12.0, spacing: 0.5, width: 0.8}
+  - {name: gr_ntap_2x3_s27_w48, kind: ntap, inner_width: 2.0, inner_height: 3.0, spacing: 0.27, width: 0.48}

@@ -13,6 +13,7 @@ SWEEP = Path(__file__).resolve().parents[1] / "spec" / "primitives_sky130.yaml"
 KIT_NAME, RECORDS = load(SWEEP)
 SWITCHES = [record for record in RECORDS if isinstance(record, TransmissionGate)]
 CAPACITORS = [record for record in RECORDS if isinstance(record, MimCapacitor)]
+SINGLE_CELLS = SWITCHES + CAPACITORS
 
 SWITCH_PORTS = ["A", "B", "EN", "ENB", "VDD", "VSS"]
 MIM_PORTS = ["TOP", "BOT"]
@@ -40,7 +41,7 @@ def ids(records):
 @pytest.fixture(scope="module")
 def library(tmp_path_factory):
     out = tmp_path_factory.mktemp("views")
-    for record in RECORDS:
+    for record in SINGLE_CELLS:
         build(record, KIT_NAME, out=out)
     return out
 
@@ -180,7 +181,7 @@ def test_mim_netlist(record, library):
     assert params["l"] == pytest.approx(record.length, abs=1e-9)
 
 
-@pytest.mark.parametrize("record", RECORDS, ids=ids(RECORDS))
+@pytest.mark.parametrize("record", SINGLE_CELLS, ids=ids(SINGLE_CELLS))
 def test_netlist_has_no_multiplier(record, library):
     text = (library / "spice" / f"{record.name}.spice").read_text()
     for line in text.splitlines():
@@ -189,7 +190,7 @@ def test_netlist_has_no_multiplier(record, library):
 
 # GDS view
 
-@pytest.mark.parametrize("record", RECORDS, ids=ids(RECORDS))
+@pytest.mark.parametrize("record", SINGLE_CELLS, ids=ids(SINGLE_CELLS))
 def test_gds_top_cell_at_origin(record, library):
     layout, top = read_gds(library / "gds" / f"{record.name}.gds")
 
@@ -200,7 +201,7 @@ def test_gds_top_cell_at_origin(record, library):
     assert extent.width() > 0 and extent.height() > 0
 
 
-@pytest.mark.parametrize("record", RECORDS, ids=ids(RECORDS))
+@pytest.mark.parametrize("record", SINGLE_CELLS, ids=ids(SINGLE_CELLS))
 def test_gds_port_labels(record, library):
     layout, top = read_gds(library / "gds" / f"{record.name}.gds")
     ports = SWITCH_PORTS if isinstance(record, TransmissionGate) else MIM_PORTS
@@ -267,7 +268,7 @@ def test_mim_plate(record, library):
 
 # LEF view
 
-@pytest.mark.parametrize("record", RECORDS, ids=ids(RECORDS))
+@pytest.mark.parametrize("record", SINGLE_CELLS, ids=ids(SINGLE_CELLS))
 def test_lef_abstract(record, library):
     text = (library / "lef" / f"{record.name}.lef").read_text()
     macro = read_lef(text)
@@ -293,7 +294,7 @@ def test_lef_switch_pin_use(record, library):
     assert (pins["A"]["use"], pins["B"]["use"]) == ("SIGNAL", "SIGNAL")
 
 
-@pytest.mark.parametrize("record", RECORDS, ids=ids(RECORDS))
+@pytest.mark.parametrize("record", SINGLE_CELLS, ids=ids(SINGLE_CELLS))
 def test_lef_size_matches_gds(record, library):
     macro = read_lef((library / "lef" / f"{record.name}.lef").read_text())
     _, top = read_gds(library / "gds" / f"{record.name}.gds")

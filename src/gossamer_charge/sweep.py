@@ -7,9 +7,9 @@ from pathlib import Path
 import yaml
 
 from .errors import ParameterError
-from .primitives import MimCapacitor, TransmissionGate
+from .primitives import CapArray, CapGroup, GuardRing, MimCapacitor, TransmissionGate
 
-SECTIONS = {"switches": TransmissionGate, "capacitors": MimCapacitor}
+SECTIONS = {"switches": TransmissionGate, "capacitors": MimCapacitor, "arrays": CapArray, "guard_rings": GuardRing}
 
 
 class _StrictLoader(yaml.SafeLoader):
@@ -52,6 +52,14 @@ def load(path: Path) -> tuple[str, list]:
         for entry in entries:
             if not isinstance(entry, dict):
                 raise ParameterError(f"{path}: {section} entry {entry!r} must be a mapping")
+            if record_type is CapArray:
+                groups = entry.get("groups")
+                if not isinstance(groups, list) or not all(isinstance(group, dict) for group in groups):
+                    raise ParameterError(f"{path}: array {entry.get('name')!r} needs a list of groups")
+                try:
+                    entry = dict(entry, groups=tuple(CapGroup(**group) for group in groups))
+                except TypeError as error:
+                    raise ParameterError(f"{path}: array {entry.get('name')!r}: {error}") from None
             try:
                 record = record_type(**entry)
             except TypeError as error:

@@ -88,15 +88,24 @@ RULES = {
     "m4.1": 0.3,
     "m4.2": 0.3,
     "m4.3": 0.065,  # enclosure of via3
+    "via4.1": 0.8,
+    "via4.2": 0.8,
+    "via4.4": 0.19,  # met4 enclosure
+    "m5.1": 1.6,
+    "m5.2": 1.6,
+    "m5.3": 0.31,  # enclosure of via4
     "capm.1": 1.0,  # width
     "capm.2a": 0.84,  # spacing
     "capm.2b": 1.2,  # spacing between bottom plates
     "capm.3": 0.14,  # met3 enclosure of capm
     "capm.4": 0.14,  # capm enclosure of via3
-    "capm.11": 0.5,  # capm to unrelated met3
+    "capm.11": 1.34,  # capm to unrelated met3, as Magic's deck has it (the KLayout deck checks 0.5)
+    "capm.8": 0.1,  # capm to via2
     "nsd.5a": 0.125,  # implant enclosure of diffusion
     "nsdm.1": 0.38,  # implant spacing
     "nsdm.2": 0.38,  # implant width
+    "nsd.5b": 0.125,  # implant enclosure of tap
+    "psdm.1": 0.38,  # implant spacing
     "lvtn.1a": 0.38,
     "lvtn.4b": 0.18,  # lvtn enclosure of gate
     "mos.wmin": 0.42,  # narrowest width with a model

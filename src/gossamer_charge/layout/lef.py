@@ -11,6 +11,10 @@ def _shape_lines(polygon: db.Polygon, dbu: float) -> list[str]:
     if polygon.is_box():
         box = polygon.bbox()
         return [f"        RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} {box.right * dbu:.3f} {box.top * dbu:.3f} ;"]
+    if polygon.holes():
+        # LEF polygons have no holes, so a ring is written as its trapezoids
+        pieces = db.Region(polygon).decompose_trapezoids_to_region()
+        return [line for piece in pieces.each() for line in _shape_lines(piece, dbu)]
     points = " ".join(f"{point.x * dbu:.3f} {point.y * dbu:.3f}" for point in polygon.each_point_hull())
     return [f"        POLYGON {points} ;"]
 

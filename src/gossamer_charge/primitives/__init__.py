@@ -6,12 +6,14 @@ from pathlib import Path
 
 from ..errors import ParameterError
 from ..kits import Kit, get_kit
-from . import mim, switch
+from . import cap_array, guard_ring, mim, switch
+from .cap_array import CapArray, CapGroup
 from .common import Views
+from .guard_ring import GuardRing
 from .mim import MimCapacitor
 from .switch import TransmissionGate
 
-MODULES = {MimCapacitor: mim, TransmissionGate: switch}
+MODULES = {MimCapacitor: mim, TransmissionGate: switch, CapArray: cap_array, GuardRing: guard_ring}
 
 
 def build(params, kit: Kit | str = "sky130A", out: Path | None = None) -> Views:
@@ -27,4 +29,4 @@ def build(params, kit: Kit | str = "sky130A", out: Path | None = None) -> Views:
     return made
 
 
-__all__ = ["MimCapacitor", "TransmissionGate", "Views", "build"]
+__all__ = ["CapArray", "CapGroup", "GuardRing", "MimCapacitor", "TransmissionGate", "Views", "build"]

@@ -26,6 +26,10 @@ def check_types(record) -> None:
             good = isinstance(value, (int, float)) and not isinstance(value, bool)
         elif wanted is int:
             good = isinstance(value, int) and not isinstance(value, bool)
+        elif typing.get_origin(wanted) is tuple:
+            item_type = typing.get_args(wanted)[0]
+            good = isinstance(value, tuple) and all(isinstance(item, item_type) for item in value)
+            wanted = tuple
         else:
             good = isinstance(value, wanted)
         if not good:

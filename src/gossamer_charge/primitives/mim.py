@@ -37,19 +37,24 @@ def schematic(params: MimCapacitor, kit: Kit) -> Subcircuit:
     return Subcircuit(params.name, PORTS, (device,), f"{params.name}: MIM capacitor {params.width:g} um x {params.length:g} um")
 
 
+def draw_unit(canvas: Canvas, kit: Kit, x: float, y: float, width: float, length: float) -> None:
+    """One capacitor with its capm at (x, y): met3 bottom plate, via3 array and met4 top plate."""
+    plate = kit.rule("capm.3")
+    inset = kit.rule("capm.4")
+    canvas.rect("capm", x, y, x + width, y + length)
+    canvas.rect("met3", x - plate, y - plate, x + width + plate, y + length + plate)
+    canvas.rect("met4", x, y, x + width, y + length)
+    canvas.cut_array("via3", x + inset, y + inset, x + width - inset, y + length - inset, kit.rule("via3.1"), kit.rule("via3.2"))
+
+
 def draw(params: MimCapacitor, kit: Kit) -> Canvas:
     canvas = Canvas(kit, params.name)
     width, length = params.width, params.length
     plate = kit.rule("capm.3")
-    inset = kit.rule("capm.4")
 
-    # Plates
-    canvas.rect("capm", 0, 0, width, length)
-    canvas.rect("met3", -plate - TAB, -plate, width + plate, length + plate)
-    canvas.rect("met4", 0, 0, width, length)
-
-    # Top plate contacts
-    canvas.cut_array("via3", inset, inset, width - inset, length - inset, kit.rule("via3.1"), kit.rule("via3.2"))
+    # Plates, with a met3 tab for the bottom pin
+    draw_unit(canvas, kit, 0, 0, width, length)
+    canvas.rect("met3", -plate - TAB, -plate, -plate, length + plate)
 
     # Pins
     canvas.pin("TOP", "met4", 0, 0, width, length)

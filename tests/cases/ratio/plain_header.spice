@@ -1,0 +1,2 @@
+* No models: the plain netlist has only ideal capacitors
+.temp 27

@@ -24,6 +24,8 @@ The machine must provide the PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLa
 |---|---|---|---|
 | transmission-gate switch | `TransmissionGate` | A, B, EN, ENB, VDD, VSS | nfet_01v8 and pfet_01v8, or nfet_01v8_lvt and pfet_01v8_lvt |
 | unit MIM capacitor | `MimCapacitor` | TOP, BOT | cap_mim_m3_1 |
+| common-centroid capacitor array | `CapArray` of `CapGroup` | TOP_<group> for each group, each bottom net, the dummy net | cap_mim_m3_1 |
+| guard ring | `GuardRing` | RING | p+ tap in the substrate or n+ tap in an n-well |
 
 ```python
 from gossamer_charge.primitives import TransmissionGate, build
@@ -35,7 +37,9 @@ views = build(switch, "sky130A", out="build")
 
 `build` checks the whole record against the kit's rules before it draws anything, so an invalid record raises `ParameterError` and leaves no file behind. An unknown kit raises `KitError`. Widths of the switch are per finger, and every finger is its own gate stripe. The body ties sit inside the cell, with VSS on a p+ tap below the nmos row and VDD on an n+ tap in the n-well above the pmos row. Every port is a labelled met1 rail (met4 for TOP and met3 for BOT on the capacitor).
 
-The swept cells are listed in spec/primitives_sky130.yaml and, by the same names, in signoff/primitives_sky130.toml.
+The array places every group in whole columns, mirrored about the centre so that each group's centroid lies on the centre line, and single units (the sampling capacitors) in a centre column between dummies. A full ring of dummy units surrounds the array on its own net. Top plates leave each column on met5 and bottom plates on met2, all to buses of equal reach below the array, so each unit carries the same wiring. The guard ring marks the region it guards, and `make check-rings` checks from the GDS that every marked region is enclosed by a closed, contacted and labelled tap ring of the required width and spacing.
+
+The swept cells are listed in spec/primitives_sky130.yaml and, by the same names, in signoff/primitives_sky130.toml. The ratio bench there (`python -m gossamer_charge.measure.ratio`) measures each group's extracted capacitance with ngspice at every corner and prints the largest deviation from the requested ratio.
 
 ## Behavioural model and design study
 
@@ -59,7 +63,7 @@ The scripts in studies/ reproduce the paper's loop studies and size the design. 
 | src/gossamer_charge/layout | drawing on klayout.db and the LEF writer |
 | src/gossamer_charge/primitives | one module per primitive |
 | src/gossamer_charge/modulator | behavioural model, closed forms, the conventional loop and the specification records |
-| src/gossamer_charge/measure | SNDR estimator |
+| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check |
 | spec | parameter sweeps and the modulator's operating point and design values |
 | benches | ngspice testbenches run through `signoff sim` |
 | studies | scripts of the design study and the paper's studies |
