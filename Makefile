@@ -20,6 +20,7 @@ setup: $(VENV)/installed
 
 views: $(VENV)/installed
 	$(PY) -m gossamer_charge.views $(SWEEPS) --out build
+	$(PY) -m gossamer_charge.modulator.comparator_layout cells/comparator.spice --out build
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q
@@ -33,7 +34,7 @@ signoff: views
 
 # Check the guard ring of every layout that marks a guarded region
 check-rings: views
-	$(PY) -m gossamer_charge.measure.rings --skip-unmarked build/gds/*.gds
+	$(PY) -m gossamer_charge.measure.rings --skip-unmarked --require comparator build/gds/*.gds
 
 check: views test check-rings signoff
 	@echo "Open items (signoff/pending):"

@@ -68,3 +68,32 @@ guard_rings:
   - {name: gr_ntap_5x5_s50_w50, kind: ntap, inner_width: 5.0, inner_height: 5.0, spacing: 0.5, width: 0.5}
   - {name: gr_ntap_12x12_s50_w80, kind: ntap, inner_width: 12.0, inner_height: 12.0, spacing: 0.5, width: 0.8}
   - {name: gr_ntap_2x3_s27_w48, kind: ntap, inner_width: 2.0, inner_height: 3.0, spacing: 0.27, width: 0.48}
+
+# Single devices; width per finger and length in um
+transistors:
+  - {name: mos_n_w42_l15_f1, device: nfet_01v8, width: 0.42, length: 0.15, fingers: 1}
+  - {name: mos_n_w100_l15_f2, device: nfet_01v8, width: 1.0, length: 0.15, fingers: 2}
+  - {name: mos_n_w200_l50_f4, device: nfet_01v8, width: 2.0, length: 0.5, fingers: 4}
+  - {name: mos_p_w42_l15_f1, device: pfet_01v8, width: 0.42, length: 0.15, fingers: 1}
+  - {name: mos_p_w100_l15_f2, device: pfet_01v8, width: 1.0, length: 0.15, fingers: 2}
+  - {name: mos_p_w200_l50_f4, device: pfet_01v8, width: 2.0, length: 0.5, fingers: 4}
+  - {name: mos_nlvt_w42_l15_f1, device: nfet_01v8_lvt, width: 0.42, length: 0.15, fingers: 1}
+  - {name: mos_nlvt_w100_l15_f2, device: nfet_01v8_lvt, width: 1.0, length: 0.15, fingers: 2}
+  - {name: mos_nlvt_w500_l100_f4, device: nfet_01v8_lvt, width: 5.0, length: 1.0, fingers: 4}
+  - {name: mos_plvt_w42_l35_f1, device: pfet_01v8_lvt, width: 0.42, length: 0.35, fingers: 1}
+  - {name: mos_plvt_w100_l35_f2, device: pfet_01v8_lvt, width: 1.0, length: 0.35, fingers: 2}
+  - {name: mos_plvt_w500_l100_f4, device: pfet_01v8_lvt, width: 5.0, length: 1.0, fingers: 4}
+
+# Common-centroid pairs; fingers per side, each in a guard ring on its body net
+diff_pairs:
+  - {name: dp_plvt_w500_l50_f4, device: pfet_01v8_lvt, width: 5.0, length: 0.5, fingers: 4, guard: true}
+  - {name: dp_n_w100_l15_f2, device: nfet_01v8, width: 1.0, length: 0.15, fingers: 2, guard: true}
+  - {name: dp_n_w42_l15_f4, device: nfet_01v8, width: 0.42, length: 0.15, fingers: 4, guard: true}
+  - {name: dp_p_w200_l35_f2, device: pfet_01v8, width: 2.0, length: 0.35, fingers: 2, guard: true}
+
+# Mirrors named by their ratios; output fingers are whole multiples of the reference's, each in a guard ring on RAIL
+mirrors:
+  - {name: cm_n_w100_l50_1_1, device: nfet_01v8, unit_width: 1.0, length: 0.5, reference_fingers: 4, output_fingers: [4], guard: true}
+  - {name: cm_n_w100_l50_1_2_4, device: nfet_01v8, unit_width: 1.0, length: 0.5, reference_fingers: 2, output_fingers: [4, 8], guard: true}
+  - {name: cm_p_w100_l50_1_4, device: pfet_01v8, unit_width: 1.0, length: 0.5, reference_fingers: 2, output_fingers: [8], guard: true}
+  - {name: cm_plvt_w42_l35_1_1, device: pfet_01v8_lvt, unit_width: 0.42, length: 0.35, reference_fingers: 2, output_fingers: [2], guard: true}

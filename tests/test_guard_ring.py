@@ -7,7 +7,10 @@ import pytest
 
 from gossamer_charge import ParameterError
 from gossamer_charge.measure.rings import check_rings
-from gossamer_charge.primitives import GuardRing, build
+from gossamer_charge.kits import get_kit
+from gossamer_charge.layout import Canvas
+from gossamer_charge.primitives import GuardRing, Transistor, build
+from gossamer_charge.primitives.guard_ring import enclose
 from gossamer_charge.sweep import load
 
 SWEEP = Path(__file__).resolve().parents[1] / "spec" / "primitives_sky130.yaml"
@@ -18,6 +21,7 @@ TAP, PSDM, NSDM, NWELL = (65, 44), (94, 20), (93, 44), (64, 20)
 LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
 MET1, MET1_LABEL, MET1_PIN = (68, 20), (68, 5), (68, 16)
 MARKER = (150, 0)
+POLY = (66, 20)
 
 INVALID = {
     "unknown_kind": GuardRing("gr_bad", "pwell", 5.0, 5.0, 0.5, 0.5),
@@ -219,3 +223,69 @@ def test_lef_pin(record, library):
     assert "POLYGON" not in pin
     assert f"USE {'GROUND' if record.kind == 'ptap' else 'POWER'} ;" in pin
     assert text.count("  PIN ") == 1
+
+
+# Enclosing a drawn cell
+
+def poly_canvas(width: float, height: float) -> Canvas:
+    canvas = Canvas(get_kit("sky130A"), "enclosed")
+    canvas.rect("poly", 0.0, 0.0, width, height)
+    return canvas
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_enclose_draws_the_primitive_ring(kind, tmp_path):
+    kit = get_kit("sky130A")
+    record = GuardRing("enclosed", kind, 5.0, 4.0, 0.5, 0.5)
+    ringed = enclose(poly_canvas(5.0, 4.0), kit, kind, "RING", 0.5, 0.5)
+    ringed.write_gds(tmp_path / "ringed.gds")
+    build(record, "sky130A", out=tmp_path)
+    mine, mine_top = read_gds(tmp_path / "ringed.gds")
+    theirs, theirs_top = read_gds(tmp_path / "gds" / "enclosed.gds")
+
+    # Compare every layer the ring draws
+    for layer in (TAP, PSDM, NSDM, NWELL, LICON, LI, MCON, MET1, MET1_PIN, MARKER):
+        assert (region(mine, mine_top, layer) ^ region(theirs, theirs_top, layer)).is_empty(), layer
+    assert [text.string for text in texts(mine, mine_top, MARKER)] == [f"guard {kind} RING 0.5 0.5"]
+    assert (region(mine, mine_top, POLY) ^ region(mine, mine_top, MARKER)).is_empty()
+    assert [result.ok for result in check_rings(tmp_path / "ringed.gds", "sky130A")] == [True]
+
+
+def test_enclose_joins_the_well_inside(tmp_path):
+    kit = get_kit("sky130A")
+    canvas = poly_canvas(4.0, 4.0)
+    canvas.rect("nwell", 0.0, 0.0, 4.0, 2.0)
+    enclose(canvas, kit, "ntap", "VPB", 0.5, 0.5).write_gds(tmp_path / "ringed.gds")
+    layout, top = read_gds(tmp_path / "ringed.gds")
+    well = region(layout, top, NWELL)
+
+    assert well.count() == 1
+    assert well.space_check(1270).is_empty() and well.notch_check(1270).is_empty()
+    assert [result.ok for result in check_rings(tmp_path / "ringed.gds", "sky130A")] == [True]
+
+
+def test_enclose_refuses_an_implant_too_close():
+    kit = get_kit("sky130A")
+    canvas = build(Transistor("mos_test", "nfet_01v8", 1.0, 0.15, 2)).canvas
+
+    with pytest.raises(ParameterError, match=r"psdm\.1") as refused:
+        enclose(canvas, kit, "ptap", "B", 0.27, 0.5)
+    print(refused.value)
+
+
+@pytest.mark.parametrize("kind, net, spacing, width", [
+    ("pwell", "RING", 0.5, 0.5),
+    ("ptap", "RING", 0.265, 0.5),
+    ("ntap", "RING", 0.5, 0.475),
+    ("ptap", "RING", 0.5, 0.502),
+    ("ptap", "my-net", 0.5, 0.5),
+], ids=["unknown_kind", "spacing_below_least", "ntap_width_below_least", "width_off_grid", "net_with_dash"])
+def test_enclose_refuses_bad_arguments(kind, net, spacing, width):
+    with pytest.raises(ParameterError) as refused:
+        enclose(poly_canvas(5.0, 5.0), get_kit("sky130A"), kind, net, spacing, width)
+    print(refused.value)
+
+
+def test_enclose_refuses_an_empty_canvas():
+    with pytest.raises(ParameterError, match="nothing to enclose"):
+        enclose(Canvas(get_kit("sky130A"), "empty"), get_kit("sky130A"), "ptap", "RING", 0.5, 0.5)

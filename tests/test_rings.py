@@ -295,6 +295,25 @@ def test_command_fails_when_nothing_is_marked(tmp_path, capsys):
     assert "no layout holds a guarded region" in capsys.readouterr().out
 
 
+def test_required_cell_without_marker_fails(tmp_path, capsys):
+    paths = [str(draw_ring(tmp_path / "good.gds")), str(draw_ring(tmp_path / "block.gds", marked=False))]
+
+    assert main(["--skip-unmarked", "--require", "block", *paths]) == 1
+    out = capsys.readouterr().out
+    assert "ring block FAIL" in out and "rings: 1 checked, 1 failed" in out
+
+
+def test_required_cell_with_good_ring_passes(tmp_path, capsys):
+    paths = [str(draw_ring(tmp_path / "good.gds")), str(draw_ring(tmp_path / "block.gds"))]
+
+    assert main(["--skip-unmarked", "--require", "block", *paths]) == 0
+    assert "rings: 2 checked, 0 failed" in capsys.readouterr().out
+
+
+def test_required_cell_that_is_missing_fails(tmp_path, capsys):
+    assert main(["--require", "block", str(draw_ring(tmp_path / "good.gds"))]) == 1
+
+
 def test_module_runs_as_a_command(tmp_path):
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     result = subprocess.run([sys.executable, "-m", "gossamer_charge.measure.rings", str(draw_ring(tmp_path / "gap.gds", gap=True))],

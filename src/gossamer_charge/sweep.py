@@ -2,14 +2,17 @@
 
 from __future__ import annotations
 
+import typing
 from pathlib import Path
 
 import yaml
 
 from .errors import ParameterError
-from .primitives import CapArray, CapGroup, GuardRing, MimCapacitor, TransmissionGate
+from .primitives import (CapArray, CapGroup, CurrentMirror, DifferentialPair, GuardRing, MimCapacitor, TransmissionGate,
+                         Transistor)
 
-SECTIONS = {"switches": TransmissionGate, "capacitors": MimCapacitor, "arrays": CapArray, "guard_rings": GuardRing}
+SECTIONS = {"switches": TransmissionGate, "capacitors": MimCapacitor, "arrays": CapArray, "guard_rings": GuardRing,
+            "transistors": Transistor, "diff_pairs": DifferentialPair, "mirrors": CurrentMirror}
 
 
 class _StrictLoader(yaml.SafeLoader):
@@ -33,6 +36,11 @@ def read_yaml(path: Path):
         return yaml.load(Path(path).read_text(), Loader=_StrictLoader)
     except (OSError, UnicodeDecodeError, yaml.YAMLError) as error:
         raise ParameterError(f"cannot read {path}: {error}") from None
+
+
+def _tuple_fields(record_type) -> set[str]:
+    hints = typing.get_type_hints(record_type)
+    return {name for name, hint in hints.items() if typing.get_origin(hint) is tuple}
 
 
 def load(path: Path) -> tuple[str, list]:
@@ -60,6 +68,10 @@ def load(path: Path) -> tuple[str, list]:
                     entry = dict(entry, groups=tuple(CapGroup(**group) for group in groups))
                 except TypeError as error:
                     raise ParameterError(f"{path}: array {entry.get('name')!r}: {error}") from None
+
+            # Turn YAML lists into the tuples that the records hold
+            tuples = _tuple_fields(record_type)
+            entry = {key: tuple(value) if key in tuples and isinstance(value, list) else value for key, value in entry.items()}
             try:
                 record = record_type(**entry)
             except TypeError as error:

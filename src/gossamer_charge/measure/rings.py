@@ -233,6 +233,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--skip-unmarked", action="store_true",
                         help="leave out layouts with no guarded region, and fail only when none has one")
+    parser.add_argument("--require", action="append", default=[], metavar="CELL",
+                        help="a cell that must hold a guarded region (repeat for more)")
     arguments = parser.parse_args(argv)
     try:
         kit = get_kit(arguments.kit)
@@ -243,11 +245,13 @@ def main(argv: list[str] | None = None) -> int:
 
     checked = failed = 0
     broken = False
+    guarded_cells = set()
     for path in arguments.layouts:
         try:
             if arguments.skip_unmarked and not has_marker(path, kit):
                 continue
             results = check_rings(path, kit)
+            guarded_cells.add(path.stem)
         except RingError as error:
             print(f"rings: {error}")
             broken = True
@@ -259,6 +263,10 @@ def main(argv: list[str] | None = None) -> int:
     if checked == 0 and not broken:
         print("rings: no layout holds a guarded region")
         broken = True
+    for cell in arguments.require:
+        if cell not in guarded_cells:
+            print(f"ring {cell} FAIL: the layout holds no guarded region, and it must have one")
+            failed += 1
     print(f"rings: {checked} checked, {failed} failed")
     if broken:
         return 2

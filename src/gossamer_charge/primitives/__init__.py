@@ -6,14 +6,18 @@ from pathlib import Path
 
 from ..errors import ParameterError
 from ..kits import Kit, get_kit
-from . import cap_array, guard_ring, mim, switch
+from . import cap_array, diff_pair, guard_ring, mim, mirror, mos, switch
 from .cap_array import CapArray, CapGroup
 from .common import Views
+from .diff_pair import DifferentialPair
 from .guard_ring import GuardRing
 from .mim import MimCapacitor
+from .mirror import CurrentMirror
+from .mos import Transistor
 from .switch import TransmissionGate
 
-MODULES = {MimCapacitor: mim, TransmissionGate: switch, CapArray: cap_array, GuardRing: guard_ring}
+MODULES = {MimCapacitor: mim, TransmissionGate: switch, CapArray: cap_array, GuardRing: guard_ring,
+           Transistor: mos, DifferentialPair: diff_pair, CurrentMirror: mirror}
 
 
 def build(params, kit: Kit | str = "sky130A", out: Path | None = None) -> Views:
@@ -29,4 +33,5 @@ def build(params, kit: Kit | str = "sky130A", out: Path | None = None) -> Views:
     return made
 
 
-__all__ = ["CapArray", "CapGroup", "GuardRing", "MimCapacitor", "TransmissionGate", "Views", "build"]
+__all__ = ["CapArray", "CapGroup", "CurrentMirror", "DifferentialPair", "GuardRing", "MimCapacitor", "TransmissionGate", "Transistor",
+           "Views", "build"]

@@ -26,6 +26,9 @@ The machine must provide the PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLa
 | unit MIM capacitor | `MimCapacitor` | TOP, BOT | cap_mim_m3_1 |
 | common-centroid capacitor array | `CapArray` of `CapGroup` | TOP_<group> for each group, each bottom net, the dummy net | cap_mim_m3_1 |
 | guard ring | `GuardRing` | RING | p+ tap in the substrate or n+ tap in an n-well |
+| MOS transistor | `Transistor` | D, G, S, B | nfet_01v8, pfet_01v8, nfet_01v8_lvt or pfet_01v8_lvt |
+| differential pair | `DifferentialPair` | INP, INN, OUTP, OUTN, TAIL, BULK | any one of the four |
+| current mirror | `CurrentMirror` | IN, OUT0, OUT1 and so on, RAIL | any one of the four |
 
 ```python
 from gossamer_charge.primitives import TransmissionGate, build
@@ -38,6 +41,12 @@ views = build(switch, "sky130A", out="build")
 `build` checks the whole record against the kit's rules before it draws anything, so an invalid record raises `ParameterError` and leaves no file behind. An unknown kit raises `KitError`. Widths of the switch are per finger, and every finger is its own gate stripe. The body ties sit inside the cell, with VSS on a p+ tap below the nmos row and VDD on an n+ tap in the n-well above the pmos row. Every port is a labelled met1 rail (met4 for TOP and met3 for BOT on the capacitor).
 
 The array places every group in whole columns, mirrored about the centre so that each group's centroid lies on the centre line, and single units (the sampling capacitors) in a centre column between dummies. A full ring of dummy units surrounds the array on its own net. Top plates leave each column on met5 and bottom plates on met2, all to buses of equal reach below the array, so each unit carries the same wiring. The guard ring marks the region it guards, and `make check-rings` checks from the GDS that every marked region is enclosed by a closed, contacted and labelled tap ring of the required width and spacing.
+
+The transistor, the differential pair and the current mirror are each one row of gate fingers. The body tap lies below the row, the gate bar between tap and row, and the met1 rails above it, where the pair also has its INN bar, contacted at both ends and strapped on met1. Every source or drain column reaches its own rail through one mcon, except the mirror's IN columns, which run down into the gate bar. Widths are per finger. The pair places its gates ABBA, ABBAABBA and so on, so both devices share one centroid, which needs an even number of fingers per side. Device A is gated by INP and drains to OUTN, and device B is gated by INN and drains to OUTP. A dummy gate at each end of the row shares A's outer drain and has its gate and far side on BULK, so it is an off device, and the schematic lists it too. The mirror's reference is diode-connected on IN, each output has a whole multiple of the reference's fingers, and the body is tied to RAIL. Its end dummies have every terminal on RAIL and are left out of the schematic, because LVS drops shorted devices.
+
+A pair or a mirror with `guard: true` is enclosed in a tap ring 0.5 um wide, 0.6 um outside the row's extent, and marked as guarded, so `make check-rings` checks it. The spacing keeps the ring's implant 0.38 um (nsdm.1, psdm.1) clear of the body tap's. The ring is on the cell's body net: BULK for the pair and RAIL for the mirror. An nmos cell gets a p+ ring, which joins the substrate that is the nmos body. A pmos cell gets an n+ ring, whose n-well is joined to the row's own well, so the ring is on BULK even when the pair's BULK is its own port. The schematic is the same with or without the ring. To ring another drawing, call `guard_ring.enclose(canvas, kit, kind, net, spacing, width)`, which draws the same ring as `GuardRing` around the canvas's extent.
+
+To place one of these cells in your own layout, build it and use `views.canvas`. Its `cell` is a `klayout.db.Cell` with the lower left corner of its rectangular extent at the origin, which you can copy or instantiate into another layout. Its `pins` hold one met1 box for each port, in the cell's own um, and a guarded cell has a second box for its body net on the ring. The guard marker is no kit layer, so `assembly.place` leaves it behind.
 
 The swept cells are listed in spec/primitives_sky130.yaml and, by the same names, in signoff/primitives_sky130.toml. The ratio bench there (`python -m gossamer_charge.measure.ratio`) measures each group's extracted capacitance with ngspice at every corner and prints the largest deviation from the requested ratio.
 
