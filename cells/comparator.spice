@@ -1,5 +1,6 @@
 * Comparator for the SKY130 modulator
 
+
 .subckt comparator_preamp INP INN CLK2 CLK2B IBIAS OUTP OUTN VDD VSS
 *.ipin INP
 *.ipin INN
@@ -10,128 +11,177 @@
 *.opin OUTN
 *.iopin VDD
 *.iopin VSS
-XBIASN_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBIASN_2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIRN_1 BIASP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBIASP_1 BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1_1 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1_2 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1_3 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1_4 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1_5 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1_6 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1_7 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1_8 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN1P_1 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_2 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_3 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_4 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_5 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_6 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_7 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_8 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_9 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_10 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_11 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_12 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_13 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_14 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_15 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1P_16 MIDP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_1 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_2 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_3 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_4 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_5 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_6 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_7 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_8 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_9 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_10 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_11 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_12 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_13 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_14 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_15 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XIN1N_16 MIDN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XLOAD1P_1 MIDP VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLOAD1N_1 MIDN VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCAP1P_1 VDD MIDP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCAP1N_1 VDD MIDN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTAIL2_1 TAIL2S BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL2_2 TAIL2S BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL2_3 TAIL2S BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL2_4 TAIL2S BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGATE2_1 TAIL2 CLK2 TAIL2S VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN2P_1 OUTP MIDP TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN2P_2 OUTP MIDP TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN2N_1 OUTN MIDN TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN2N_2 OUTN MIDN TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Bias from IBIAS
+XBIAS_DIODE_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBIAS_DIODE_2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBIAS_MIRROR BIASP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBIASP_DIODE_1 BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBIASP_DIODE_2 BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Gate bias of the first-stage loads
+XREPLICA_SOURCE_1 LOAD_GATE BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPLICA_SOURCE_2 LOAD_GATE BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPLICA_DIODE LOAD_GATE LOAD_GATE REPLICA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREPLICA_LOAD REPLICA LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* First stage
+XTAIL1_1 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_2 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_3 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_4 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_5 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_6 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_7 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_8 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_9 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_10 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_11 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_12 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_13 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_14 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_15 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL1_16 TAIL1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAIR1P_1 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_2 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_3 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_4 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_5 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_6 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_7 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_8 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_9 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_10 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_11 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_12 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_13 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_14 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_15 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1P_16 FIRSTP INP TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_1 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_2 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_3 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_4 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_5 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_6 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_7 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_8 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_9 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_10 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_11 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_12 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_13 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_14 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_15 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1N_16 FIRSTN INN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1D_1 FIRSTP TAIL1 TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPAIR1D_2 FIRSTP TAIL1 TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBALANCE1_1 FIRSTN TAIL1 TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBALANCE1_2 FIRSTN TAIL1 TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLOAD1P_1 FIRSTP LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD1P_2 FIRSTP LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD1P_3 FIRSTP LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD1P_4 FIRSTP LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD1N_1 FIRSTN LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD1N_2 FIRSTN LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD1N_3 FIRSTN LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD1N_4 FIRSTN LOAD_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCAP1P VDD FIRSTP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCAP1N VDD FIRSTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Second stage, on while CLK2 is low
+XTAIL2_1 SWITCH2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL2_2 SWITCH2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL2_3 SWITCH2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL2_4 SWITCH2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL2_5 SWITCH2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL2_6 SWITCH2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWITCH2 TAIL2 CLK2 SWITCH2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAIR2P_1 OUTP FIRSTP TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPAIR2P_2 OUTP FIRSTP TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPAIR2N_1 OUTN FIRSTN TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPAIR2N_2 OUTN FIRSTN TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLOAD2P_1 OUTP OUTP FOOT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLOAD2P_2 OUTP OUTP FOOT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLOAD2N_1 OUTN OUTN FOOT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLOAD2N_2 OUTN OUTN FOOT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCROSS2P_1 OUTP OUTN FOOT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XCROSS2N_1 OUTN OUTP FOOT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XFOOT2_1 FOOT2 CLK2B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCAP2P_1 VDD OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCAP2N_1 VDD OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPULLP_1 OUTP CLK2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPULLN_1 OUTN CLK2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCROSS2P OUTP OUTN FOOT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.85 L=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XCROSS2N OUTN OUTP FOOT2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.85 L=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XFOOT2 FOOT2 CLK2B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCAP2P VDD OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCAP2N VDD OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Outputs held at VDD while CLK2 is high
+XPULLP OUTP CLK2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPULLN OUTN CLK2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-.subckt comparator_latch INP INN CK OUTP OUTN VDD VSS
+
+.subckt comparator_latch INP INN CLK OUTP OUTN VDD VSS
 *.ipin INP
 *.ipin INN
-*.ipin CK
+*.ipin CLK
 *.opin OUTP
 *.opin OUTN
 *.iopin VDD
 *.iopin VSS
-XTAILL_1 FOOTL CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAILL_2 FOOTL CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINLP_1 DIP INP FOOTL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINLP_2 DIP INP FOOTL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINLN_1 DIN INN FOOTL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINLN_2 DIN INN FOOTL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCRNP_1 OUTN OUTP DIP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCRNN_1 OUTP OUTN DIN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCRPP_1 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCRPN_1 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSOP_1 OUTN CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRSON_1 OUTP CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRSIP_1 DIP CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRSIN_1 DIN CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Evaluation while CLK is high
+XTAIL_1 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL_2 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAIRP_1 INNERP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAIRP_2 INNERP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAIRN_1 INNERN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAIRN_2 INNERN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCROSSNP OUTN OUTP INNERP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCROSSNN OUTP OUTN INNERN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCROSSPP OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCROSSPN OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Reset to VDD while CLK is low
+XRESETP OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRESETN OUTP CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRESET_INNERP INNERP CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRESET_INNERN INNERN CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-.subckt comparator_sr SB RB RST Y YB VDD VSS
-*.ipin SB
-*.ipin RB
+
+.subckt comparator_sr SETB RESETB RST Y YB VDD VSS
+*.ipin SETB
+*.ipin RESETB
 *.ipin RST
 *.opin Y
 *.opin YB
 *.iopin VDD
 *.iopin VSS
-XYPS_1 Y SB YRP VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYPB_1 Y YB YRP VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYPR_1 YRP RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYNS_1 Y SB YNM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYNB_1 YNM YB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XYNR_1 Y RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBPR_1 YB RB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBPY_1 YB Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBNR_1 YB RB BNM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBNY_1 BNM Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* NAND of SETB and YB, forced low by RST
+XY_SET_P Y SETB Y_PULL VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XY_HOLD_P Y YB Y_PULL VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XY_RST_P Y_PULL RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XY_SET_N Y SETB Y_STACK VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XY_HOLD_N Y_STACK YB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XY_RST_N Y RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* NAND of RESETB and Y
+XYB_RESET_P YB RESETB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XYB_HOLD_P YB Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XYB_RESET_N YB RESETB YB_STACK VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XYB_HOLD_N YB_STACK Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
+
 
 .subckt comparator_inv A Y VDD VSS
 *.ipin A
 *.opin Y
 *.iopin VDD
 *.iopin VSS
-XP_1 Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN_1 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Inverter
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
+
 
 .subckt comparator INP INN CLK1 CLK2 RST IBIAS Y YB VDD VSS
 *.ipin INP
@@ -144,13 +194,21 @@ XN_1 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.
 *.opin YB
 *.iopin VDD
 *.iopin VSS
-XPRE INP INN CLK2 CLK2B IBIAS PREP PREN VDD VSS comparator_preamp
-XLATCH PREP PREN CLK1B LATP LATN VDD VSS comparator_latch
-XBUFP1 LATP LATPB VDD VSS comparator_inv
-XBUFP2 LATPB RESETB VDD VSS comparator_inv
-XBUFN1 LATN LATNB VDD VSS comparator_inv
-XBUFN2 LATNB SETB VDD VSS comparator_inv
+
+* Clock inversion
+XCLK1_INV CLK1 CLK1B VDD VSS comparator_inv
+XCLK2_INV CLK2 CLK2B VDD VSS comparator_inv
+
+* Preamplifier and StrongARM latch
+XPREAMP INP INN CLK2 CLK2B IBIAS PREAMPP PREAMPN VDD VSS comparator_preamp
+XLATCH PREAMPP PREAMPN CLK1B LATCHP LATCHN VDD VSS comparator_latch
+
+* Buffers that give both latch outputs the same load
+XBUFP1 LATCHP LATCHP_B VDD VSS comparator_inv
+XBUFP2 LATCHP_B RESETB VDD VSS comparator_inv
+XBUFN1 LATCHN LATCHN_B VDD VSS comparator_inv
+XBUFN2 LATCHN_B SETB VDD VSS comparator_inv
+
+* Output hold
 XSR SETB RESETB RST Y YB VDD VSS comparator_sr
-XINV1 CLK1 CLK1B VDD VSS comparator_inv
-XINV2 CLK2 CLK2B VDD VSS comparator_inv
 .ends

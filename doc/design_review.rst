@@ -11,10 +11,12 @@ whether that cover exists today.
 At present the project contains the transmission-gate switch and the unit MIM
 capacitor primitives (SPICE, GDS and LEF), signed off for DRC, LVS, extraction
 and LEF by ``signoff`` on a sweep of thirteen switches and five MIMs, the
-common-centroid capacitor array and the guard ring, unit tests, the behavioural
-model and the design study. The comparator, the clock generator, the modulator
-top, its benches and the planted faults are not built yet, so most covers below
-are still missing.
+common-centroid capacitor array, the guard ring, the transistor, differential
+pair and current mirror, unit tests, the behavioural model, the design study,
+and the comparator (schematic, layout drawn from it and signed off for DRC, LVS
+and extraction, and its testbenches). The clock generator, the modulator top,
+its benches and three of the four planted faults are not built yet, so most
+covers below are still missing.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +151,11 @@ are still missing.
        90 uVrms (82.1 dB, ``python studies/comparator_noise.py``), finds 79.6 dB
        as the least of 30 mismatch seeds at 0.047 % (``python
        studies/mismatch.py``), and keeps VCM = 0.7 V, because the 0.9 V option
-       gains only 2.3 dB and its nodes pass VDD + 0.2 V below 1.8 V. The row
-       waits for the comparator and the modulator top.
+       gains only 2.3 dB and its nodes pass VDD + 0.2 V below 1.8 V. The
+       comparator meets the 90 uVrms target on the schematic (75.8 uVrms at
+       ff_hot, ``python studies/comparator.py``) and on its extracted layout
+       (``python studies/comparator.py --extracted``). The row waits for the
+       modulator top.
    * - R10
      - A single bottom plate for the whole array cannot serve C_S, whose
        bottom plate is switched between the DAC and VCM.
@@ -173,8 +178,12 @@ are still missing.
      - Partly exists. The design study sizes every switch at ss_cold with the
        extracted C_S at the capacitor-high corner (244.7 fF) and a window that
        leaves 6 ns for the comparator and DAC, which gives 5.2e-7 on the
-       sampling event (``python studies/switch_sizing.py``). The settle bench
-       waits for the modulator top.
+       sampling event (``python studies/switch_sizing.py``). The comparator
+       decides a 10 uV input in 2.19 ns at ss_cold on the schematic, inside the
+       6 ns assumed (``python studies/comparator.py``), but its extracted
+       layout decides every 10 uV input the same way, so the delay on the
+       layout is not known yet (``python studies/comparator.py --extracted``).
+       The settle bench waits for the modulator top.
    * - R12
      - About ten transistor-level runs of 32 to 64 periods take 60 to 120
        CPU-minutes, which fits the 60-minute CI limit only if they run in
@@ -183,8 +192,9 @@ are still missing.
      - The CI time is measured and written in every closing note, and the
        windows stay short.
      - closing notes
-     - Not covered yet. Only the first closing note gives a CI time, and no
-       transistor-level bench runs in CI yet.
+     - Partly covered. Every closing note gives its CI time (under 4 minutes
+       so far). No transistor-level bench of the modulator runs in CI yet, and
+       the comparator's testbenches run outside CI through their study.
    * - R13
      - The sndr bench does not measure the input switch's signal-dependent
        injection. Its pfet (about 2 um x 0.35 um, 5.6 fF) puts about half its

@@ -63,17 +63,22 @@ def run_bench(bench: str, corner: str, vdd: float, names: list[str]) -> dict[str
         raise BenchError(f"{command} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
 
     # Read the deck's own log, since signoff shortens what it prints
-    log = run_folder(bench, corner, vdd) / "run.log"
+    try:
+        return read_log(run_folder(bench, corner, vdd) / "run.log", names)
+    except BenchError as error:
+        raise BenchError(f"{command}: {error}") from None
+
+
+def read_log(log: Path, names: list[str]) -> dict[str, float]:
+    """The named figures of one run log, or BenchError if ngspice failed or a figure is missing."""
     text = log.read_text()
     errors = [line.strip() for line in text.splitlines() if ERROR.match(line)]
     if errors:
-        raise BenchError(f"{command}: ngspice reported {errors[0]!r} in {log}")
-
+        raise BenchError(f"ngspice reported {errors[0]!r} in {log}")
     figures = parse_figures(text)
     missing = [name for name in names if not math.isfinite(figures.get(name, math.nan))]
     if missing:
-        raise BenchError(f"{command} printed no number for {', '.join(missing[:5])} "
-                         f"({len(missing)} of {len(names)} figures); see {log}")
+        raise BenchError(f"{log} holds no number for {', '.join(missing[:5])} ({len(missing)} of {len(names)} figures)")
     return {name: figures[name] for name in names}
 
 

@@ -8,7 +8,7 @@ import pytest
 from gossamer_charge import ParameterError
 from gossamer_charge.kits import get_kit
 from gossamer_charge.measure.rings import check_rings
-from gossamer_charge.modulator.comparator_layout import PORT_ORDER, draw, flatten, group, main, units
+from gossamer_charge.modulator.comparator_layout import PORT_ORDER, draw, flatten, group, main, paired_order, partner, units
 
 CASES = Path(__file__).parent / "cases" / "comparator"
 SHAPES = (CASES / "shapes.spice").read_text()
@@ -89,3 +89,19 @@ def test_block_is_ringed_and_labelled(tmp_path):
 
 def test_missing_schematic_exits_with_two(tmp_path):
     assert main([str(tmp_path / "absent.spice"), "--out", str(tmp_path)]) == 2
+
+
+def test_pair_partners_are_found_by_name():
+    nets = {"FIRSTP", "FIRSTN", "latchp_b", "latchn_b", "INP", "INN", "biasp", "Y", "YB"}
+    assert partner("FIRSTP", nets) == "FIRSTN" and partner("FIRSTN", nets) == "FIRSTP"
+    assert partner("latchn_b", nets) == "latchp_b" and partner("latchp_b", nets) == "latchn_b"
+    assert partner("INN", nets) == "INP"
+    assert partner("biasp", nets) is None
+    assert partner("Y", nets) is None
+
+
+def test_pairs_are_ordered_side_by_side_whatever_the_input_order():
+    nets = {"ap", "zz", "an", "mid"}
+    assert paired_order(nets, nets) == ["an", "ap", "mid", "zz"]
+    assert paired_order({"zz", "ap", "mid", "an"}, nets) == ["an", "ap", "mid", "zz"]
+    assert paired_order({"ap", "zz"}, nets) == ["ap", "zz"]

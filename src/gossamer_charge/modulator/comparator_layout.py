@@ -248,12 +248,19 @@ def draw(text: str, kit: Kit) -> Canvas:
     rows = _rows(made)
 
     # Find each row's channel nets from a trial placement at y = 0
-    heights, up_nets, down_nets = [], [], []
+    heights, up_nets, down_nets, trials = [], [], [], []
     for members in rows:
         trial = _row(None, members, 0.0)
         heights.append(max(box[3] for box in trial[0]))
-        up_nets.append({stub.net for stub in trial[1] if stub.up})
-        down_nets.append({stub.net for stub in trial[1] if not stub.up})
+        trials.append(trial[1])
+    everything = {stub.net for found in trials for stub in found}
+
+    def with_partners(nets: set[str]) -> set[str]:
+        return nets | {partner(net, everything) for net in nets} - {None}
+
+    for found in trials:
+        up_nets.append(with_partners({stub.net for stub in found if stub.up}))
+        down_nets.append(with_partners({stub.net for stub in found if not stub.up}))
 
     y = 0.0
     for index, members in enumerate(rows):
@@ -263,14 +270,14 @@ def draw(text: str, kit: Kit) -> Canvas:
         following = down_nets[index + 1] if index + 1 < len(rows) else set()
         y += heights[index] + 4 * CHANNEL_MARGIN + TRACK_PITCH * (len(up_nets[index]) + len(following)) + 1.0
 
-    # Give every net a track in each channel it reaches
+    # Give every net a track in each channel it reaches, and its pair partner a track of the same reach beside it
     channels: dict[tuple[int, bool], list[_Stub]] = {}
     for row, stub in stubs:
         channels.setdefault((row, stub.up), []).append(stub)
     reach: dict[str, set] = {}
     tracks: dict[tuple[int, bool], dict[str, float]] = {}
     for (row, up), members in channels.items():
-        nets = sorted({stub.net for stub in members})
+        nets = paired_order(with_partners({stub.net for stub in members}), everything)
         _, low, _, high = row_boxes[row]
         base = high + CHANNEL_MARGIN if up else low - CHANNEL_MARGIN
         step = TRACK_PITCH if up else -TRACK_PITCH
@@ -286,7 +293,9 @@ def draw(text: str, kit: Kit) -> Canvas:
 
     # Trunks on met4 to the right of every row, for nets in several channels and for the ports
     right = max(box[2] for box in row_boxes) + 2.0
-    trunked = sorted(net for net in reach if len(reach[net]) > 1 or net in PORT_ORDER)
+    trunked = paired_order({net for net in reach if len(reach[net]) > 1 or net in PORT_ORDER
+                            or (partner(net, everything) in reach and len(reach[partner(net, everything)]) > 1)},
+                           everything)
     missing = [port for port in PORT_ORDER if port not in reach]
     if missing:
         raise ParameterError(f"the schematic leaves ports unconnected to any device: {', '.join(missing)}")
@@ -307,7 +316,8 @@ def draw(text: str, kit: Kit) -> Canvas:
             canvas.cut_array("via2", stub.x - 0.1, track_y - 0.1, stub.x + 0.1, track_y + 0.1, kit.rule("via2.1a"),
                              kit.rule("via2.2"))
         for net, track_y in tracks[row, up].items():
-            xs = [stub.x for stub in members if stub.net == net]
+            other = partner(net, everything)
+            xs = [stub.x for stub in members if stub.net in (net, other)]
             end = trunk_x.get(net, max(xs))
             canvas.rect("met3", min(xs) - 0.25, track_y - TRACK / 2, end + 0.25, track_y + TRACK / 2)
             if net in trunk_x:
@@ -315,7 +325,8 @@ def draw(text: str, kit: Kit) -> Canvas:
                                  kit.rule("via3.2"))
     label_top = max(y for placed_tracks in tracks.values() for y in placed_tracks.values()) + 2.0
     for net, x in trunk_x.items():
-        ys = [tracks[key][net] for key in reach[net]]
+        other = partner(net, everything)
+        ys = [tracks[key][name] for name in (net, other) if name in trunk_x for key in reach[name]]
         low, high = min(ys) - TRUNK / 2, max(ys) + TRUNK / 2
         if net in PORT_ORDER:
             high = label_top
@@ -357,6 +368,30 @@ def _stubs(unit: Unit, placed: Placed) -> list[_Stub]:
                 x = placed.box[2] + PAD_SPACE + PAD / 2 + step * PAD_STEP
             found.append(_Stub(unit.nets[pin.net], x, (pin.box[1] + pin.box[3]) / 2, up, pin.box))
     return found
+
+
+def partner(net: str, nets: set[str]) -> str | None:
+    """The other net of a differential pair by its name (FIRSTP and FIRSTN, LATCHP_B and LATCHN_B, INP and INN)."""
+    for ours, theirs in (("p", "n"), ("n", "p"), ("P", "N"), ("N", "P")):
+        for tail in ("", "_b"):
+            if net.endswith(ours + tail):
+                other = net[:len(net) - len(ours + tail)] + theirs + tail
+                if other in nets and other != net:
+                    return other
+    return None
+
+
+def paired_order(nets: set[str], everything: set[str]) -> list[str]:
+    """Nets in name order, each pair next to each other."""
+    order: list[str] = []
+    for net in sorted(nets):
+        if net in order:
+            continue
+        order.append(net)
+        other = partner(net, everything)
+        if other in nets and other not in order:
+            order.append(other)
+    return order
 
 
 def _row(canvas: Canvas | None, members: list[Unit], y: float) -> tuple[list[tuple], list[_Stub]]:

@@ -10,7 +10,7 @@ from ..kits import Kit
 from ..layout import Canvas
 from ..netlist import Device, Subcircuit
 from .common import Views, check_types
-from .mos import DEVICES, Row, body_use, check_device, draw_row, guard, guard_name
+from .mos import DEVICES, Row, body_use, check_device, draw_cell, guard_name
 
 MOST_FINGERS = 16
 PORTS = ("INP", "INN", "OUTP", "OUTN", "TAIL", "BULK")
@@ -85,12 +85,7 @@ def row(params: DifferentialPair) -> Row:
 
 
 def draw(params: DifferentialPair, kit: Kit) -> Canvas:
-    canvas = Canvas(kit, params.name)
-    draw_row(canvas, kit, row(params))
-    if params.guard:
-        return guard(canvas, kit, params.device, "BULK")
-    canvas.to_origin()
-    return canvas
+    return draw_cell(params.name, kit, row(params), params.device, "BULK", params.guard)
 
 
 def views(params: DifferentialPair, kit: Kit) -> Views:

@@ -250,11 +250,18 @@ def body_use(device: str) -> str:
     return "POWER" if device.startswith("p") else "GROUND"
 
 
-def draw(params: Transistor, kit: Kit) -> Canvas:
-    canvas = Canvas(kit, params.name)
-    draw_row(canvas, kit, row(params))
+def draw_cell(name: str, kit: Kit, drawn: Row, device: str, body: str, guarded: bool) -> Canvas:
+    """One row as a cell at the origin, enclosed in its guard ring on the body net when asked."""
+    canvas = Canvas(kit, name)
+    draw_row(canvas, kit, drawn)
+    if guarded:
+        return guard(canvas, kit, device, body)
     canvas.to_origin()
     return canvas
+
+
+def draw(params: Transistor, kit: Kit) -> Canvas:
+    return draw_cell(params.name, kit, row(params), params.device, "B", False)
 
 
 def views(params: Transistor, kit: Kit) -> Views:

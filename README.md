@@ -64,6 +64,10 @@ print(amplitude_sweep([values]).peak_db)
 
 The scripts in studies/ reproduce the paper's loop studies and size the design. Run them from the repository root after `make views`; each writes its table under doc/results. doc/design_study.md and doc/paper_reproduction.md summarise them, and spec/modulator_sky130.yaml holds the chosen operating point and design values.
 
+## Comparator
+
+The comparator's schematic is written by hand in cells/comparator.spice (preamplifier, StrongARM latch and SR latch). `make views` draws its layout from that netlist with `python -m gossamer_charge.modulator.comparator_layout`: the fingers of each device become one transistor cell, a pair named STEMp and STEMn with dummies STEMd becomes a differential pair, and a diode with the devices on its gate becomes a current mirror. The cells are placed in nmos and pmos rows, wired by met2 stubs to met3 tracks in a channel above and below each row and by met4 trunks on the right, and ringed by a p+ guard ring on VSS. The ports are labelled on their met4 trunks. signoff/modulator_sky130.toml signs the comparator off and runs its testbenches.
+
 ## Layout of the repository
 
 | path | contents |
@@ -74,6 +78,7 @@ The scripts in studies/ reproduce the paper's loop studies and size the design. 
 | src/gossamer_charge/modulator | behavioural model, closed forms, the conventional loop and the specification records |
 | src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check |
 | spec | parameter sweeps and the modulator's operating point and design values |
+| cells | hand-written schematics of blocks (the comparator) |
 | benches | ngspice testbenches run through `signoff sim` |
 | studies | scripts of the design study and the paper's studies |
 | signoff | sign-off configurations, the locked limits (copied from the shared lock, never edited) and pending |
