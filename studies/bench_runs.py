@@ -95,3 +95,7 @@ def run_script(main) -> None:
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def signoff_version() -> str:
+    return subprocess.run(["signoff", "--version"], capture_output=True, text=True, check=True).stdout.strip()

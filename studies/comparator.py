@@ -7,7 +7,7 @@ import sys
 from collections.abc import Callable
 from pathlib import Path
 
-from bench_runs import ROOT, BenchError, read_log, run_script, source_state, write_report
+from bench_runs import ROOT, BenchError, read_log, run_script, signoff_version, source_state, write_report
 
 CONFIG = "signoff/modulator_sky130.toml"
 # Schematic runs by default; choose(True) runs the same testbenches on the extracted layout
@@ -121,7 +121,7 @@ def flag(value: float) -> str:
 
 
 def main() -> int:
-    version = subprocess.run(["signoff", "--version"], capture_output=True, text=True, check=True).stdout.strip()
+    version = signoff_version()
 
     # Run the nominal schematic at every corner
     nominal_command, nominal = simulate(list(BENCHES), CORNERS, "nominal")

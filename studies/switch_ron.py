@@ -1,9 +1,8 @@
 """Switch on-resistance over the node voltage"""
 
-import subprocess
 from pathlib import Path
 
-from bench_runs import CONFIG, ROOT, run_bench, run_script, source_state, write_report
+from bench_runs import CONFIG, ROOT, run_bench, run_script, signoff_version, source_state, write_report
 
 COMMAND = "python studies/switch_ron.py"
 BENCH = "switch_ron"
@@ -55,7 +54,7 @@ def main() -> int:
     results = {}
     for corner, vdd in columns:
         results[corner, vdd] = run_bench(BENCH, corner, vdd, names)
-    version = subprocess.run(["signoff", "--version"], capture_output=True, text=True, check=True).stdout.strip()
+    version = signoff_version()
 
     lines = [f"Made by `{COMMAND}` (working tree {source_state()}, {version}).", "",
              "# Transmission-gate on-resistance on SKY130", "",

@@ -2,10 +2,9 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from bench_runs import CONFIG, ROOT, BenchError, run_bench, run_folder, run_script, source_state, write_report
+from bench_runs import CONFIG, ROOT, BenchError, run_bench, run_folder, run_script, signoff_version, source_state, write_report
 
 COMMAND = "python studies/switch_settling.py"
 BENCH = "switch_settling"
@@ -59,7 +58,7 @@ def main() -> int:
 
     # Run both corners
     results = {corner: run_bench(BENCH, corner, VDD, names) for corner in CORNERS}
-    version = subprocess.run(["signoff", "--version"], capture_output=True, text=True, check=True).stdout.strip()
+    version = signoff_version()
     latest_ppm_ns = max(figure(values, "time_ppm", pair) for values in results.values() for pair in PAIRS) * 1e9
 
     lines = [f"Made by `{COMMAND}` (working tree {source_state()}, {version}).", "",

@@ -38,12 +38,16 @@ def ids(records):
     return [record.name for record in records]
 
 
-@pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    out = tmp_path_factory.mktemp("views")
-    for record in SINGLE_CELLS:
+def build_all(tmp_path_factory, folder, records):
+    out = tmp_path_factory.mktemp(folder)
+    for record in records:
         build(record, KIT_NAME, out=out)
     return out
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    return build_all(tmp_path_factory, "views", SINGLE_CELLS)
 
 
 # SPICE reading
@@ -309,3 +313,29 @@ def test_views_match_written_files(tmp_path):
 
     assert (tmp_path / "spice" / f"{record.name}.spice").read_text() == views.spice
     assert (tmp_path / "lef" / f"{record.name}.lef").read_text() == views.lef
+
+
+# Views common to every other swept cell: arrays, rings, transistors, pairs and mirrors
+
+OTHER_CELLS = [record for record in RECORDS if record not in SINGLE_CELLS]
+
+
+@pytest.fixture(scope="module")
+def other_library(tmp_path_factory):
+    return build_all(tmp_path_factory, "other_views", OTHER_CELLS)
+
+
+@pytest.mark.parametrize("record", OTHER_CELLS, ids=ids(OTHER_CELLS))
+def test_every_cell_has_its_views_at_the_origin(record, other_library):
+    spice = (other_library / "spice" / f"{record.name}.spice").read_text()
+    ports = next(line.split()[2:] for line in spice.splitlines() if line.lower().startswith(".subckt"))
+    assert not [line for line in spice.splitlines() if re.search(r"\sm\s*=", line, re.IGNORECASE)]
+
+    _, top = read_gds(other_library / "gds" / f"{record.name}.gds")
+    extent = top.bbox()
+    assert (extent.left, extent.bottom) == (0, 0)
+
+    macro = read_lef((other_library / "lef" / f"{record.name}.lef").read_text())
+    assert macro["name"] == record.name and macro["class"] == "BLOCK"
+    assert sorted(macro["pins"]) == sorted(ports)
+    assert macro["size"] == pytest.approx((extent.width() / 1000, extent.height() / 1000), abs=1e-9)

@@ -11,7 +11,7 @@ from pathlib import Path
 from ..errors import KitError, ParameterError
 from ..kits import Kit, get_kit
 from ..layout import Canvas, lef_text
-from ..layout.assembly import Placed, place
+from ..layout.assembly import place, placement
 from ..primitives.guard_ring import draw_ring, guard_text, guarded_region, mark
 from ..primitives import build
 from ..primitives.diff_pair import DifferentialPair
@@ -343,7 +343,7 @@ def draw(text: str, kit: Kit) -> Canvas:
     return canvas
 
 
-def _stubs(unit: Unit, placed: Placed) -> list[_Stub]:
+def _stubs(unit: Unit, placed) -> list[_Stub]:
     """Pins below the middle of the cell go down and the others up. A rail thick enough for a via lands inside
     the cell, each at its own x; a thin rail is carried out to a pad beside the cell, alternating sides so that
     rails next to each other never share a side."""
@@ -401,11 +401,7 @@ def _row(canvas: Canvas | None, members: list[Unit], y: float) -> tuple[list[tup
         if canvas is not None:
             placed = place(canvas, unit.canvas, x, y, name=unit.name)
         else:
-            extent = unit.canvas.extent()
-            width, height = extent.width() / 1000, extent.height() / 1000
-            pins = tuple(dataclasses.replace(pin, box=(pin.box[0] + x, pin.box[1] + y, pin.box[2] + x, pin.box[3] + y))
-                         for pin in unit.canvas.pins)
-            placed = Placed(unit.name, pins, (x, y, x + width, y + height))
+            placed = placement(unit.canvas, x, y, name=unit.name)
         boxes.append(placed.box)
         found += _stubs(unit, placed)
         x = placed.box[2] + CELL_GAP
