@@ -20,7 +20,7 @@ setup: $(VENV)/installed
 
 views: $(VENV)/installed
 	$(PY) -m gossamer_charge.views $(SWEEPS) --out build
-	$(PY) -m gossamer_charge.modulator.comparator_layout cells/comparator.spice --out build
+	$(PY) -m gossamer_charge.blocks.comparator_layout cells/comparator.spice --out build
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -8,7 +8,7 @@ import pytest
 from gossamer_charge import ParameterError
 from gossamer_charge.kits import get_kit
 from gossamer_charge.measure.rings import check_rings
-from gossamer_charge.modulator.comparator_layout import PORT_ORDER, draw, flatten, group, main, paired_order, partner, units
+from gossamer_charge.blocks.comparator_layout import PORT_ORDER, draw, flatten, group, main, paired_order, partner, units
 
 CASES = Path(__file__).parent / "cases" / "comparator"
 SHAPES = (CASES / "shapes.spice").read_text()

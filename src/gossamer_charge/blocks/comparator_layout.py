@@ -409,7 +409,7 @@ def _row(canvas: Canvas | None, members: list[Unit], y: float) -> tuple[list[tup
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m gossamer_charge.modulator.comparator_layout")
+    parser = argparse.ArgumentParser(prog="python -m gossamer_charge.blocks.comparator_layout")
     parser.add_argument("schematic", type=Path)
     parser.add_argument("--out", type=Path, default=Path("build"))
     parser.add_argument("--kit", default="sky130A")

@@ -1,0 +1,1 @@
+"""Generators of the modulator's blocks."""

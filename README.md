@@ -66,7 +66,7 @@ The scripts in studies/ reproduce the paper's loop studies and size the design. 
 
 ## Comparator
 
-The comparator's schematic is written by hand in cells/comparator.spice (preamplifier, StrongARM latch and SR latch). `make views` draws its layout from that netlist with `python -m gossamer_charge.modulator.comparator_layout`: the fingers of each device become one transistor cell, a pair named STEMp and STEMn with dummies STEMd becomes a differential pair, and a diode with the devices on its gate becomes a current mirror. The cells are placed in nmos and pmos rows, wired by met2 stubs to met3 tracks in a channel above and below each row and by met4 trunks on the right, and ringed by a p+ guard ring on VSS. The ports are labelled on their met4 trunks. signoff/modulator_sky130.toml signs the comparator off and runs its testbenches.
+The comparator's schematic is written by hand in cells/comparator.spice (preamplifier, StrongARM latch and SR latch). `make views` draws its layout from that netlist with `python -m gossamer_charge.blocks.comparator_layout`: the fingers of each device become one transistor cell, a pair named STEMp and STEMn with dummies STEMd becomes a differential pair, and a diode with the devices on its gate becomes a current mirror. The cells are placed in nmos and pmos rows, wired by met2 stubs to met3 tracks in a channel above and below each row and by met4 trunks on the right, and ringed by a p+ guard ring on VSS. The ports are labelled on their met4 trunks. signoff/modulator_sky130.toml signs the comparator off and runs its testbenches.
 
 ## Layout of the repository
 

@@ -94,7 +94,7 @@ The top cell uses comparator_inv six times: XCLK1_INV and XCLK2_INV make CLK1B a
 
 ## Pairs and mirrors for the layout
 
-The devices below are meant for the differential pair and current mirror primitives. The comparator layout generator (`python -m gossamer_charge.modulator.comparator_layout`) finds them by these names and draws every other device as a single transistor.
+The devices below are meant for the differential pair and current mirror primitives. The comparator layout generator (`python -m gossamer_charge.blocks.comparator_layout`) finds them by these names and draws every other device as a single transistor.
 
 | group | primitive | devices | notes |
 |---|---|---|---|
