@@ -23,7 +23,7 @@ xdut inp inn clk1 clk2 rst ibias y yb vdd 0 comparator
 * Operating point
 op
 let supply_ua = -i(vpower) / 1u
-let first_cm = v(xdut.xpreamp.firstp)
+let first_cm = v(xdut.firstp)
 let output_cm = v(xdut.preampp)
 echo "supply_static_ua = $&supply_ua"
 echo "first_stage_cm_v = $&first_cm"
@@ -32,7 +32,7 @@ echo "output_cm_v = $&output_cm"
 * Gain and bandwidth
 ac dec 50 1k 10g
 let gain = db(v(xdut.preampp) - v(xdut.preampn))
-let first_gain = db(v(xdut.xpreamp.firstp) - v(xdut.xpreamp.firstn))
+let first_gain = db(v(xdut.firstp) - v(xdut.firstn))
 meas ac gain_db find gain at=1k
 meas ac first_stage_gain_db find first_gain at=1k
 let corner_level = gain_db - 3

@@ -7,7 +7,6 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from collections.abc import Mapping, Sequence
@@ -15,18 +14,13 @@ from pathlib import Path
 
 import yaml
 
+from . import ngspice
+from .ngspice import spice_number
+
 FREQUENCY = 1e6
 DUMMY_NET = "DUMMY"
-NGSPICE_MINUTES = 10
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa]?)[a-z]*")
 CARDS = {".include", ".inc", ".lib", ".param", ".option", ".options", ".end", ".global"}
-NGSPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|no such (device|vector)|"
-    r"unknown subckt|could not find|unable to open|too (few|many) parameters",
-    re.IGNORECASE | re.MULTILINE,
-)
 CAPACITANCE = re.compile(r"^cap_(\d+)\s*=\s*(\S+)", re.MULTILINE)
 
 
@@ -89,13 +83,6 @@ class Subckt:
 class GroupRatio:
     ratio: float
     error_pct: float
-
-
-def spice_number(word: str) -> float | None:
-    match = NUMBER.fullmatch(word.lower())
-    if not match:
-        return None
-    return float(match[1]) * SCALES[match[2]]
 
 
 # Sweep
@@ -274,24 +261,13 @@ def measure_capacitances(cell: str, ports: Sequence[str], pairs: Sequence[tuple[
     log = folder / f"ratio_{cell}.log"
     deck.write_text(build_deck(cell, ports, pairs, netlist, header, frequency))
 
-    # Run ngspice on one thread
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    # Run ngspice and refuse any error
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=NGSPICE_MINUTES * 60)
-    except FileNotFoundError:
-        raise RatioError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RatioError(f"ngspice on {cell} ran longer than {NGSPICE_MINUTES} minutes") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
+        output = ngspice.run(deck, log, cell)
+    except ngspice.SimulationError as error:
+        raise RatioError(str(error)) from None
 
-    # Refuse any error and any missing or unphysical value
-    if done.returncode != 0:
-        raise RatioError(f"ngspice on {cell} exited with {done.returncode} (log {log})")
-    if failed := NGSPICE_ERROR.search(output):
-        line = output[output.rfind("\n", 0, failed.start()) + 1 :].split("\n", 1)[0].strip()
-        raise RatioError(f"ngspice on {cell} reported '{line[:120]}' (log {log})")
+    # Refuse any missing or unphysical value
     found = {int(index): spice_number(value) for index, value in CAPACITANCE.findall(output)}
     values = [found.get(index) for index in range(len(pairs))]
     for (drive, sense), value in zip(pairs, values):

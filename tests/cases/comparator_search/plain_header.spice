@@ -1,0 +1,2 @@
+* Supply of the fake comparator
+.param vdd=1.8
