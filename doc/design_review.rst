@@ -2,9 +2,11 @@ Design review
 =============
 
 This table is the project's own record of every failing case that the reviews of
-the plan found. Rows R1 to R12 come from the design review of the plan, and R13
-comes from the second review of the plan, which was a reading of the plan with
-nothing simulated. Each row gives the case, its severity, the fix that was made
+the plan found. Rows R1 to R12 come from the design review of the plan. R13 comes
+from the second review of the plan, which was a reading of the plan with nothing
+simulated. R14 and R17 come from the review of the switch control and the
+extracted comparator, R14 from measurements on the comparator's extracted netlist
+and R17 from transients of its schematic. Each row gives the case, its severity, the fix that was made
 in the plan or the reason for making none, the test or run that covers it, and
 whether that cover exists today.
 
@@ -13,8 +15,8 @@ capacitor primitives (SPICE, GDS and LEF), signed off for DRC, LVS, extraction
 and LEF by ``signoff`` on a sweep of thirteen switches and five MIMs, the
 common-centroid capacitor array, the guard ring, the transistor, differential
 pair and current mirror, unit tests, the behavioural model, the design study,
-and the comparator (schematic, layout drawn from it and signed off for DRC, LVS
-and extraction, and its testbenches). The clock generator, the modulator top,
+and the comparator (schematic, mirror-symmetric layout drawn from it, signed off
+for DRC, LVS and extraction, and six specification rows on its extracted layout). The clock generator, the modulator top,
 its benches and three of the four planted faults are not built yet, so most
 covers below are still missing.
 
@@ -152,10 +154,10 @@ covers below are still missing.
        as the least of 30 mismatch seeds at 0.047 % (``python
        studies/mismatch.py``), and keeps VCM = 0.7 V, because the 0.9 V option
        gains only 2.3 dB and its nodes pass VDD + 0.2 V below 1.8 V. The
-       comparator meets the 90 uVrms target on the schematic (75.8 uVrms at
-       ff_hot, ``python studies/comparator.py``) and on its extracted layout
-       (``python studies/comparator.py --extracted``). The row waits for the
-       modulator top.
+       comparator meets the 90 uVrms target on its extracted layout at every
+       corner in the comparator_noise row of ``signoff run
+       signoff/modulator_sky130.toml`` (52.5 uVrms at ff_hot, the worst). The
+       sndr_mismatch row waits for the modulator top.
    * - R10
      - A single bottom plate for the whole array cannot serve C_S, whose
        bottom plate is switched between the DAC and VCM.
@@ -178,12 +180,12 @@ covers below are still missing.
      - Partly exists. The design study sizes every switch at ss_cold with the
        extracted C_S at the capacitor-high corner (244.7 fF) and a window that
        leaves 6 ns for the comparator and DAC, which gives 5.2e-7 on the
-       sampling event (``python studies/switch_sizing.py``). The comparator
-       decides a 10 uV input in 2.19 ns at ss_cold on the schematic, inside the
-       6 ns assumed (``python studies/comparator.py``), but its extracted
-       layout decides every 10 uV input the same way, so the delay on the
-       layout is not known yet (``python studies/comparator.py --extracted``).
-       The settle bench waits for the modulator top.
+       sampling event (``python studies/switch_sizing.py``). The comparator's
+       extracted layout decides 1 mV either side of its threshold within
+       1.49 ns at ss_cold, the worst corner, in the comparator_decision row of
+       ``signoff run signoff/modulator_sky130.toml``, inside the 6 ns assumed.
+       The DAC delay is not measured yet, and the settle bench waits for the
+       modulator top.
    * - R12
      - About ten transistor-level runs of 32 to 64 periods take 60 to 120
        CPU-minutes, which fits the 60-minute CI limit only if they run in
@@ -212,6 +214,48 @@ covers below are still missing.
        injection as a curve against VIN. The bench that measures the curve is
        not built yet, and the rule is written into the pending entry of
        sndr_peak.
+   * - R14
+     - The comparator's extracted layout had memory. Its flip threshold at tt
+       moved from -0.33 mV after a settled start to -2.8 mV after two +10 mV
+       decisions and -1.1 mV after two -10 mV decisions, a 1 mV overdrive took
+       7.3 ns at ss_cold against 2.1 ns on the schematic, and the latch and SR
+       latch nets coupled onto one preamplifier output only (16 fF and 11 fF
+       against 0.2 fF on the other). The decision testbench printed a stand-in
+       time when Y never switched, and no row of the configuration ran any
+       comparator testbench.
+     - high
+     - The layout places every device opposite its mirror image, routes the
+       image nets as mirror images, and keeps the clock and latch tracks apart
+       from the preamplifier's by grounded shields. The latch has a pmos input
+       pair, and the SR latch has tied copies of its RST devices. The
+       comparator's budgets are rows on its extracted layout, and a decision
+       that does not happen voids the run.
+     - comparator_decision, comparator_memory, comparator_noise,
+       comparator_supply, comparator_trnoise and comparator_kickback rows
+     - Met. ``signoff run signoff/modulator_sky130.toml`` measures every row on
+       the extracted layout at tt, ss_cold and ff_hot and all six pass: a
+       decision within 1.49 ns, a memory of -1.95 uV after +-1 mV (at most
+       -5.9 uV after +-10 mV at tt), 52.5 uVrms of noise, 30.2 uA, trnoise
+       within 0.27 dB of .noise and a differential kickback of 7.0 uV, each the
+       worst corner's value.
+   * - R17
+     - The comparator's input steps at every edge of CLK1 and CLK2, and a
+       continuous preamplifier carries part of the previous half into the
+       decision, 1.6 % to 3.2 % on the schematic and about a third at the
+       extracted 3.9 MHz bandwidth. With that memory, 44 to 198 of 200 random
+       64-period inputs give a bitstream different from the model's.
+     - high
+     - Both preamplifier stages are shorted from the rise of CLK2 until the
+       latch has reset after the rise of CLK1, so every decision starts from
+       the same state and a slow preamplifier only loses gain. The second
+       stage stays on, so nothing recovers from a pull to VDD.
+     - comparator_memory row (threshold after a period at +1 mV minus that
+       after one at -1 mV, input stepping at every CLK1 and CLK2 rise, at most
+       20 uV)
+     - Met. The comparator_memory row of ``signoff run
+       signoff/modulator_sky130.toml`` reads -1.95 uV at every corner, one step
+       of its 2 uV search. The bitstream comparison waits for the modulator
+       top.
 
 Closing a row
 -------------

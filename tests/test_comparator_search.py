@@ -61,8 +61,8 @@ class FakeComparator:
     threshold is exactly the offset and the memory after 1 mV and after 10 mV are both the given memory.
     """
 
-    def __init__(self, offset, memory, times_ns=(1.0, 1.0, 1.0, 1.0)):
-        self.offset, self.memory = offset, memory
+    def __init__(self, offset, memory, times_ns=(1.0, 1.0, 1.0, 1.0), shift=0.0):
+        self.offset, self.memory, self.shift = offset, memory, shift
         self.times = {k: value * 1e-9 for k, value in enumerate(times_ns, start=1)}
         self.trials = 0
         self.lock = threading.Lock()
@@ -76,11 +76,12 @@ class FakeComparator:
         previous = stimulus.level(RESET_END)
         for k in range(1, decision + 1):
             value = stimulus.level(decision_time(k))
-            positive = value > self.threshold(previous)
+            positive = value > self.threshold(previous) + (self.shift if k > 1 else 0.0)
             previous = value
         return positive
 
-    def time_decisions(self, offset):
+    def time_decisions(self, threshold):
+        self.decided_about = threshold
         return self.times
 
 
@@ -218,6 +219,17 @@ def test_decision_time_passes_through_measure():
     assert result["decision_ns"] == pytest.approx(4.1)
 
 
+@pytest.mark.parametrize("shift", [0.25e-3, -0.4e-3])
+def test_decisions_alternate_about_the_periodic_threshold(shift):
+    # Every decision after the first sees a threshold moved by shift, as a release of the shorts can move it
+    fake = FakeComparator(0.1e-3, 4e-6, shift=shift)
+    result = measure(fake.trial, fake.time_decisions, jobs=2)
+    print(f"shift {shift * 1e3:+.2f} mV: settled {result['offset_mv']:+.4f} mV, periodic {result['threshold_mv']:+.4f} mV")
+    assert result["offset_mv"] == pytest.approx(0.1, abs=1e-3)
+    assert result["threshold_mv"] == pytest.approx(0.1 + shift * 1e3, abs=2e-3)
+    assert fake.decided_about == pytest.approx(0.1e-3 + shift, abs=2e-6)
+
+
 # Log readers
 
 
@@ -319,10 +331,11 @@ def test_command_measures_the_fake_comparator(capsys, monkeypatch, tmp_path):
 
     # Thresholds to the search resolution and decision times to 5 ps
     assert code == 0
-    assert list(values) == ["offset_mv", "threshold_plus_1mv_mv", "threshold_minus_1mv_mv", "threshold_plus_10mv_mv",
+    assert list(values) == ["offset_mv", "threshold_mv", "threshold_plus_1mv_mv", "threshold_minus_1mv_mv", "threshold_plus_10mv_mv",
                             "threshold_minus_10mv_mv", "memory_uv", "memory_10mv_uv", "decision_positive_ns",
                             "decision_negative_ns", "decision_ns"]
     assert values["offset_mv"] == pytest.approx(FAKE_OFFSET_MV, abs=1e-3)
+    assert values["threshold_mv"] == pytest.approx(FAKE_OFFSET_MV, abs=2e-3)
     for name, history_mv in (("plus_1mv", 1), ("minus_1mv", -1), ("plus_10mv", 10), ("minus_10mv", -10)):
         assert values[f"threshold_{name}_mv"] == pytest.approx(FAKE_OFFSET_MV + FAKE_MEMORY_GAIN * history_mv, abs=2e-3)
     assert values["memory_uv"] == pytest.approx(2 * FAKE_MEMORY_GAIN * 1e3, abs=2.5)

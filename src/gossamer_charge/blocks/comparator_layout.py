@@ -107,7 +107,10 @@ def _value(words: list[str], key: str) -> float:
     for word in words:
         name, _, value = word.partition("=")
         if name.lower() == key:
-            return float(value)
+            try:
+                return float(value)
+            except ValueError:
+                raise ParameterError(f"{words[0]} gives {key} as {value!r}, which is no number in um") from None
     raise ParameterError(f"{words[0]} has no {key}")
 
 
@@ -152,10 +155,17 @@ def group(devices: list[Device]) -> list[Group]:
         key = (stem, device.drain, device.gate, device.source, device.body, device.model, device.width, device.length,
                device.block)
         groups.setdefault(key, []).append(device)
-    merged = []
+    merged, names = [], set()
     for (stem, drain, gate, source, body, model, width, length, block), members in groups.items():
-        merged.append(Group(re.sub(r"\W", "_", stem), drain, gate, source, body, model, width, length, block,
-                            len(members)))
+        name = base = re.sub(r"\W", "_", stem)
+
+        # Keep names apart where fingers of one stem differ in a terminal or a size
+        count = 1
+        while name in names:
+            count += 1
+            name = f"{base}_{count}"
+        names.add(name)
+        merged.append(Group(name, drain, gate, source, body, model, width, length, block, len(members)))
     return merged
 
 
@@ -232,12 +242,19 @@ class Unit:
     block: str
     side: str = "centre"
     partner: "Unit | None" = None
+    net_sides: dict[str, str] = dataclasses.field(default_factory=dict)
 
 
-def _transistor(item: Group, kit: Kit, fingers: int, suffix: str = "") -> Unit:
+def _transistor(item: Group, kit: Kit, fingers: int, suffix: str = "", swapped: bool = False) -> Unit:
     record = Transistor(f"cmp_{item.name}{suffix}", item.model, item.width, item.length, fingers)
-    nets = {"D": item.drain, "G": item.gate, "S": item.source, "B": item.body}
+    drain, source = (item.source, item.drain) if swapped else (item.drain, item.source)
+    nets = {"D": drain, "G": item.gate, "S": source, "B": item.body}
     return Unit(item.name + suffix, item.is_pmos, build(record, kit).canvas, nets, item.block)
+
+
+def _swapped(first: Group, second: Group, nets: set[str]) -> bool:
+    """Whether second is first's image only with its drain and source exchanged."""
+    return _idle(mirror_net(first.drain, nets)) != _idle(second.drain)
 
 
 def _pair(first: Unit, second: Unit, left_first: bool) -> list[Unit]:
@@ -293,7 +310,7 @@ def units(groups: list[Group], kit: Kit) -> list[Unit]:
 
     # Transistors opposite their images, on the axis, or split about it
     rest = [item for item in groups if item.name not in used]
-    sides = _orientations(rest, nets)
+    sides, net_sides = _orientations(rest, nets)
     paired: set[str] = set()
     for item in rest:
         if item.name in paired:
@@ -302,17 +319,20 @@ def units(groups: list[Group], kit: Kit) -> list[Unit]:
                       and images(item, other, nets)), None)
         if image is not None and not images(item, item, nets):
             paired |= {item.name, image.name}
-            made += _pair(_transistor(item, kit, item.fingers), _transistor(image, kit, image.fingers),
+            made += _pair(_transistor(item, kit, item.fingers),
+                          _transistor(image, kit, image.fingers, swapped=_swapped(item, image, nets)),
                           sides[item.name] == "left")
         elif not images(item, item, nets) and item.fingers % 2 == 0:
             half = item.fingers // 2
             made += _pair(_transistor(item, kit, half, "_a"), _transistor(item, kit, half, "_b"), True)
         else:
             made.append(_transistor(item, kit, item.fingers))
+    for unit in made:
+        unit.net_sides = net_sides
     return made
 
 
-def _orientations(groups: list[Group], nets: set[str]) -> dict[str, str]:
+def _orientations(groups: list[Group], nets: set[str]) -> tuple[dict[str, str], dict[str, str]]:
     """Which of each pair of images goes left. A net's pins sit on one side where they can, so a device follows
     the side of its drain and source nets first and of its gate after, and the rest are placed by name."""
     side: dict[str, str] = {}
@@ -354,7 +374,7 @@ def _orientations(groups: list[Group], nets: set[str]) -> dict[str, str]:
                 settle(*chosen)
                 open_pairs.remove((chosen[0], chosen[1]))
                 break
-    return side
+    return side, net_side
 
 
 # Rows
@@ -370,11 +390,15 @@ class _Stub:
     rail: tuple[float, float, float, float] | None = None
 
 
-def _stubs(nets: dict[str, str], placed: Placed, mirrored: bool = False) -> list[_Stub]:
+def _stubs(nets: dict[str, str], placed: Placed, mirrored: bool = False, sides: dict[str, str] | None = None
+           ) -> list[_Stub]:
     """Pins below the middle of the cell go down and the others up. A rail thick enough for a via lands inside
     the cell, each at its own x; a thin rail is carried out to a pad beside the cell, alternating sides so that
     rails next to each other never share a side. A mirrored cell gives the mirror image of its partner's stubs,
-    so placed must then be where the partner sits."""
+    so placed must then be where the partner sits. A cell centred on the axis is given the sides of its nets: its
+    thick pins land as near their middle as room allows, and each thin rail goes to its net's side."""
+    if sides is not None:
+        return _centred_stubs(nets, placed, sides)
     middle = (placed.box[1] + placed.box[3]) / 2
     found: list[_Stub] = []
     for up in (False, True):
@@ -402,9 +426,60 @@ def _stubs(nets: dict[str, str], placed: Placed, mirrored: bool = False) -> list
     return found
 
 
-def _reach(unit: Unit) -> tuple[float, float]:
+def _centred_stubs(nets: dict[str, str], placed: Placed, sides: dict[str, str]) -> list[_Stub]:
+    middle = (placed.box[1] + placed.box[3]) / 2
+    spacing = PAD + PAD_SPACE
+    found: list[_Stub] = []
+    for up in (False, True):
+        chosen = [pin for pin in placed.pins if ((pin.box[1] + pin.box[3]) / 2 >= middle) == up]
+        thick = [pin for pin in chosen if pin.box[3] - pin.box[1] >= THICK - 1e-9]
+        thin = sorted((pin for pin in chosen if pin.box[3] - pin.box[1] < THICK - 1e-9), key=lambda pin: pin.box[1])
+
+        # Land the pins nearest the row first, each as near its middle as the landings before it allow, or else
+        # one after the other from the left as in any other cell
+        landed: dict[int, float] = {}
+        for pin in sorted(thick, key=lambda pin: abs((pin.box[1] + pin.box[3]) / 2 - middle)):
+            centre = round((pin.box[0] + pin.box[2]) / 2 / 0.005) * 0.005
+            candidates = (centre + (step + 1) // 2 * spacing * (1 if step % 2 else -1) for step in range(200))
+            x = next((x for x in candidates if pin.box[0] + 0.2 <= x <= pin.box[2] - 0.2
+                      and all(abs(x - other) >= spacing for other in landed.values())), None)
+            if x is None:
+                landed = {}
+                break
+            landed[id(pin)] = x
+        if len(landed) < len(thick):
+            x = -1e9
+            for pin in sorted(thick, key=lambda pin: pin.box[1]):
+                x = max(pin.box[0] + 0.2, x + spacing)
+                if x > pin.box[2] - 0.2:
+                    raise ParameterError(f"{placed.name} is too narrow for {len(thick)} landings")
+                landed[id(pin)] = x
+        for pin in thick:
+            found.append(_Stub(nets[pin.net], landed[id(pin)], (pin.box[1] + pin.box[3]) / 2, up))
+
+        # Carry each thin rail to its net's side, keeping rails next to each other off the same side
+        used: dict[str, list[int]] = {"left": [], "right": []}
+        for index, pin in enumerate(thin):
+            wanted = sides.get(nets[pin.net])
+            choices = [wanted] if wanted else sorted(used, key=lambda side: (len(used[side]), side))
+            for side in choices:
+                if all(abs(index - other) >= 2 for other in used[side]):
+                    break
+            else:
+                raise ParameterError(f"{placed.name} has thin rails next to each other on its {wanted} side")
+            step = len(used[side])
+            used[side].append(index)
+            if side == "left":
+                x = placed.box[0] - PAD_SPACE - PAD / 2 - step * PAD_STEP
+            else:
+                x = placed.box[2] + PAD_SPACE + PAD / 2 + step * PAD_STEP
+            found.append(_Stub(nets[pin.net], x, (pin.box[1] + pin.box[3]) / 2, up, pin.box))
+    return found
+
+
+def _reach(unit: Unit, sides: dict[str, str] | None = None) -> tuple[float, float]:
     """How far the pads of thin rails stand out of the cell on its left and right."""
-    probe = _stubs(unit.nets, placement(unit.canvas, 0.0, 0.0))
+    probe = _stubs(unit.nets, placement(unit.canvas, 0.0, 0.0), sides=sides)
     width = unit.canvas.extent().width() / 1000
     left = max([-stub.x + PAD / 2 for stub in probe if stub.x < 0] + [0.0])
     right = max([stub.x - width + PAD / 2 for stub in probe if stub.x > width] + [0.0])
@@ -424,7 +499,8 @@ def rows(made: list[Unit], order: list[str]) -> list[list[Unit]]:
 
 def _place_row(canvas: Canvas | None, members: list[Unit], y: float, grid: float
                ) -> tuple[list[Placed], list[_Stub]]:
-    """Centre cells side by side on the axis, then each pair outwards, the left cell the right one's mirror."""
+    """Centre cells side by side on the axis, then each pair outwards, the left cell the right one's mirror. A
+    centre cell alone in its row is centred on the axis and lands its pins as mirror images where it can."""
     def snap(value: float) -> float:
         return round(value / grid) * grid
 
@@ -435,8 +511,9 @@ def _place_row(canvas: Canvas | None, members: list[Unit], y: float, grid: float
 
     centre = [unit for unit in members if unit.side == "centre"]
     rights = [unit for unit in members if unit.side == "right"]
+    sides = {id(centre[0]): centre[0].net_sides} if len(centre) == 1 else {}
     widths = {id(unit): unit.canvas.extent().width() / 1000 for unit in members}
-    reaches = {id(unit): _reach(unit) for unit in members}
+    reaches = {id(unit): _reach(unit, sides.get(id(unit))) for unit in members}
     boxes: list[Placed] = []
     stubs: list[_Stub] = []
 
@@ -448,7 +525,7 @@ def _place_row(canvas: Canvas | None, members: list[Unit], y: float, grid: float
     for index, unit in enumerate(centre):
         placed = put(unit, x, False)
         boxes.append(placed)
-        stubs += _stubs(unit.nets, placed)
+        stubs += _stubs(unit.nets, placed, sides=sides.get(id(unit)))
         x += widths[id(unit)] + (gaps[index] if index < len(gaps) else 0.0)
     edge = x if centre else 0.0
     outer = reaches[id(centre[-1])][1] if centre else 0.0
@@ -500,45 +577,43 @@ def _packed(items: list[list[_Track]]) -> list[list[_Track]]:
     return rows_found
 
 
-def draw(text: str, kit: Kit) -> Canvas:
-    devices = flatten(text)
-    groups = group(devices)
-    for item in groups:
-        if not item.is_pmos and item.body != "VSS":
-            raise ParameterError(f"nmos {item.name} has its body on {item.body}; only VSS is possible without a deep n-well")
-    order = list(dict.fromkeys(device.block for device in devices))
-    made = units(groups, kit)
-    nets = all_nets(groups)
-    classes = net_classes(groups)
-    missing = [port for port in PORT_ORDER if port not in nets]
-    if missing:
-        raise ParameterError(f"the schematic leaves ports unconnected to any device: {', '.join(missing)}")
-    canvas = Canvas(kit, TOP)
-    grid = kit.grid
-    stacked = rows(made, order)
+@dataclasses.dataclass
+class Plan:
+    """Where every cell, stub, track and trunk of the comparator goes, about an axis at x = 0.
 
-    # Find each row's height and stubs from a trial placement at y = 0
-    heights, trial_stubs = [], []
-    for members in stacked:
-        boxes, found = _place_row(None, members, 0.0, grid)
-        heights.append(max(box.box[3] for box in boxes))
-        trial_stubs.append(found)
+    Part 2c of the channels holds the tracks of the up stubs of row c - 1, and part 2c + 1 those of the down stubs
+    of row c, so stubs from the rows on either side of a channel never meet."""
 
-    # Parts of the channels: part 2c holds the up stubs of row c - 1, part 2c + 1 the down stubs of row c
-    parts: dict[int, dict[str, list[float]]] = {}
-    for row, found in enumerate(trial_stubs):
-        for stub in found:
-            part = 2 * (row + 1) if stub.up else 2 * row + 1
-            parts.setdefault(part, {}).setdefault(stub.net, []).append(stub.x)
+    rows: list[list[Unit]]
+    row_y: list[float]
+    stubs: list[tuple[int, _Stub]]
+    tracks: dict[int, list[list[_Track]]]
+    trunks: dict[str, list[float]]
+    spans: dict[str, tuple[int, int]]
+    top: float
+
+    @property
+    def bottom_part(self) -> int:
+        return -1
+
+    @property
+    def top_part(self) -> int:
+        return 2 * len(self.rows) + 2
+
+    def track_y(self) -> dict[tuple[int, str], float]:
+        return {(part, track.net): track.y for part, found in self.tracks.items() for row in found for track in row
+                if not track.shield}
+
+
+def _trunks(parts: dict[int, dict[str, list[float]]], nets: set[str], count: int
+            ) -> tuple[dict[str, list[float]], dict[str, tuple[int, int]]]:
+    """Trunk slots, each net's image in the mirrored slot and a net that is its own image in both, and the parts
+    that each trunk spans. A port runs on to the edge nearer its tracks."""
     reach: dict[str, set[int]] = {}
     for part, members in parts.items():
         for net in members:
             reach.setdefault(net, set()).add(part)
-    bottom_part, top_part = -1, 2 * len(stacked) + 2
-    middle_part = len(stacked)
-
-    # Choose trunk slots, each net's image in the mirrored slot and a net that is its own image in both
-    trunks: dict[str, list[float]] = {}
+    bottom_part, top_part, middle_part = -1, 2 * count + 2, count
     spans: dict[str, tuple[int, int]] = {}
     for net in reach:
         low, high = min(reach[net]), max(reach[net])
@@ -549,11 +624,13 @@ def draw(text: str, kit: Kit) -> Canvas:
                 high = top_part
         if high > low or net in PORT_ORDER:
             spans[net] = (low, high)
+
     taken: dict[int, list[tuple[int, int]]] = {}
 
     def free(slot: int, span: tuple[int, int]) -> bool:
         return all(span[1] < other[0] or span[0] > other[1] for other in taken.get(slot, []))
 
+    trunks: dict[str, list[float]] = {}
     done: set[str] = set()
     for name in sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net)):
         if name in done:
@@ -590,11 +667,16 @@ def draw(text: str, kit: Kit) -> Canvas:
         done |= {name, image}
     if SHIELD not in trunks:
         raise ParameterError(f"{SHIELD} reaches one channel only, so it can give no shield")
+    return trunks, spans
 
-    # Lay out the tracks of every part: quiet, then supplies, then switching nets bottom up in a lower part and
-    # the other way round in an upper part, with a grounded shield between quiet and switching tracks
+
+def _tracks(parts: dict[int, dict[str, list[float]]], trunks: dict[str, list[float]], nets: set[str],
+            classes: dict[str, str], count: int, kit: Kit) -> dict[int, list[list[_Track]]]:
+    """Track rows of every part: quiet nets, then supplies, then switching nets bottom up in a lower part and the
+    other way round in an upper part, with a grounded shield between quiet and switching tracks. A net and its
+    image share a row where they do not overlap."""
     part_rows: dict[int, list[list[_Track]]] = {}
-    for part in range(0, 2 * len(stacked) + 2):
+    for part in range(0, 2 * count + 2):
         members = parts.get(part, {})
         if not members:
             part_rows[part] = []
@@ -612,6 +694,12 @@ def draw(text: str, kit: Kit) -> Canvas:
                 low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
                 short = max(0.0, TRACK_LEAST - (high - low)) / 2
                 tracks.append(_Track(name, -kit.snap_up(short - low), kit.snap_up(high + short)))
+
+            # Give a net and its image tracks of mirrored extent, so both carry the same wire
+            if len(tracks) == 2:
+                first, second = tracks
+                low, high = min(first.low, -second.high), max(first.high, -second.low)
+                first.low, first.high, second.low, second.high = low, high, -high, -low
             if len(tracks) == 2 and not (tracks[0].high + TRACK_SPACE < tracks[1].low
                                          or tracks[1].high + TRACK_SPACE < tracks[0].low):
                 by_class[classes[net]] += [[tracks[0]], [tracks[1]]]
@@ -629,6 +717,43 @@ def draw(text: str, kit: Kit) -> Canvas:
             shield = _Track(SHIELD, min(everything) - TRACK_END, max(ends) + TRACK_END, shield=True)
             blocks[1] = blocks[1] + [[shield]] if part % 2 == 0 else [[shield]] + blocks[1]
         part_rows[part] = [row for block in blocks for row in block]
+    return part_rows
+
+
+def read(text: str, kit: Kit) -> tuple[list[list[Unit]], set[str], dict[str, str]]:
+    """The rows of drawn cells, every net and the class of each net, from the schematic."""
+    devices = flatten(text)
+    groups = group(devices)
+    for item in groups:
+        if not item.is_pmos and item.body != "VSS":
+            raise ParameterError(f"nmos {item.name} has its body on {item.body}; only VSS is possible without a deep n-well")
+    nets = all_nets(groups)
+    missing = [port for port in PORT_ORDER if port not in nets]
+    if missing:
+        raise ParameterError(f"the schematic leaves ports unconnected to any device: {', '.join(missing)}")
+    order = list(dict.fromkeys(device.block for device in devices))
+    return rows(units(groups, kit), order), nets, net_classes(groups)
+
+
+def plan(text: str, kit: Kit) -> Plan:
+    stacked, nets, classes = read(text, kit)
+    grid = kit.grid
+
+    # Find each row's height and stubs from a trial placement at y = 0
+    heights, trial_stubs = [], []
+    for members in stacked:
+        boxes, found = _place_row(None, members, 0.0, grid)
+        heights.append(max(box.box[3] for box in boxes))
+        trial_stubs.append(found)
+
+    # Sort the stubs into the parts of the channels
+    parts: dict[int, dict[str, list[float]]] = {}
+    for row, found in enumerate(trial_stubs):
+        for stub in found:
+            part = 2 * (row + 1) if stub.up else 2 * row + 1
+            parts.setdefault(part, {}).setdefault(stub.net, []).append(stub.x)
+    trunks, spans = _trunks(parts, nets, len(stacked))
+    part_rows = _tracks(parts, trunks, nets, classes, len(stacked), kit)
 
     # Stack rows and channels
     part_height = {part: len(found) * TRACK_PITCH for part, found in part_rows.items()}
@@ -638,7 +763,7 @@ def draw(text: str, kit: Kit) -> Canvas:
         y += below + 2 * CHANNEL_MARGIN + (1.0 if index else 0.0)
         row_y.append(y)
         y += heights[index]
-    top_y = y + part_height.get(2 * len(stacked), 0.0) + 2 * CHANNEL_MARGIN
+    top = y + part_height.get(2 * len(stacked), 0.0) + 2 * CHANNEL_MARGIN
     for part, found in part_rows.items():
         channel = part // 2
         if part % 2 == 0:
@@ -649,20 +774,23 @@ def draw(text: str, kit: Kit) -> Canvas:
             for track in row:
                 track.y = base + index * TRACK_PITCH + TRACK_PITCH / 2
 
-    # Place the cells for real
+    # Find the stubs where the rows really go
     stubs: list[tuple[int, _Stub]] = []
     for index, members in enumerate(stacked):
-        _, found = _place_row(canvas, members, row_y[index], grid)
+        _, found = _place_row(None, members, row_y[index], grid)
         stubs += [(index, stub) for stub in found]
+    return Plan(stacked, row_y, stubs, part_rows, trunks, spans, top)
+
+
+def draw(text: str, kit: Kit) -> Canvas:
+    layout = plan(text, kit)
+    canvas = Canvas(kit, TOP)
+    for index, members in enumerate(layout.rows):
+        _place_row(canvas, members, layout.row_y[index], kit.grid)
 
     # Draw landings and stubs down or up to their tracks
-    track_y: dict[tuple[int, str], float] = {}
-    for part, found in part_rows.items():
-        for row in found:
-            for track in row:
-                if not track.shield:
-                    track_y[part, track.net] = track.y
-    for row, stub in stubs:
+    track_y = layout.track_y()
+    for row, stub in layout.stubs:
         part = 2 * (row + 1) if stub.up else 2 * row + 1
         if stub.rail is not None:
             x0, y0, x1, y1 = stub.rail
@@ -677,26 +805,26 @@ def draw(text: str, kit: Kit) -> Canvas:
                          kit.rule("via2.2"))
 
     # Draw the tracks, with a via up to every trunk that crosses them
-    for part, found in part_rows.items():
+    for found in layout.tracks.values():
         for row in found:
             for track in row:
                 canvas.rect("met3", track.low, track.y - TRACK / 2, track.high, track.y + TRACK / 2)
-                for x in trunks.get(track.net, []):
+                for x in layout.trunks.get(track.net, []):
                     canvas.cut_array("via3", x - 0.1, track.y - 0.1, x + 0.1, track.y + 0.1, kit.rule("via3.1"),
                                      kit.rule("via3.2"))
 
     # Draw the trunks, with the ports labelled at the edge they run to
-    label_top = top_y + EDGE_MARGIN
+    label_top = layout.top + EDGE_MARGIN
     label_bottom = -EDGE_MARGIN
-    for net, xs in trunks.items():
-        ys = [track_y[part, net] for part in range(0, 2 * len(stacked) + 2) if (part, net) in track_y]
+    for net, xs in layout.trunks.items():
+        ys = [y for (part, name), y in track_y.items() if name == net]
         if not ys:
             continue
         low, high = min(ys) - TRUNK / 2, max(ys) + TRUNK / 2
-        low_part, high_part = spans[net]
-        if net in PORT_ORDER and low_part == bottom_part:
+        low_part, high_part = layout.spans[net]
+        if net in PORT_ORDER and low_part == layout.bottom_part:
             low = label_bottom
-        if net in PORT_ORDER and high_part == top_part:
+        if net in PORT_ORDER and high_part == layout.top_part:
             high = label_top
         for index, x in enumerate(sorted(xs)):
             canvas.rect("met4", x - TRUNK / 2, low, x + TRUNK / 2, high)

@@ -35,6 +35,7 @@ OFFSET_HALF_WIDTH = 20e-3
 HISTORY_HALF_WIDTH = 0.5e-3
 HISTORIES = {"plus_1mv": 1e-3, "minus_1mv": -1e-3, "plus_10mv": 10e-3, "minus_10mv": -10e-3}
 MEMORIES = {"memory_uv": ("plus_1mv", "minus_1mv"), "memory_10mv_uv": ("plus_10mv", "minus_10mv")}
+NEAR = ("plus_1mv", "minus_1mv")
 DECISION_SIGNS = (1, -1, 1, -1)
 DECISION_SWING = 1e-3
 FORMATS = {"_mv": ".6f", "_uv": ".3f", "_ns": ".4f"}
@@ -104,8 +105,8 @@ def after_history(offset: float, history: float, value: float) -> Stimulus:
     return Stimulus(held, steps)
 
 
-def alternating(offset: float, signs: Sequence[int] = DECISION_SIGNS) -> Stimulus:
-    values = [offset + sign * DECISION_SWING for sign in signs]
+def alternating(threshold: float, signs: Sequence[int] = DECISION_SIGNS) -> Stimulus:
+    values = [threshold + sign * DECISION_SWING for sign in signs]
     return Stimulus(values[0], tuple((clk1_rise(k), value) for k, value in enumerate(values[1:], start=1)))
 
 
@@ -287,8 +288,8 @@ def decision_figures(times: Mapping[int, float], signs: Sequence[int] = DECISION
             "decision_ns": max(positive, negative) / 1e-9}
 
 
-def figures(offset: float, thresholds: Mapping[str, float], times: Mapping[int, float]) -> dict[str, float]:
-    result = {"offset_mv": offset / 1e-3}
+def figures(offset: float, working: float, thresholds: Mapping[str, float], times: Mapping[int, float]) -> dict[str, float]:
+    result = {"offset_mv": offset / 1e-3, "threshold_mv": working / 1e-3}
     result |= {f"threshold_{name}_mv": thresholds[name] / 1e-3 for name in HISTORIES}
     result |= {name: (thresholds[after] - thresholds[before]) / 1e-6 for name, (after, before) in MEMORIES.items()}
     return result | decision_figures(times)
@@ -319,13 +320,22 @@ def run_concurrently(tasks: Mapping[str, Callable[[], object]], jobs: int, cance
 
 def measure(trial: Trial, time_decisions: Callable[[float], Mapping[int, float]], jobs: int = JOBS,
             cancelled: threading.Event | None = None) -> dict[str, float]:
+    """Every figure. The decisions alternate about the threshold of periodic operation, the middle of the thresholds
+    after +1 mV and after -1 mV, because the first decision after RST starts from a preamplifier that was never shorted."""
+    cancelled = cancelled or threading.Event()
     offset = settled_threshold(trial)
+    near = {name: functools.partial(history_threshold, trial, name, offset, HISTORIES[name]) for name in NEAR}
+    thresholds = run_concurrently(near, jobs, cancelled)
+    working = (thresholds[NEAR[0]] + thresholds[NEAR[1]]) / 2
+    print(f"comparator: threshold in periodic operation {working * 1e3:+.6f} mV", file=sys.stderr)
 
     # Start the decision run first, so that a void decision ends the command early
-    tasks: dict[str, Callable[[], object]] = {"decision": functools.partial(time_decisions, offset)}
-    tasks |= {name: functools.partial(history_threshold, trial, name, offset, history) for name, history in HISTORIES.items()}
-    results = run_concurrently(tasks, jobs, cancelled or threading.Event())
-    return figures(offset, {name: results[name] for name in HISTORIES}, results["decision"])
+    tasks: dict[str, Callable[[], object]] = {"decision": functools.partial(time_decisions, working)}
+    tasks |= {name: functools.partial(history_threshold, trial, name, offset, history)
+              for name, history in HISTORIES.items() if name not in NEAR}
+    results = run_concurrently(tasks, jobs, cancelled)
+    thresholds |= {name: results[name] for name in HISTORIES if name not in NEAR}
+    return figures(offset, working, thresholds, results["decision"])
 
 
 # Simulation
@@ -358,9 +368,9 @@ class Bench:
                             read_time(decision) + 1e-9, trial_measures(decision))
         return read_trial(log, name)
 
-    def time_decisions(self, offset: float) -> dict[int, float]:
+    def time_decisions(self, threshold: float) -> dict[int, float]:
         crossings = [f"cross_{k}" for k in range(1, len(DECISION_SIGNS) + 1)]
-        log = self.simulate("decision", "Comparator decision time at 1 mV about the threshold", alternating(offset),
+        log = self.simulate("decision", "Comparator decision time at 1 mV about the threshold", alternating(threshold),
                             read_time(len(DECISION_SIGNS)) + 1e-9, decision_measures(), crossings)
         times = read_decisions(log, "decision")
         described = ", ".join(f"{times[k] / 1e-9:.4f} ns" for k in sorted(times))

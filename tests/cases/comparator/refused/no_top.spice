@@ -1,0 +1,3 @@
+* Schematic without the comparator subcircuit
+.subckt other A
+.ends

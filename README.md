@@ -1,18 +1,20 @@
 # gossamer-charge
 
-gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model and the design study of the modulator exist, and its circuits are not built yet.
+gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model, the design study and the comparator of the modulator exist, and its other circuits are not built yet.
 
-## Commands
+## Getting started
 
-Build every SKY130 view into build/ (the first run creates .venv and installs the package with its dependencies):
+From a fresh clone, with the tools listed under Required tools on the machine, set up the environment, build every SKY130 view into build/ and run the tests and sign-off:
 
+    make setup
     make views
-
-Run the tests and sign off every configuration:
-
     make check
 
-`make check` runs pytest, then `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs `.ci/run`, which installs what it needs and calls these two commands.
+`make setup` creates .venv and installs the package with its dependencies into it, and `make views` runs it first when .venv is missing. The package lives only in .venv, so run the examples below and the scripts in studies/ with `.venv/bin/python` from the repository root, or activate the environment first:
+
+    source .venv/bin/activate
+
+`make check` builds the views, runs pytest, checks the guard ring of every layout that marks one (`make check-rings`), runs `signoff run` on each configuration in signoff/, and prints signoff/pending. @CHECKTIME@ CI runs `.ci/run`, which installs what it needs and calls `make setup`, `make views` and `make check`.
 
 ## Required tools
 
@@ -66,7 +68,9 @@ The scripts in studies/ reproduce the paper's loop studies and size the design. 
 
 ## Comparator
 
-The comparator's schematic is written by hand in cells/comparator.spice (preamplifier, StrongARM latch and SR latch). `make views` draws its layout from that netlist with `python -m gossamer_charge.blocks.comparator_layout`: the fingers of each device become one transistor cell, a pair named STEMp and STEMn with dummies STEMd becomes a differential pair, and a diode with the devices on its gate becomes a current mirror. The cells are placed in nmos and pmos rows, wired by met2 stubs to met3 tracks in a channel above and below each row and by met4 trunks on the right, and ringed by a p+ guard ring on VSS. The ports are labelled on their met4 trunks. signoff/modulator_sky130.toml signs the comparator off and runs its testbenches.
+The comparator's schematic is written by hand in cells/comparator.spice: a two-stage preamplifier whose outputs are shorted from each CLK2 half until the latch has reset in the next CLK1 half, a StrongARM latch with a pmos input pair, an inverter on each latch output and an SR latch. doc/results/comparator_design.md describes it. `make views` draws its layout from that netlist with `python -m gossamer_charge.blocks.comparator_layout`. The fingers of each device become one transistor cell, a pair named STEMp and STEMn with dummies STEMd becomes a differential pair, and a diode with the devices on its gate becomes a current mirror. Each subcircuit of the top cell gives an nmos row and a pmos row, and each device is placed opposite its mirror image (the device on the mirrored nets, such as FIRSTP and FIRSTN or Y and YB) about a vertical axis. Pins reach met3 tracks in the channels through met2 stubs, nets that span channels run on met4 trunks placed as mirror images, and a grounded met3 shield separates the preamplifier's tracks from the clock and latch tracks wherever a channel holds both. A p+ guard ring on VSS encloses the block, and the ports are labelled on their met4 trunks.
+
+signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_decision, comparator_memory, comparator_noise, comparator_supply, comparator_trnoise and comparator_kickback run on the extracted layout at every corner. The decision time and the memory come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold to 2 uV by bisection over ngspice transients, after a settled start and after periods at +-1 mV and +-10 mV, and times four alternating decisions 1 mV either side of the threshold. A decision that does not happen, or ends on the wrong side, voids its run.
 
 ## Layout of the repository
 
@@ -75,8 +79,9 @@ The comparator's schematic is written by hand in cells/comparator.spice (preampl
 | src/gossamer_charge/kits | layer map, rule values, devices and corners of each kit |
 | src/gossamer_charge/layout | drawing on klayout.db and the LEF writer |
 | src/gossamer_charge/primitives | one module per primitive |
+| src/gossamer_charge/blocks | generators of the modulator's blocks (the comparator's layout) |
 | src/gossamer_charge/modulator | behavioural model, closed forms, the conventional loop and the specification records |
-| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check |
+| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check, comparator threshold and decision time, ngspice runs |
 | spec | parameter sweeps and the modulator's operating point and design values |
 | cells | hand-written schematics of blocks (the comparator) |
 | benches | ngspice testbenches run through `signoff sim` |
