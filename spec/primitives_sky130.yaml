@@ -23,7 +23,7 @@ capacitors:
   - {name: mim_w5_l20, width: 5.0, length: 20.0}
   - {name: mim_w30_l30, width: 30.0, length: 30.0}
 
-# Common-centroid arrays of 10 um x 10 um units; the first group is the reference of the ratios
+# Common-centroid arrays; unit width and length in um, and the first group is the reference of the ratios
 arrays:
   - name: cca_a4_b4
     unit_width: 10.0
@@ -59,6 +59,59 @@ arrays:
       - {name: H1, units: 100, bottom: BOT_H}
       - {name: H2, units: 100, bottom: BOT_H}
       - {name: H2Z, units: 100, bottom: BOT_H}
+  - name: cca_w730_l1010_a2_b4
+    unit_width: 7.3
+    unit_length: 10.1
+    rows: 2
+    groups:
+      - {name: A, units: 2, bottom: BOT_A}
+      - {name: B, units: 4, bottom: BOT_B}
+  - name: cca_w520_l1020_a3_b6_c6
+    unit_width: 5.2
+    unit_length: 10.2
+    rows: 3
+    groups:
+      - {name: A, units: 3, bottom: BOT_A}
+      - {name: B, units: 6, bottom: BOT_B}
+      - {name: C, units: 6, bottom: BOT_C}
+  - name: cca_w1230_l1030_s0_s1_h6
+    unit_width: 12.3
+    unit_length: 10.3
+    rows: 3
+    groups:
+      - {name: S0, units: 1, bottom: BOT_S0}
+      - {name: S1, units: 1, bottom: BOT_S1}
+      - {name: H, units: 6, bottom: BOT_H}
+  - name: cca_w400_l430_a2_b4
+    unit_width: 4.0
+    unit_length: 4.3
+    rows: 2
+    groups:
+      - {name: A, units: 2, bottom: BOT_A}
+      - {name: B, units: 4, bottom: BOT_B}
+  - name: cca_w3000_l2210_a2_b4
+    unit_width: 30.0
+    unit_length: 22.1
+    rows: 2
+    groups:
+      - {name: A, units: 2, bottom: BOT_A}
+      - {name: B, units: 4, bottom: BOT_B}
+  - name: cca_w610_l3000_a4_b2
+    unit_width: 6.1
+    unit_length: 30.0
+    rows: 2
+    groups:
+      - {name: A, units: 4, bottom: BOT_A}
+      - {name: B, units: 2, bottom: BOT_B}
+  - name: cca_w438_l1170_s0_s1_s2_h6
+    unit_width: 4.38
+    unit_length: 11.7
+    rows: 3
+    groups:
+      - {name: S0, units: 1, bottom: BOT_S0}
+      - {name: S1, units: 1, bottom: BOT_S1}
+      - {name: S2, units: 1, bottom: BOT_S2}
+      - {name: H, units: 6, bottom: BOT_H}
 
 # Tap rings around an inner_width x inner_height region; spacing and width in um
 guard_rings:

@@ -6,15 +6,22 @@ import pytest
 import yaml
 
 from gossamer_charge import ParameterError
-from gossamer_charge.primitives import MimCapacitor, TransmissionGate, build
+from gossamer_charge.primitives import CapArray, CapGroup, MimCapacitor, TransmissionGate, build
 
 CASES = Path(__file__).parent / "cases" / "invalid_records.yaml"
-RECORD_TYPES = {"TransmissionGate": TransmissionGate, "MimCapacitor": MimCapacitor}
+RECORD_TYPES = {"TransmissionGate": TransmissionGate, "MimCapacitor": MimCapacitor, "CapArray": CapArray}
 
 
 def load_cases():
     entries = yaml.safe_load(CASES.read_text())
     return [pytest.param(entry, id=entry["id"]) for entry in entries]
+
+
+def make_record(case):
+    fields = dict(case["fields"])
+    if case["type"] == "CapArray":
+        fields["groups"] = tuple(CapGroup(**group) for group in fields["groups"])
+    return RECORD_TYPES[case["type"]](**fields)
 
 
 def written_files(folder: Path) -> list[Path]:
@@ -28,19 +35,23 @@ def test_case_table_is_well_formed():
     ids = [entry["id"] for entry in entries]
     assert len(ids) == len(set(ids))
     for entry in entries:
-        assert set(entry) == {"id", "type", "reason", "fields"}, entry["id"]
+        assert set(entry) == {"id", "type", "reason", "fields", "words"}, entry["id"]
         assert entry["type"] in RECORD_TYPES, entry["id"]
         assert entry["reason"].strip(), entry["id"]
+        assert entry["words"] and all(isinstance(word, str) and word for word in entry["words"]), entry["id"]
 
 
 @pytest.mark.parametrize("case", load_cases())
 def test_invalid_record_is_refused_before_writing(case, tmp_path):
-    record = RECORD_TYPES[case["type"]](**case["fields"])
+    record = make_record(case)
     out = tmp_path / "out"
 
-    with pytest.raises(ParameterError):
+    with pytest.raises(ParameterError) as refused:
         build(record, "sky130A", out=out)
 
+    print(f"{case['id']}: {refused.value}")
+    missing = [word for word in case["words"] if word not in str(refused.value)]
+    assert not missing, f"the message lacks {missing}"
     assert written_files(out) == []
     assert written_files(tmp_path) == []
 
@@ -52,6 +63,12 @@ def test_invalid_record_is_refused_before_writing(case, tmp_path):
     pytest.param(TransmissionGate("tg_int_width", 1, 1, 0.15, 0.15, 1), id="switch_int_width"),
     pytest.param(MimCapacitor("mim_least", 1.0, 1.0), id="mim_1x1"),
     pytest.param(MimCapacitor("mim_least_width", 1.0, 4.005), id="mim_1x4.005"),
+    pytest.param(TransmissionGate("tg_" + "x" * 61, 0.42, 0.42, 0.15, 0.15, 1), id="name_64_characters"),
+    pytest.param(CapArray("cca_least_quarter", 10.02, 10.01, 2, (CapGroup("A", 4, "BA"), CapGroup("B", 4, "BB"))),
+                 id="array_10.02x10.01"),
+    pytest.param(CapArray("cca_singles_least", 4.38, 4.0, 3, (CapGroup("S0", 1, "B0"), CapGroup("S1", 1, "B1"),
+                                                             CapGroup("S2", 1, "B2"), CapGroup("H", 6, "BH"))),
+                 id="array_three_singles_4.38"),
 ])
 def test_record_at_limit_builds(record, tmp_path):
     out = tmp_path / "out"

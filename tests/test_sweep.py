@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from gossamer_charge import ParameterError
-from gossamer_charge.primitives import MimCapacitor, TransmissionGate
+from gossamer_charge.primitives import CapArray, MimCapacitor, TransmissionGate
 from gossamer_charge.sweep import load
 from gossamer_charge.views import main
 
@@ -97,6 +97,31 @@ def test_sweep_capacitor_coverage(sweep):
     assert any(record.width != record.length for record in capacitors)
     assert any(record.width == record.length == 1.0 for record in capacitors)
     assert any(record.width == record.length == 30.0 for record in capacitors)
+
+
+def test_sweep_array_coverage(sweep):
+    _, records = sweep
+    arrays = [record for record in records if isinstance(record, CapArray)]
+    widths = {record.unit_width for record in arrays}
+    lengths = {record.unit_length for record in arrays}
+    uneven = [record.name for record in arrays
+              if (record.unit_width / record.unit_length) % 1 and (record.unit_length / record.unit_width) % 1]
+    print(f"{len(arrays)} arrays, widths {sorted(widths)}, lengths {sorted(lengths)}, uneven units {uneven}")
+
+    assert len(arrays) >= 10 and len(uneven) >= 6
+    assert {10.1, 10.2, 10.3} <= lengths
+    assert min(widths | lengths) == pytest.approx(4.0) and max(widths | lengths) == pytest.approx(30.0)
+    assert {2, 3} <= {record.rows for record in arrays}
+    assert {2, 3} <= {len(record.groups) for record in arrays}
+
+
+def test_ratio_bench_measures_every_array(sweep):
+    _, records = sweep
+    with SIGNOFF.open("rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    ratio = next(bench for bench in benches if bench["name"] == "ratio")
+
+    assert ratio["cell"] == [record.name for record in records if isinstance(record, CapArray)]
 
 
 def test_signoff_cells_match_sweep(sweep):

@@ -24,7 +24,8 @@ RESET_END = 50e-9
 COMMON_MODE = 0.7
 BIAS_CURRENT = 5e-6
 LOAD = 10e-15
-# A 50 ps step keeps thresholds within 1 uV and decision times within 2 ps of a 10 ps step at reltol 1e-4
+# A 50 ps step kept thresholds within 1 uV and decision times within 2 ps of a 10 ps step at reltol 1e-4
+# on an extracted comparator
 STEP = "50p"
 JOBS = 2
 

@@ -26,7 +26,10 @@ def build(params, kit: Kit | str = "sky130A", out: Path | None = None) -> Views:
     module = MODULES.get(type(params))
     if module is None:
         raise ParameterError(f"{type(params).__name__} is not a primitive record")
-    module.validate(params, kit)
+    try:
+        module.validate(params, kit)
+    except ParameterError as error:
+        raise ParameterError(f"{type(params).__name__} {params.name!r}: {error}") from None
     made = module.views(params, kit)
     if out is not None:
         made.write(Path(out))

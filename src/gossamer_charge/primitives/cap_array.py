@@ -9,7 +9,7 @@ from ..errors import ParameterError
 from ..kits import Kit
 from ..layout import Canvas
 from ..netlist import Device, Subcircuit
-from .common import NAME, Views, check_length, check_types
+from .common import Views, check_length, check_name, check_types
 from .mim import draw_unit
 
 SMALLEST_UNIT = 4.0
@@ -28,6 +28,7 @@ BUS_SPACE = 1.0
 BUS_CLEARANCE = 1.5
 TRACK = 0.4
 PIN_LENGTH = 3.0
+SINGLE_OFFSET = 2.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -73,21 +74,21 @@ def validate(params: CapArray, kit: Kit) -> None:
     if not params.groups:
         raise ParameterError("an array needs at least one group")
     for group in params.groups:
-        check_types(group)
+        check_types(group, "group name")
         if group.units < 1:
             raise ParameterError(f"group {group.name} needs at least one unit, not {group.units}")
-        if not NAME.fullmatch(group.bottom):
-            raise ParameterError(f"bottom net {group.bottom!r} of group {group.name} is not a net name")
-    if not NAME.fullmatch(params.dummy_net):
-        raise ParameterError(f"dummy net {params.dummy_net!r} is not a net name")
+        check_name(f"bottom net of group {group.name}", group.bottom)
+    check_name("dummy net", params.dummy_net)
     names = [group.name for group in params.groups]
     if len(set(names)) != len(names):
         raise ParameterError(f"group names must differ: {', '.join(names)}")
     nets = [top_net(group) for group in params.groups] + bottom_nets(params) + [params.dummy_net]
     if len(set(nets)) != len(nets):
         raise ParameterError(f"top, bottom and dummy nets must differ: {', '.join(nets)}")
-    check_length(kit, "unit_width", params.unit_width, SMALLEST_UNIT, LARGEST_UNIT)
-    check_length(kit, "unit_length", params.unit_length, SMALLEST_UNIT, LARGEST_UNIT)
+    check_length(kit, "unit_width", params.unit_width, SMALLEST_UNIT, LARGEST_UNIT, 4,
+                 "because the straps and exits lie at a quarter and three quarters of the unit width")
+    check_length(kit, "unit_length", params.unit_length, SMALLEST_UNIT, LARGEST_UNIT, 2,
+                 "because the ring straps and the single-unit tabs are centred on the unit length")
     if not 1 <= params.rows <= MOST_ROWS:
         raise ParameterError(f"rows must lie from 1 to {MOST_ROWS}, not {params.rows}")
 
@@ -106,6 +107,16 @@ def validate(params: CapArray, kit: Kit) -> None:
                              f"the centre column (odd: {', '.join(odd) or 'none'})")
     if len(column_groups(params)) > MOST_COLUMNS:
         raise ParameterError(f"the array needs more than {MOST_COLUMNS} columns")
+
+    # Side by side exits of the centre column
+    if len(singles) > 2:
+        inner, outer = _single_tracks(params, kit)
+        least = kit.rule("m5.1") + kit.rule("m5.2")
+        if outer - inner < least - 1e-9:
+            widest_via = 2 * _via4_reach(kit)
+            raise ParameterError(f"unit_width {params.unit_width!r} um leaves no room for two single-unit exits side by "
+                                 f"side on met5, so {len(singles)} single units need a unit width of at least "
+                                 f"{least + widest_via:g} um")
 
 
 def column_groups(params: CapArray) -> list[CapGroup | None]:
@@ -141,6 +152,34 @@ def schematic(params: CapArray, kit: Kit) -> Subcircuit:
     return Subcircuit(params.name, ports(params), tuple(devices),
                       f"{params.name}: common-centroid MIM array ({units}) of {params.unit_width:g} um x "
                       f"{params.unit_length:g} um units")
+
+
+def _via4_reach(kit: Kit) -> float:
+    return kit.rule("via4.1") / 2 + kit.rule("via4.4")
+
+
+def _landing(kit: Kit, wanted: float, span: float) -> float:
+    """Centre of a via4 on a unit's top plate, from the capm edge, as near the wanted centre as Magic allows.
+
+    Magic merges the via3 cuts of a unit into one MIM contact, which reaches the capm edge less the via3 array's
+    centring margin, and it cuts that contact away under a via4 grown by via4.4. A via4 that ends just inside the
+    contact leaves a sliver narrower than via3.1 + 2 via3.4, so the via4 is moved to the met4 edge, where its grown
+    area covers the contact's edge at every unit size."""
+    reach = _via4_reach(kit)
+    contact_edge = kit.rule("capm.4") + (kit.rule("via3.1") + kit.rule("via3.2")) / 2 - kit.rule("via3.4")
+    clear = contact_edge + kit.rule("via3.1") + 2 * kit.rule("via3.4")
+    if wanted - reach < clear - 1e-9:
+        wanted = reach
+    if span - wanted - reach < clear - 1e-9:
+        wanted = span - reach
+    return round(wanted, 3)
+
+
+def _single_tracks(params: CapArray, kit: Kit) -> tuple[float, float]:
+    """Inner and outer met5 tracks of the single units, from the left edge of the centre column's capm."""
+    middle = params.unit_width / 2
+    return (_landing(kit, middle - SINGLE_OFFSET, params.unit_width),
+            _landing(kit, middle + SINGLE_OFFSET, params.unit_width))
 
 
 def dummy_count(params: CapArray) -> int:
@@ -262,16 +301,21 @@ def draw(params: CapArray, kit: Kit) -> Canvas:
     top_end = slot(max(top_slots.values(), default=0))[0]
     bottom_end = slot(max(bottom_slots.values(), default=0))[0]
 
-    # Column exits: every column runs to the last bus, so each unit carries the same wiring
+    # Land the exit vias at the lower or upper edge of a unit
     via4, via4_space = kit.rule("via4.1"), kit.rule("via4.2")
+    via4_low = _landing(kit, 0.0, length) - via4 / 2
+    via4_high = _landing(kit, length, length) - via4 / 2
+
+    # Column exits: every column runs to the last bus, so each unit carries the same wiring
     for column, group in enumerate(columns):
         if group is None:
             continue
         x, y, _, _ = grid.box(0, column)
-        track = x + width / 4
+        track = x + _landing(kit, width / 4, width)
         low, high = slot(top_slots[top_net(group)])
-        canvas.rect("met5", track - kit.rule("m5.1") / 2, top_end, track + kit.rule("m5.1") / 2, y + 1.6)
-        canvas.cut_array("via4", track - via4 / 2, y + 0.4, track + via4 / 2, y + 0.4 + via4, via4, via4_space)
+        canvas.rect("met5", track - kit.rule("m5.1") / 2, top_end, track + kit.rule("m5.1") / 2,
+                    y + via4_low + via4 + kit.rule("m5.3"))
+        canvas.cut_array("via4", track - via4 / 2, y + via4_low, track + via4 / 2, y + via4_low + via4, via4, via4_space)
         canvas.cut_array("via4", track - via4 / 2, low + (BUS - via4) / 2, track + via4 / 2, low + (BUS + via4) / 2,
                          via4, via4_space)
 
@@ -290,21 +334,23 @@ def draw(params: CapArray, kit: Kit) -> Canvas:
         lowest = min(top_end, bottom_end) - BUS_CLEARANCE
         highest = grid.ys[rows] + length + plate + BUS_CLEARANCE
         half = len(singles) // 2
+        inner_track, outer_track = _single_tracks(params, kit)
         for index, (row, group) in enumerate(sorted(single_rows.items())):
             down = index < max(half, 1)
             # The single nearer its exit takes the inner track, so the other passes under its tab unconnected
             inner = index == 0 if down else index == len(singles) - 1
             _, y, _, _ = grid.box(row, centre)
-            track = x_centre + width / 2 + (-2.0 if inner else 2.0)
+            track = x_centre + (inner_track if inner else outer_track)
             end = lowest - PIN_LENGTH if down else highest + PIN_LENGTH
-            start = y + 0.4 if down else y + length - 1.2
+            start = y + (via4_low if down else via4_high)
             canvas.cut_array("via4", track - via4 / 2, start, track + via4 / 2, start + via4, via4, via4_space)
+            rail = kit.rule("m5.1") / 2
             if down:
-                canvas.rect("met5", track - 0.8, end, track + 0.8, start + via4 + 0.31)
-                canvas.pin(top_net(group), "met5", track - 0.8, end, track + 0.8, end + PIN_LENGTH)
+                canvas.rect("met5", track - rail, end, track + rail, start + via4 + kit.rule("m5.3"))
+                canvas.pin(top_net(group), "met5", track - rail, end, track + rail, end + PIN_LENGTH)
             else:
-                canvas.rect("met5", track - 0.8, start - 0.31, track + 0.8, end)
-                canvas.pin(top_net(group), "met5", track - 0.8, end - PIN_LENGTH, track + 0.8, end)
+                canvas.rect("met5", track - rail, start - kit.rule("m5.3"), track + rail, end)
+                canvas.pin(top_net(group), "met5", track - rail, end - PIN_LENGTH, track + rail, end)
 
             tab_low, tab_high = y + length / 2 - 0.5, y + length / 2 + 0.5
             canvas.rect("met3", x_centre - plate - TAB, tab_low, x_centre - plate, tab_high)

@@ -10,7 +10,7 @@ from ..errors import ParameterError
 from ..kits import Kit
 from ..layout import Canvas
 from ..netlist import Subcircuit
-from .common import NAME, Views, check_length, check_types
+from .common import Views, check_length, check_name, check_types
 
 KINDS = {"ptap": "psdm", "ntap": "nsdm"}
 PORTS = ("RING",)
@@ -190,8 +190,7 @@ def guarded_region(canvas: Canvas, kit: Kit, kind: str, net: str, spacing: float
                    ) -> tuple[float, float, float, float]:
     """The extent of canvas, once a ring of this kind, spacing and width is known to fit around it."""
     _check_ring(kit, kind, spacing, width)
-    if not NAME.fullmatch(net):
-        raise ParameterError(f"net name {net!r} must be a letter and then letters, digits or underscores")
+    check_name("net name", net)
     extent = canvas.extent()
     if extent.empty():
         raise ParameterError(f"{canvas.name} has nothing to enclose")

@@ -42,7 +42,7 @@ views = build(switch, "sky130A", out="build")
 
 `build` checks the whole record against the kit's rules before it draws anything, so an invalid record raises `ParameterError` and leaves no file behind. An unknown kit raises `KitError`. Widths of the switch are per finger, and every finger is its own gate stripe. The body ties sit inside the cell, with VSS on a p+ tap below the nmos row and VDD on an n+ tap in the n-well above the pmos row. Every port is a labelled met1 rail (met4 for TOP and met3 for BOT on the capacitor).
 
-The array places every group in whole columns, mirrored about the centre so that each group's centroid lies on the centre line, and single units (the sampling capacitors) in a centre column between dummies. A full ring of dummy units surrounds the array on its own net. Top plates leave each column on met5 and bottom plates on met2, all to buses of equal reach below the array, so each unit carries the same wiring. The guard ring marks the region it guards, and `make check-rings` checks from the GDS that every marked region is enclosed by a closed, contacted and labelled tap ring of the required width and spacing.
+The array places every group in whole columns, mirrored about the centre so that each group's centroid lies on the centre line, and single units (the sampling capacitors) in a centre column between dummies. A full ring of dummy units surrounds the array on its own net. Top plates leave each column on met5 and bottom plates on met2, all to buses of equal reach below the array, so each unit carries the same wiring. A unit is 4 um to 30 um on a side, its width a multiple of 0.02 um and its length a multiple of 0.01 um, because the drawing places shapes at a quarter of the width and half the length. Three or four single units need a unit width of at least 4.38 um, where their two met5 tracks fit side by side. `build` refuses any other record and names the cell and the field. The guard ring marks the region it guards, and `make check-rings` checks from the GDS that every marked region is enclosed by a closed, contacted and labelled tap ring of the required width and spacing.
 
 The transistor, the differential pair and the current mirror are each one row of gate fingers. The body tap lies below the row, the gate bar between tap and row, and the met1 rails above it, where the pair also has its INN bar, contacted at both ends and strapped on met1. Every source or drain column reaches its own rail through one mcon, except the mirror's IN columns, which run down into the gate bar. Widths are per finger. The pair places its gates ABBA, ABBAABBA and so on, so both devices share one centroid, which needs an even number of fingers per side. Device A is gated by INP and drains to OUTN, and device B is gated by INN and drains to OUTP. A dummy gate at each end of the row shares A's outer drain and has its gate and far side on BULK, so it is an off device, and the schematic lists it too. The mirror's reference is diode-connected on IN, each output has a whole multiple of the reference's fingers, and the body is tied to RAIL. Its end dummies have every terminal on RAIL and are left out of the schematic, because LVS drops shorted devices.
 

@@ -131,7 +131,7 @@ The block is mirror-symmetric about a vertical axis. A device is placed opposite
 
 Every pin reaches a met3 track in the channel next to its row through a via and a met2 stub. The tracks of the row below and of the row above a channel lie in separate parts, so stubs from the two rows never meet. A net in more than one part gets a met4 trunk near its pins, and its image gets the trunk at the mirrored place. A net that is its own image gets a trunk on each side. The nets are sorted into quiet nets (the input, the preamplifier and the bias), supplies, and switching nets (the clocks and every net that the latch and the logic drive). In each part of a channel, the quiet tracks and the switching tracks are kept apart by the supply tracks and a grounded met3 shield that spans the part. The ports are labelled on their met4 trunks at the bottom edge (INP, INN, IBIAS) or the top edge (the clocks, RST, Y, YB), and a p+ guard ring on VSS encloses the block.
 
-On the extracted layout the switching nets couple 0.10 fF or less onto each preamplifier output, and the couplings of LATCHP and LATCHN onto PREAMPP and PREAMPN agree within 0.01 fF. The largest couplings onto the outputs are from EQ (1.40 fF on each) and CLK1 (0.73 fF on each), which move both sides together. Three nets are not quite balanced, because the pair cell draws its INP bar below the row and its INN bar above it, and its three rails one above the other. FIRSTN carries 47.8 fF of wiring against 41.3 fF on FIRSTP, INP 37.9 fF against 31.3 fF on INN, and PREAMPP 24.7 fF against 22.7 fF on PREAMPN. These differences give the offsets of 0.1 mV to 0.4 mV that the threshold command finds. They are static, so they do not give memory. The couplings were read from the netlist that `signoff extract signoff/modulator_sky130.toml comparator` writes.
+On the extracted layout of commit cd0b079 (the netlist that `signoff extract signoff/modulator_sky130.toml comparator` writes), every switching net but EQ and CLK1 couples 0.17 fF or less onto each preamplifier output, and LATCHP and LATCHN couple 0.09 fF to 0.10 fF onto both PREAMPP and PREAMPN. EQ (1.33 fF on each output, 3.57 fF on each first-stage output) and CLK1 (0.95 fF on each) couple the most, and they move both sides together. Y, YB, SETB and RESETB couple nothing that the extraction reports onto the preamplifier. Three nets are not quite balanced, because the pair cell draws its INP bar below the row and its INN strap above it, over the drain columns: INN carries 35.5 fF of wiring against 33.1 fF on INP, FIRSTN 51.0 fF against 49.7 fF on FIRSTP, and PREAMPP 24.2 fF against 23.0 fF on PREAMPN. The nominal schematic has no offset, so the offsets of 0.1 mV to 0.7 mV that the threshold command finds on the extracted layout come from differences of this kind. They are static, so they give no memory.
 
 ## Sign-off rows
 
