@@ -97,7 +97,8 @@ XCAP1P VDD FIRSTP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.5
 XCAP1N VDD FIRSTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Outputs shorted from CLK2 until the latch has reset in the next CLK1 half
-XSHORT1 FIRSTP EQ FIRSTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHORT1_1 FIRSTP EQ FIRSTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHORT1_2 FIRSTP EQ FIRSTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 
@@ -130,7 +131,8 @@ XCAP2P VDD OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 XCAP2N VDD OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Outputs shorted together with the first stage's
-XSHORT2 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHORT2_1 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHORT2_2 OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 

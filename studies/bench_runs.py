@@ -4,6 +4,7 @@ import math
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,6 +12,7 @@ CONFIG = "signoff/primitives_sky130.toml"
 RUNS = ROOT / "build" / "studies"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)", re.IGNORECASE)
+SUMMARY_FIGURE = re.compile(r"^\w+=(?!none$)[^,]+$")
 
 
 class BenchError(RuntimeError):
@@ -80,6 +82,36 @@ def read_log(log: Path, names: list[str]) -> dict[str, float]:
     if missing:
         raise BenchError(f"{log} holds no number for {', '.join(missing[:5])} ({len(missing)} of {len(names)} figures)")
     return {name: figures[name] for name in names}
+
+
+def sim_faults(output: str) -> list[str]:
+    """Lines of signoff sim's output that report a failed run, or anything but figures and row verdicts."""
+    faults = []
+    for line in output.splitlines():
+        if not line.strip() or line.startswith(("row ", "Not a sign-off.")):
+            continue
+        _, colon, summary = line.partition(": ")
+        if not colon or not all(SUMMARY_FIGURE.match(word) for word in summary.split(", ")):
+            faults.append(line)
+    return faults
+
+
+def run_sim(command: str, out: Path) -> str:
+    """Run signoff sim into out and return what it printed. Its rows are judged by the caller, so an unmet row
+    is printed and passed over, but a failed run or an unfinished command raises BenchError."""
+    print(f"running {command}", flush=True)
+    started = time.monotonic()
+    done = subprocess.run([*command.split(), "--out", str(out)], cwd=ROOT, capture_output=True, text=True, check=False)
+    print(f"finished in {time.monotonic() - started:.0f} s with exit status {done.returncode}", flush=True)
+    faults = sim_faults(done.stdout)
+    finished = any(line.startswith("Not a sign-off.") for line in done.stdout.splitlines())
+    if done.returncode not in (0, 1) or faults or not finished:
+        shown = "\n".join(faults) if faults else done.stdout + done.stderr
+        raise BenchError(f"{command} exited with {done.returncode}:\n{shown}")
+    for line in done.stdout.splitlines():
+        if line.startswith("row "):
+            print(f"  signoff {line}", flush=True)
+    return done.stdout
 
 
 def write_report(out: Path, lines: list[str]) -> None:

@@ -2,12 +2,11 @@
 
 import math
 import statistics
-import subprocess
 import sys
 from collections.abc import Callable
 from pathlib import Path
 
-from bench_runs import ROOT, BenchError, read_log, run_script, signoff_version, source_state, write_report
+from bench_runs import ROOT, BenchError, read_log, run_script, run_sim, signoff_version, source_state, write_report
 
 CONFIG = "signoff/modulator_sky130.toml"
 # Schematic runs by default; choose(True) runs the same testbenches on the extracted layout
@@ -25,6 +24,8 @@ def choose(extracted: bool) -> None:
     RUNS = ROOT / "build" / "studies" / ("comparator_extracted" if extracted else "comparator")
     OUT = ROOT / "doc" / "results" / ("comparator_extracted.md" if extracted else "comparator_schematic.md")
     VIEW = "extracted layout" if extracted else "schematic"
+
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORES = 3
 OFFSET_SAMPLES = 30
@@ -33,24 +34,35 @@ KICKBACK_SAMPLES = 10
 # Values that the benches are built around
 TRNOISE_STEP = 0.5e-9
 TRNOISE_BAND = "100 kHz to 200 MHz"
-NOISE_TARGET_UV = 90.0
-NOISE_CEILING_UV = 200.0
-GAIN_TARGET_DB = 30.0
-DECISION_TARGET_NS = 6.0
-CURRENT_BUDGET_UA = 40.0
-AGREEMENT_DB = 1.0
 
+# Targets of the specification, and the plan's gain
+DECISION_LIMIT_NS = 4.0
+MEMORY_LIMIT_UV = 20.0
+NOISE_LIMIT_UV = 90.0
+CURRENT_LIMIT_UA = 40.0
+AGREEMENT_DB = 1.0
+KICKBACK_LIMIT_UV = 20.0
+GAIN_LIMIT_DB = 30.0
+
+THRESHOLD_FIGURES = ["offset_mv", "threshold_mv", "threshold_plus_1mv_mv", "threshold_minus_1mv_mv",
+                     "threshold_plus_10mv_mv", "threshold_minus_10mv_mv", "memory_uv", "memory_10mv_uv",
+                     "decision_positive_ns", "decision_negative_ns", "decision_ns"]
 BENCHES = {
     "comparator_noise": ["gain_db", "first_stage_gain_db", "bandwidth_mhz", "enbw_mhz", "noise_uv", "output_noise_uv",
                          "density_10k_nv", "density_1meg_nv", "first_stage_cm_v", "output_cm_v", "supply_static_ua"],
     "comparator_offset": ["offset_mv"],
-    "comparator_decision": ["decision_positive_ns", "decision_negative_ns", "right_positive", "right_negative",
-                            "reset_right"],
-    "comparator_kickback": ["kick_inp_uv", "kick_inn_uv", "kick_uv", "kick_diff_uv", "drift_uv", "drift_diff_uv"],
-    "comparator_current": ["idd_ua", "ibias_ua", "supply_ua"],
     "comparator_trnoise": ["noise_uv", "enbw_mhz", "trnoise_density_nv", "trnoise_sigma_uv", "trnoise_band_mhz",
                            "noise_band_output_uv", "trnoise_band_output_uv", "trnoise_agreement_db"],
+    "comparator_threshold": THRESHOLD_FIGURES,
+    "comparator_kickback": ["kick_inp_uv", "kick_inn_uv", "kick_uv", "kick_diff_uv", "drift_uv", "drift_diff_uv"],
+    "comparator_current": ["idd_ua", "ibias_ua", "supply_ua"],
 }
+# A command bench leaves its printed figures in command.log, a deck in run.log
+LOGS = {"comparator_threshold": "command.log"}
+MEMORIES = {"memory_uv": ("threshold_plus_1mv_mv", "threshold_minus_1mv_mv"),
+            "memory_10mv_uv": ("threshold_plus_10mv_mv", "threshold_minus_10mv_mv")}
+# Thresholds and memories are both printed to 1 nV, so they may differ from each other's arithmetic by rounding
+ROUNDING_UV = 0.005
 
 
 def command_line(benches: list[str], corners: tuple[str, ...], samples: int = 0) -> str:
@@ -68,25 +80,48 @@ def run_label(folder: Path) -> tuple[str, int]:
 
 def collect(out: Path, bench: str, names: list[str]) -> dict[tuple[str, int], dict[str, float]]:
     """Figures of every run of a bench under one signoff sim folder, keyed by corner and sample."""
-    logs = sorted((out / "spec" / bench).glob("*/run.log"))
+    logs = sorted((out / "spec" / bench).glob(f"*/{LOGS.get(bench, 'run.log')}"))
     if not logs:
-        raise BenchError(f"no run log of {bench} under {out}")
+        raise BenchError(f"no {LOGS.get(bench, 'run.log')} of {bench} under {out}")
     return {run_label(log.parent): read_log(log, names) for log in logs}
+
+
+def expected_runs(runs: dict, corners: tuple[str, ...], samples: int, what: str) -> dict:
+    """The nominal run of each corner, or samples 1 to N of each. A row of the specification without samples
+    adds its nominal run to a sampled one, and that run is left out."""
+    numbers = range(1, samples + 1) if samples else [0]
+    wanted = {(corner, sample) for corner in corners for sample in numbers}
+    if samples:
+        runs = {label: figures for label, figures in runs.items() if label[1] > 0}
+    if set(runs) != wanted:
+        missing, extra = sorted(wanted - set(runs)), sorted(set(runs) - wanted)
+        raise BenchError(f"{what} left {len(runs)} runs, not {len(wanted)} (missing {missing[:3]}, "
+                         f"unexpected {extra[:3]})")
+    return runs
+
+
+def check_thresholds(figures: dict[str, float], where: str) -> None:
+    """Refuse a threshold log whose memories and working threshold do not follow from its thresholds."""
+    for memory, (after, before) in MEMORIES.items():
+        difference = (figures[after] - figures[before]) * 1e3
+        if abs(difference - figures[memory]) > ROUNDING_UV:
+            raise BenchError(f"{where}: {memory} is {figures[memory]:.3f} uV, but its thresholds differ by "
+                             f"{difference:.3f} uV")
+    middle = (figures["threshold_plus_1mv_mv"] + figures["threshold_minus_1mv_mv"]) / 2
+    if abs(middle - figures["threshold_mv"]) * 1e3 > ROUNDING_UV:
+        raise BenchError(f"{where}: threshold_mv is {figures['threshold_mv']:.6f} mV, but the thresholds after "
+                         f"+-1 mV have their middle at {middle:.6f} mV")
 
 
 def simulate(benches: list[str], corners: tuple[str, ...], label: str, samples: int = 0) -> tuple[str, dict]:
     """Run benches through signoff sim and return the command with the figures of every run."""
     command = command_line(benches, corners, samples)
     out = RUNS / label
-    print(f"running {command}", flush=True)
-    done = subprocess.run([*command.split(), "--out", str(out)], cwd=ROOT, capture_output=True, text=True, check=False)
-    if done.returncode != 0:
-        raise BenchError(f"{command} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
-    results = {bench: collect(out, bench, BENCHES[bench]) for bench in benches}
-    for bench, runs in results.items():
-        expected = len(corners) * max(samples, 1)
-        if len(runs) != expected:
-            raise BenchError(f"{command} left {len(runs)} runs of {bench}, not {expected}")
+    run_sim(command, out)
+    results = {bench: expected_runs(collect(out, bench, BENCHES[bench]), corners, samples, f"{command}: {bench}")
+               for bench in benches}
+    for (corner, sample), figures in results.get("comparator_threshold", {}).items():
+        check_thresholds(figures, f"comparator_threshold at {corner}")
     return command, results
 
 
@@ -108,6 +143,39 @@ def spread(values: list[float]) -> dict[str, float]:
             "high": max(values)}
 
 
+def largest_magnitude(values: list[float]) -> float:
+    """The value farthest from zero, with its sign."""
+    if not values:
+        raise ValueError("no values to choose from")
+    return max(values, key=abs)
+
+
+def targets(nominal: dict, kickback_samples: list[float] | None = None) -> list[tuple[str, str, str, bool]]:
+    """Rows of (figure, target, worst value, met) over the nominal corners."""
+    def over_corners(bench: str, name: str) -> list[float]:
+        return [figures[name] for (corner, sample), figures in nominal[bench].items() if sample == 0]
+
+    decision = max(over_corners("comparator_threshold", "decision_ns"))
+    memory = largest_magnitude(over_corners("comparator_threshold", "memory_uv"))
+    noise = max(over_corners("comparator_noise", "noise_uv"))
+    supply = max(over_corners("comparator_current", "supply_ua"))
+    agreement = largest_magnitude(over_corners("comparator_trnoise", "trnoise_agreement_db"))
+    kickback = max(over_corners("comparator_kickback", "kick_diff_uv") + (kickback_samples or []))
+    gain = min(over_corners("comparator_noise", "gain_db"))
+    return [
+        ("decision time", f"at most {DECISION_LIMIT_NS:g} ns", f"{decision:.3f} ns", decision <= DECISION_LIMIT_NS),
+        ("memory after +-1 mV", f"within +-{MEMORY_LIMIT_UV:g} uV", f"{memory:+.2f} uV",
+         abs(memory) <= MEMORY_LIMIT_UV),
+        ("input-referred noise", f"at most {NOISE_LIMIT_UV:g} uVrms", f"{noise:.1f} uVrms", noise <= NOISE_LIMIT_UV),
+        ("VDD plus IBIAS", f"at most {CURRENT_LIMIT_UA:g} uA", f"{supply:.1f} uA", supply <= CURRENT_LIMIT_UA),
+        ("trnoise against .noise", f"within +-{AGREEMENT_DB:g} dB", f"{agreement:+.2f} dB",
+         abs(agreement) <= AGREEMENT_DB),
+        ("differential kickback", f"at most {KICKBACK_LIMIT_UV:g} uV", f"{kickback:.2f} uV",
+         kickback <= KICKBACK_LIMIT_UV),
+        ("preamplifier gain", f"at least {GAIN_LIMIT_DB:g} dB", f"{gain:.1f} dB", gain >= GAIN_LIMIT_DB),
+    ]
+
+
 def table(rows: list[tuple[str, str, Callable[[float], str]]], results: dict, corners: tuple[str, ...]) -> list[str]:
     """Rows of (label, figure, format) over the corners of nominal runs."""
     lines = ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
@@ -116,14 +184,18 @@ def table(rows: list[tuple[str, str, Callable[[float], str]]], results: dict, co
     return lines
 
 
-def flag(value: float) -> str:
-    return "yes" if value > 0.5 else "no"
+def fixed(digits: int) -> Callable[[float], str]:
+    return lambda value: f"{value:.{digits}f}"
+
+
+def signed(digits: int) -> Callable[[float], str]:
+    return lambda value: f"{value:+.{digits}f}"
 
 
 def main() -> int:
     version = signoff_version()
 
-    # Run the nominal schematic at every corner
+    # Run every bench at the nominal corners
     nominal_command, nominal = simulate(list(BENCHES), CORNERS, "nominal")
 
     # Run the mismatch samples
@@ -135,8 +207,8 @@ def main() -> int:
 
     noise = nominal["comparator_noise"]
     trnoise = nominal["comparator_trnoise"]
-    decision = nominal["comparator_decision"]
-    current = nominal["comparator_current"]
+    threshold = nominal["comparator_threshold"]
+    runs = RUNS.relative_to(ROOT)
 
     # Size the trnoise source from the .noise figures
     sizing = {corner: trnoise_sizing(noise[corner, 0]["noise_uv"], noise[corner, 0]["enbw_mhz"], TRNOISE_STEP)
@@ -157,78 +229,113 @@ def main() -> int:
                  "`python studies/comparator.py --extracted`.")
     lines = [f"Made by `{COMMAND}` (working tree {source_state()}, {version}).", "",
              f"# Comparator on the {VIEW}", "", intro, "",
-             "## Nominal figures", "",
-             f"Every column below is one run of `{nominal_command}`, whose logs are kept in "
-             f"{RUNS.relative_to(ROOT)}/nominal/. The noise and gain are taken with CLK1 held high, so both "
-             "preamplifier stages are on, and with the inputs at VCM = 0.7 V. The input-referred noise is the "
-             "differential output noise integrated from 1 kHz to 10 GHz, divided by the gain at 1 kHz.", ""]
-    noise_rows = [
-        ("preamplifier gain (dB)", "gain_db", lambda value: f"{value:.1f}"),
-        ("first-stage gain (dB)", "first_stage_gain_db", lambda value: f"{value:.1f}"),
-        ("-3 dB bandwidth (MHz)", "bandwidth_mhz", lambda value: f"{value:.1f}"),
-        ("noise bandwidth (MHz)", "enbw_mhz", lambda value: f"{value:.1f}"),
-        ("input-referred noise, 1 kHz to 10 GHz (uVrms)", "noise_uv", lambda value: f"{value:.1f}"),
-        ("output noise, 1 kHz to 10 GHz (uVrms)", "output_noise_uv", lambda value: f"{value:.0f}"),
-        ("input-referred density at 10 kHz (nV/rtHz)", "density_10k_nv", lambda value: f"{value:.1f}"),
-        ("input-referred density at 1 MHz (nV/rtHz)", "density_1meg_nv", lambda value: f"{value:.1f}"),
-        ("first-stage common mode (V)", "first_stage_cm_v", lambda value: f"{value:.3f}"),
-        ("output common mode (V)", "output_cm_v", lambda value: f"{value:.3f}"),
-        ("VDD current with CLK1 held high, IBIAS included (uA)", "supply_static_ua", lambda value: f"{value:.1f}"),
-    ]
-    lines += table(noise_rows, noise, CORNERS) + [""]
+             "## Preamplifier", "",
+             f"Every column on this page, except the mismatch tables, is one run of `{nominal_command}`, whose logs "
+             f"are kept in {runs}/nominal/. The noise and gain are taken with CLK1 held high and CLK2 low, so the "
+             "latch is reset, EQ is cleared and the preamplifier's outputs are not shorted, with the inputs at "
+             "VCM = 0.7 V. The input-referred noise is the differential output noise on PREAMPP and PREAMPN "
+             "integrated from 1 kHz to 10 GHz, divided by the gain at 1 kHz.", ""]
+    lines += table([
+        ("preamplifier gain (dB)", "gain_db", fixed(1)),
+        ("first-stage gain (dB)", "first_stage_gain_db", fixed(1)),
+        ("-3 dB bandwidth (MHz)", "bandwidth_mhz", fixed(1)),
+        ("noise bandwidth (MHz)", "enbw_mhz", fixed(1)),
+        ("input-referred noise, 1 kHz to 10 GHz (uVrms)", "noise_uv", fixed(1)),
+        ("output noise, 1 kHz to 10 GHz (uVrms)", "output_noise_uv", fixed(0)),
+        ("input-referred density at 10 kHz (nV/rtHz)", "density_10k_nv", fixed(1)),
+        ("input-referred density at 1 MHz (nV/rtHz)", "density_1meg_nv", fixed(1)),
+        ("first-stage common mode (V)", "first_stage_cm_v", fixed(3)),
+        ("output common mode (V)", "output_cm_v", fixed(3)),
+        ("VDD current with CLK1 held high, IBIAS included (uA)", "supply_static_ua", fixed(1)),
+    ], noise, CORNERS)
+    lines += ["", "The preamplifier's offset is the input at which its differential output crosses zero in a DC "
+              "sweep with CLK1 held high (comparator_offset).", ""]
+    lines += table([("preamplifier offset (mV)", "offset_mv", lambda value: f"{value:.2g}")],
+                   nominal["comparator_offset"], CORNERS)
+    lines.append("")
 
-    lines += ["The decision testbench releases RST in the first CLK1 half and applies +10 uV, -10 uV, +10 uV and "
-              "-10 uV for the next four decisions, changing the input a quarter period after each one. A decision "
-              "time runs from the 50 % point of the falling CLK1 edge to the first of Y and YB rising through "
-              "VDD/2, with 10 fF on each output. The kickback testbench drives the inputs from two 21 pF "
-              "capacitors precharged to VCM and clocks eight periods. The current testbench averages over eight "
-              "whole periods while Y toggles in every period.", ""]
-    other_rows = [
-        ("offset of the preamplifier (mV)", "comparator_offset", "offset_mv", lambda value: f"{value:.2g}"),
-        ("decision time, +10 uV (ns)", "comparator_decision", "decision_positive_ns", lambda value: f"{value:.2f}"),
-        ("decision time, -10 uV (ns)", "comparator_decision", "decision_negative_ns", lambda value: f"{value:.2f}"),
-        ("both +10 uV decisions right", "comparator_decision", "right_positive", flag),
-        ("both -10 uV decisions right", "comparator_decision", "right_negative", flag),
-        ("Y low and YB high during RST", "comparator_decision", "reset_right", flag),
-        ("largest input disturbance (uV)", "comparator_kickback", "kick_uv", lambda value: f"{value:.0f}"),
-        ("largest differential disturbance (uV)", "comparator_kickback", "kick_diff_uv", lambda value: f"{value:.2g}"),
-        ("input change after eight periods (uV)", "comparator_kickback", "drift_uv", lambda value: f"{value:.2g}"),
-        ("average VDD current (uA)", "comparator_current", "idd_ua", lambda value: f"{value:.1f}"),
-        ("average IBIAS current (uA)", "comparator_current", "ibias_ua", lambda value: f"{value:.2f}"),
-        ("VDD plus IBIAS (uA)", "comparator_current", "supply_ua", lambda value: f"{value:.1f}"),
-    ]
-    lines += ["| figure | testbench | " + " | ".join(CORNERS) + " |", "|---|---" + "|---" * len(CORNERS) + "|"]
-    for label, bench, name, shown in other_rows:
-        cells = " | ".join(shown(nominal[bench][corner, 0][name]) for corner in CORNERS)
-        lines.append(f"| {label} | {bench} | {cells} |")
+    # Threshold, memory and decision time
+    lines += ["## Threshold, memory and decision time", "",
+              "The comparator_threshold command runs its own transients with a 50 ps step and 10 fF on Y and YB. "
+              "A decision is read when CLK2 falls, and Y and YB must then sit within 10 % of "
+              "opposite rails. Every threshold below is found by bisection to a bracket at most 2 uV wide, so "
+              "each is known to about 1 uV, and a memory of one bracket width (1.953 uV for the 1 mV bracket "
+              "that each history search starts from) cannot be told from zero.", "",
+              "| figure | how it is found |", "|---|---|",
+              "| settled threshold | a constant input, decided in the first CLK1 low half after RST |",
+              "| threshold after a history | two decisions at the settled threshold plus the history, with the "
+              "input halving the history at each CLK2 rise and restoring it at the next CLK1 rise, then a third "
+              "decision on the searched input |",
+              "| threshold in periodic operation | the middle of the thresholds after +1 mV and after -1 mV |",
+              "| memory | threshold after the positive history minus that after the negative one |",
+              "| decision time | four decisions at the threshold in periodic operation +1 mV, -1 mV, +1 mV and "
+              "-1 mV, each from the 50 % point of the falling CLK1 edge to Y (positive) or YB (negative) rising "
+              "through VDD/2, the slowest of each sign |", "",
+              "The first decision after RST starts from a preamplifier whose outputs were never shorted, so the "
+              "settled threshold can differ from the thresholds that every later decision sees.", ""]
+    lines += table([
+        ("settled threshold (mV)", "offset_mv", signed(6)),
+        ("threshold in periodic operation (mV)", "threshold_mv", signed(6)),
+        ("threshold after +1 mV (mV)", "threshold_plus_1mv_mv", signed(6)),
+        ("threshold after -1 mV (mV)", "threshold_minus_1mv_mv", signed(6)),
+        ("threshold after +10 mV (mV)", "threshold_plus_10mv_mv", signed(6)),
+        ("threshold after -10 mV (mV)", "threshold_minus_10mv_mv", signed(6)),
+        ("memory after +-1 mV (uV)", "memory_uv", signed(3)),
+        ("memory after +-10 mV (uV)", "memory_10mv_uv", signed(3)),
+        ("decision time, positive (ns)", "decision_positive_ns", fixed(4)),
+        ("decision time, negative (ns)", "decision_negative_ns", fixed(4)),
+        ("decision time, slowest (ns)", "decision_ns", fixed(4)),
+    ], threshold, CORNERS)
+    shift = [(threshold[corner, 0]["threshold_mv"] - threshold[corner, 0]["offset_mv"]) * 1e3 for corner in CORNERS]
+    lines += ["", "The memory after +-10 mV has no row in the specification and is shown for comparison. The "
+              "threshold in periodic operation lies " + ", ".join(f"{value:+.1f} uV" for value in shift)
+              + f" from the settled one at {', '.join(CORNERS)}.", ""]
+
+    # Kickback and current
+    lines += ["## Kickback and supply current", "",
+              "The kickback testbench drives the inputs from two 21 pF capacitors precharged to VCM and clocks "
+              "eight periods. The current testbench averages over eight whole periods while Y toggles in every "
+              "period, with 10 fF on each output.", ""]
+    lines += table([
+        ("largest input disturbance (uV)", "kick_uv", fixed(0)),
+        ("largest differential disturbance (uV)", "kick_diff_uv", lambda value: f"{value:.2g}"),
+        ("input change after eight periods (uV)", "drift_uv", lambda value: f"{value:.2g}"),
+    ], nominal["comparator_kickback"], CORNERS)
+    lines += [""] + table([
+        ("average VDD current (uA)", "idd_ua", fixed(1)),
+        ("average IBIAS current (uA)", "ibias_ua", fixed(2)),
+        ("VDD plus IBIAS (uA)", "supply_ua", fixed(1)),
+    ], nominal["comparator_current"], CORNERS)
     if EXTRACTED:
-        lines += ["", "The offset above is the preamplifier's DC offset on the nominal extracted netlist. The "
-                  "differential kickback and the decisions also see the layout's wiring, which is not symmetric, "
-                  "so they are not numerical residue here. The mismatch samples below give the offset's spread.", ""]
+        lines += ["", "The extracted netlist adds wiring capacitance and no resistance, so the preamplifier's DC "
+                  "offset stays at numerical residue. The asymmetry that the layout leaves shows in switching "
+                  "operation instead, in the thresholds above and in the differential kickback. The mismatch "
+                  "samples below give the offset's spread.", ""]
     else:
-        lines += ["", "The nominal schematic is symmetric, so its offset and differential kickback are numerical "
-                  "residue. The mismatch samples below give their spread.", ""]
+        lines += ["", "The nominal schematic is symmetric, so its preamplifier offset and differential kickback are "
+                  "numerical residue. The mismatch samples below give their spread.", ""]
 
     # Mismatch
     lines += ["## Mismatch", "",
-              f"The offset is the input at which the preamplifier's differential output crosses zero, from "
-              f"`{offset_command}` (seeds 1 to {OFFSET_SAMPLES} at each corner, logs in "
-              f"{RUNS.relative_to(ROOT)}/offset_samples/). Values are in mV.", "",
+              f"The preamplifier offset over mismatch comes from `{offset_command}` (seeds 1 to {OFFSET_SAMPLES} at "
+              f"each corner, logs in {runs}/offset_samples/). Values are in mV.", "",
               "| corner | mean | sigma | least | largest |", "|---|---|---|---|---|"]
     for corner in CORNERS:
         found = spread([figures["offset_mv"] for (name, sample), figures in offsets["comparator_offset"].items()
                         if name == corner])
         lines.append(f"| {corner} | {found['mean']:.2f} | {found['sigma']:.2f} | {found['low']:.2f} | "
                      f"{found['high']:.2f} |")
+    kickback_samples = None
     if kickbacks is None:
         lines += ["", "The kickback testbench was not run over mismatch samples here. The schematic study runs "
                   f"it over {KICKBACK_SAMPLES} samples.", ""]
     else:
         kick = kickbacks["comparator_kickback"]
+        kickback_samples = [figures["kick_diff_uv"] for figures in kick.values()]
         common = spread([figures["kick_uv"] for figures in kick.values()])
-        differential = spread([figures["kick_diff_uv"] for figures in kick.values()])
+        differential = spread(kickback_samples)
         lines += ["", f"The kickback testbench was run over {KICKBACK_SAMPLES} samples at tt by `{kickback_command}` "
-                  f"(logs in {RUNS.relative_to(ROOT)}/kickback_samples/).", "",
+                  f"(logs in {runs}/kickback_samples/).", "",
                   "| figure | mean | sigma | least | largest |", "|---|---|---|---|---|",
                   f"| largest input disturbance (uV) | {common['mean']:.0f} | {common['sigma']:.1f} | "
                   f"{common['low']:.0f} | {common['high']:.0f} |",
@@ -244,8 +351,8 @@ def main() -> int:
               f"for a step of {TRNOISE_STEP / 1e-9:g} ns. The comparator_trnoise testbench repeats the same "
               "arithmetic on its own .noise run, drives the preamplifier with that source in a 16.4 us transient, "
               f"and compares its differential output noise from {TRNOISE_BAND} with the .noise output over the "
-              f"same band. It must agree within {AGREEMENT_DB:g} dB. Note that trnoise draws new values in every "
-              "run, so the transient figure changes a little from run to run.", "",
+              f"same band. Note that trnoise draws new values in every run, so the transient figure changes a "
+              "little from run to run.", "",
               "| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|",
               "| density from comparator_noise (nV/rtHz) | " +
               " | ".join(f"{sizing[corner]['density_nv']:.2f}" for corner in CORNERS) + " |",
@@ -261,35 +368,17 @@ def main() -> int:
               " | ".join(f"{trnoise[corner, 0]['trnoise_band_output_uv']:.0f}" for corner in CORNERS) + " |",
               "| transient against .noise (dB) | " +
               " | ".join(f"{trnoise[corner, 0]['trnoise_agreement_db']:+.2f}" for corner in CORNERS) + " |", ""]
-    apart = [corner for corner in CORNERS if abs(trnoise[corner, 0]["trnoise_agreement_db"]) > AGREEMENT_DB]
-    if apart:
-        lines.append(f"The transient misses the {AGREEMENT_DB:g} dB agreement at {', '.join(apart)}.")
-    else:
-        lines.append(f"The transient agrees with .noise within {AGREEMENT_DB:g} dB at every corner.")
-    lines.append("")
 
     # Targets
-    noise_worst = max(noise[corner, 0]["noise_uv"] for corner in CORNERS)
-    gain_worst = min(noise[corner, 0]["gain_db"] for corner in CORNERS)
-    slow = decision["ss_cold", 0]
-    decision_slow = max(slow["decision_positive_ns"], slow["decision_negative_ns"])
-    current_worst = max(current[corner, 0]["supply_ua"] for corner in CORNERS)
-    checks = [
-        ("input-referred noise", f"at most {NOISE_TARGET_UV:g} uVrms (ceiling {NOISE_CEILING_UV:g})",
-         f"{noise_worst:.1f} uVrms", noise_worst <= NOISE_TARGET_UV),
-        ("preamplifier gain", f"at least {GAIN_TARGET_DB:g} dB", f"{gain_worst:.1f} dB", gain_worst >= GAIN_TARGET_DB),
-        ("decision time at ss_cold, 10 uV", f"about {DECISION_TARGET_NS:g} ns", f"{decision_slow:.2f} ns",
-         decision_slow <= DECISION_TARGET_NS and slow["right_positive"] > 0.5 and slow["right_negative"] > 0.5),
-        ("VDD plus IBIAS", f"at most {CURRENT_BUDGET_UA:g} uA", f"{current_worst:.1f} uA",
-         current_worst <= CURRENT_BUDGET_UA),
-        ("trnoise against .noise", f"within {AGREEMENT_DB:g} dB",
-         f"{max(abs(trnoise[corner, 0]['trnoise_agreement_db']) for corner in CORNERS):.2f} dB", not apart),
-    ]
+    checks = targets(nominal, kickback_samples)
+    where = "the three corners and the kickback samples" if kickback_samples else "the three corners"
     lines += ["## Against the targets", "",
-              "The worst value over the three corners is shown. The current budget is the preamplifier's 30 uA, the latch's 5 uA and "
+              f"The worst value over {where} is shown. The gain target is the plan's, and every other row is a "
+              "row of the specification. The current budget is the preamplifier's 30 uA, the latch's 5 uA and "
               "IBIAS's 5 uA.", "",
-              "| figure | target | worst over the corners | met |", "|---|---|---|---|"]
-    lines += [f"| {label} | {target} | {measured} | {'yes' if met else 'no'} |" for label, target, measured, met in checks]
+              "| figure | target | worst | met |", "|---|---|---|---|"]
+    lines += [f"| {label} | {target} | {measured} | {'yes' if met else 'no'} |"
+              for label, target, measured, met in checks]
     missed = [label for label, _, _, met in checks if not met]
     lines += ["", f"Missed: {', '.join(missed)}." if missed else f"Every target is met on the {VIEW}.", ""]
 

@@ -24,9 +24,10 @@ RESET_END = 50e-9
 COMMON_MODE = 0.7
 BIAS_CURRENT = 5e-6
 LOAD = 10e-15
-# A 50 ps step kept thresholds within 1 uV and decision times within 2 ps of a 10 ps step at reltol 1e-4
-# on an extracted comparator
+# A 50 ps step at reltol 1e-4 kept thresholds within 1 uV and decision times within 2 ps of a 10 ps step on an
+# extracted comparator; at ngspice's default reltol the thresholds moved by about 5 uV
 STEP = "50p"
+RELTOL = 1e-4
 JOBS = 2
 
 RESOLUTION = 2e-6
@@ -115,7 +116,7 @@ def alternating(threshold: float, signs: Sequence[int] = DECISION_SIGNS) -> Stim
 
 
 def build_deck(title: str, stimulus: Stimulus, stop: float, measures: Sequence[str], netlist: Path, header: Path,
-               step: str = STEP, reltol: float | None = None) -> str:
+               step: str = STEP, reltol: float | None = RELTOL) -> str:
     lines = [title, f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"']
     if reltol is not None:
         lines.append(f".options reltol={reltol:g}")
@@ -348,7 +349,7 @@ class Bench:
     header: Path
     folder: Path
     step: str = STEP
-    reltol: float | None = None
+    reltol: float | None = RELTOL
     cancelled: threading.Event = dataclasses.field(default_factory=threading.Event)
     runs: itertools.count = dataclasses.field(default_factory=itertools.count)
 
@@ -397,7 +398,7 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--folder", help="run folder, one subfolder for each ngspice run (default $SIGNOFF_DIR)")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice processes at a time (default {JOBS})")
     parser.add_argument("--step", default=STEP, help=f"transient step, also the largest step (default {STEP})")
-    parser.add_argument("--reltol", type=float, help="ngspice reltol (default the header's)")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help=f"ngspice reltol (default {RELTOL:g})")
     arguments = parser.parse_args(argv)
 
     # Check the inputs

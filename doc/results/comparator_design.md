@@ -1,6 +1,6 @@
 # Comparator design
 
-The comparator decides the sign of the differential voltage on the second hold capacitors once per CLK period. It contains a two-stage preamplifier whose outputs are shorted between decisions, a StrongARM latch with a pmos input pair, one inverter on each latch output, an SR latch that holds Y and YB for the DAC switches and the output, and a small latch that times the shorts. The schematic is cells/comparator.spice, and it is the reference that LVS compares the layout against. It holds 141 kit transistors and no other element. `make views` draws the layout from this schematic, and signoff/modulator_sky130.toml signs it off with the rows listed at the end of this page. The full figures are in comparator_schematic.md (`python studies/comparator.py`) and comparator_extracted.md (`python studies/comparator.py --extracted`).
+The comparator decides the sign of the differential voltage on the second hold capacitors once per CLK period. It contains a two-stage preamplifier whose outputs are shorted between decisions, a StrongARM latch with a pmos input pair, one inverter on each latch output, an SR latch that holds Y and YB for the DAC switches and the output, and a small latch that times the shorts. The schematic is cells/comparator.spice, and it is the reference that LVS compares the layout against. It holds 143 kit transistors and no other element. `make views` draws the layout from this schematic, and signoff/modulator_sky130.toml signs it off with the rows listed at the end of this page. The full figures are in comparator_schematic.md (`python studies/comparator.py`) and comparator_extracted.md (`python studies/comparator.py --extracted`).
 
 ## Ports
 
@@ -71,7 +71,7 @@ Widths and lengths are per finger in um. Every finger is its own instance in the
 | BALANCE1 | pfet_01v8_lvt | 5/1 | 2 | FIRSTN TAIL1 TAIL1 | copy of the dummies on the other side, body on TAIL1 |
 | LOAD1P, LOAD1N | nfet_01v8 | 0.42/12 | 2 each | FIRSTP LOAD_GATE VSS, FIRSTN LOAD_GATE VSS | triode loads |
 | CAP1P, CAP1N | pfet_01v8 | 2/2 | 1 each | VDD FIRSTP VDD, VDD FIRSTN VDD | MOS capacitors that set the noise bandwidth |
-| SHORT1 | nfet_01v8 | 1/0.15 | 1 | FIRSTP EQ FIRSTN | short of the first-stage outputs |
+| SHORT1 | nfet_01v8 | 1/0.15 | 2 | FIRSTP EQ FIRSTN | short of the first-stage outputs |
 
 ### comparator_second
 
@@ -81,7 +81,7 @@ Widths and lengths are per finger in um. Every finger is its own instance in the
 | LOAD2P, LOAD2N | nfet_01v8_lvt | 0.5/2 | 2 each | PREAMPP PREAMPP VSS, PREAMPN PREAMPN VSS | diode loads |
 | CROSS2P, CROSS2N | nfet_01v8_lvt | 0.85/2 | 1 each | PREAMPP PREAMPN VSS, PREAMPN PREAMPP VSS | cross-coupled loads |
 | CAP2P, CAP2N | pfet_01v8 | 2/2 | 1 each | VDD PREAMPP VDD, VDD PREAMPN VDD | MOS capacitors |
-| SHORT2 | nfet_01v8 | 1/0.15 | 1 | PREAMPP EQ PREAMPN | short of the preamplifier outputs |
+| SHORT2 | nfet_01v8 | 1/0.15 | 2 | PREAMPP EQ PREAMPN | short of the preamplifier outputs |
 
 ### comparator_latch
 
@@ -147,3 +147,5 @@ Each row is measured by `signoff run signoff/modulator_sky130.toml` on the extra
 | comparator_kickback | largest differential disturbance on two 21 pF hold capacitors | at most 20 uV |
 
 The measured values at each corner are in comparator_extracted.md, and the last sign-off run prints them.
+
+The rows measure the nominal netlist only. Over mismatch, `signoff sim signoff/modulator_sky130.toml comparator_threshold --corner tt --samples 6 -j 3` on commit ab1d887 (seeds 1 to 6 at tt) gave settled offsets from -1.00 mV to 1.61 mV, a memory of 0 uV or -1.95 uV after +-1 mV in every sample, at most 7.8 uV in magnitude after +-10 mV, and decisions within 1.11 ns to 1.19 ns. The threshold in periodic operation lies up to 0.77 mV from the settled one in these samples, which is why the decisions are centred on it.

@@ -1,84 +1,119 @@
-Made by `python studies/comparator.py --extracted` (working tree 848948d with local changes, signoff 1.6c).
+Made by `python studies/comparator.py --extracted` (working tree ab1d887 with local changes, signoff 1.6c).
 
 # Comparator on the extracted layout
 
 Every figure on this page comes from the netlist that signoff extracts from the comparator's layout (build/gds/comparator.gds, drawn by make views from cells/comparator.spice), with its wiring capacitance and the kit's models.
 
-## Nominal figures
+## Preamplifier
 
-Every column below is one run of `signoff sim signoff/modulator_sky130.toml comparator_noise comparator_offset comparator_decision comparator_kickback comparator_current comparator_trnoise --corner tt,ss_cold,ff_hot -j 3`, whose logs are kept in build/studies/comparator_extracted/nominal/. The noise and gain are taken with CLK1 held high, so both preamplifier stages are on, and with the inputs at VCM = 0.7 V. The input-referred noise is the differential output noise integrated from 1 kHz to 10 GHz, divided by the gain at 1 kHz.
+Every column on this page, except the mismatch tables, is one run of `signoff sim signoff/modulator_sky130.toml comparator_noise comparator_offset comparator_trnoise comparator_threshold comparator_kickback comparator_current --corner tt,ss_cold,ff_hot -j 3`, whose logs are kept in build/studies/comparator_extracted/nominal/. The noise and gain are taken with CLK1 held high and CLK2 low, so the latch is reset, EQ is cleared and the preamplifier's outputs are not shorted, with the inputs at VCM = 0.7 V. The input-referred noise is the differential output noise on PREAMPP and PREAMPN integrated from 1 kHz to 10 GHz, divided by the gain at 1 kHz.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| preamplifier gain (dB) | 37.3 | 40.9 | 33.8 |
-| first-stage gain (dB) | 21.9 | 21.9 | 21.5 |
-| -3 dB bandwidth (MHz) | 3.9 | 3.5 | 4.3 |
-| noise bandwidth (MHz) | 4.7 | 4.3 | 5.3 |
-| input-referred noise, 1 kHz to 10 GHz (uVrms) | 34.5 | 25.9 | 43.5 |
-| output noise, 1 kHz to 10 GHz (uVrms) | 2519 | 2873 | 2140 |
-| input-referred density at 10 kHz (nV/rtHz) | 29.7 | 26.7 | 31.9 |
-| input-referred density at 1 MHz (nV/rtHz) | 15.2 | 12.0 | 17.9 |
-| first-stage common mode (V) | 0.535 | 0.455 | 0.599 |
-| output common mode (V) | 0.607 | 0.670 | 0.550 |
-| VDD current with CLK1 held high, IBIAS included (uA) | 37.0 | 36.4 | 37.6 |
+| preamplifier gain (dB) | 42.7 | 46.5 | 39.0 |
+| first-stage gain (dB) | 22.3 | 22.1 | 21.8 |
+| -3 dB bandwidth (MHz) | 3.6 | 3.2 | 4.2 |
+| noise bandwidth (MHz) | 4.5 | 4.1 | 5.1 |
+| input-referred noise, 1 kHz to 10 GHz (uVrms) | 41.2 | 31.0 | 51.9 |
+| output noise, 1 kHz to 10 GHz (uVrms) | 5622 | 6551 | 4623 |
+| input-referred density at 10 kHz (nV/rtHz) | 33.1 | 30.0 | 35.5 |
+| input-referred density at 1 MHz (nV/rtHz) | 18.9 | 15.0 | 22.1 |
+| first-stage common mode (V) | 0.537 | 0.457 | 0.600 |
+| output common mode (V) | 0.604 | 0.664 | 0.549 |
+| VDD current with CLK1 held high, IBIAS included (uA) | 24.7 | 24.4 | 25.1 |
 
-The decision testbench releases RST in the first CLK1 half and applies +10 uV, -10 uV, +10 uV and -10 uV for the next four decisions, changing the input a quarter period after each one. A decision time runs from the 50 % point of the falling CLK1 edge to the first of Y and YB rising through VDD/2, with 10 fF on each output. The kickback testbench drives the inputs from two 21 pF capacitors precharged to VCM and clocks eight periods. The current testbench averages over eight whole periods while Y toggles in every period.
+The preamplifier's offset is the input at which its differential output crosses zero in a DC sweep with CLK1 held high (comparator_offset).
 
-| figure | testbench | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| offset of the preamplifier (mV) | comparator_offset | 2e-10 | 3e-10 | -1e-10 |
-| decision time, +10 uV (ns) | comparator_decision | 46.98 | 46.98 | 46.98 |
-| decision time, -10 uV (ns) | comparator_decision | 46.64 | 46.64 | 46.64 |
-| both +10 uV decisions right | comparator_decision | yes | yes | yes |
-| both -10 uV decisions right | comparator_decision | no | no | no |
-| Y low and YB high during RST | comparator_decision | yes | yes | yes |
-| largest input disturbance (uV) | comparator_kickback | 885 | 842 | 926 |
-| largest differential disturbance (uV) | comparator_kickback | 6.8e+02 | 6.8e+02 | 6.9e+02 |
-| input change after eight periods (uV) | comparator_kickback | -8.6 | -10 | -7.2 |
-| average VDD current (uA) | comparator_current | 40.5 | 39.6 | 41.5 |
-| average IBIAS current (uA) | comparator_current | 5.00 | 5.00 | 5.00 |
-| VDD plus IBIAS (uA) | comparator_current | 45.5 | 44.6 | 46.5 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| preamplifier offset (mV) | -1.4e-08 | -3.9e-10 | -6.7e-06 |
 
-The offset above is the preamplifier's DC offset on the nominal extracted netlist. The differential kickback and the decisions also see the layout's wiring, which is not symmetric, so they are not numerical residue here. The mismatch samples below give the offset's spread.
+## Threshold, memory and decision time
+
+The comparator_threshold command runs its own transients with a 50 ps step and 10 fF on Y and YB. A decision is read when CLK2 falls, and Y and YB must then sit within 10 % of opposite rails. Every threshold below is found by bisection to a bracket at most 2 uV wide, so each is known to about 1 uV, and a memory of one bracket width (1.953 uV for the 1 mV bracket that each history search starts from) cannot be told from zero.
+
+| figure | how it is found |
+|---|---|
+| settled threshold | a constant input, decided in the first CLK1 low half after RST |
+| threshold after a history | two decisions at the settled threshold plus the history, with the input halving the history at each CLK2 rise and restoring it at the next CLK1 rise, then a third decision on the searched input |
+| threshold in periodic operation | the middle of the thresholds after +1 mV and after -1 mV |
+| memory | threshold after the positive history minus that after the negative one |
+| decision time | four decisions at the threshold in periodic operation +1 mV, -1 mV, +1 mV and -1 mV, each from the 50 % point of the falling CLK1 edge to Y (positive) or YB (negative) rising through VDD/2, the slowest of each sign |
+
+The first decision after RST starts from a preamplifier whose outputs were never shorted, so the settled threshold can differ from the thresholds that every later decision sees.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settled threshold (mV) | +0.202026 | +0.081177 | +0.402222 |
+| threshold in periodic operation (mV) | +0.407104 | +0.187622 | +0.720581 |
+| threshold after +1 mV (mV) | +0.406128 | +0.187622 | +0.719604 |
+| threshold after -1 mV (mV) | +0.408081 | +0.187622 | +0.721558 |
+| threshold after +10 mV (mV) | +0.404175 | +0.187622 | +0.713745 |
+| threshold after -10 mV (mV) | +0.408081 | +0.187622 | +0.725464 |
+| memory after +-1 mV (uV) | -1.953 | +0.000 | -1.953 |
+| memory after +-10 mV (uV) | -3.906 | +0.000 | -11.719 |
+| decision time, positive (ns) | 1.1465 | 1.4143 | 0.9340 |
+| decision time, negative (ns) | 1.1519 | 1.4193 | 0.9372 |
+| decision time, slowest (ns) | 1.1519 | 1.4193 | 0.9372 |
+
+The memory after +-10 mV has no row in the specification and is shown for comparison. The threshold in periodic operation lies +205.1 uV, +106.4 uV, +318.4 uV from the settled one at tt, ss_cold, ff_hot.
+
+## Kickback and supply current
+
+The kickback testbench drives the inputs from two 21 pF capacitors precharged to VCM and clocks eight periods. The current testbench averages over eight whole periods while Y toggles in every period, with 10 fF on each output.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest input disturbance (uV) | 176 | 161 | 198 |
+| largest differential disturbance (uV) | 15 | 14 | 14 |
+| input change after eight periods (uV) | -0.83 | -0.69 | -1.2 |
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| average VDD current (uA) | 24.6 | 24.0 | 25.4 |
+| average IBIAS current (uA) | 5.00 | 5.00 | 5.00 |
+| VDD plus IBIAS (uA) | 29.6 | 29.0 | 30.4 |
+
+The extracted netlist adds wiring capacitance and no resistance, so the preamplifier's DC offset stays at numerical residue. The asymmetry that the layout leaves shows in switching operation instead, in the thresholds above and in the differential kickback. The mismatch samples below give the offset's spread.
 
 ## Mismatch
 
-The offset is the input at which the preamplifier's differential output crosses zero, from `signoff sim signoff/modulator_sky130.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 -j 3` (seeds 1 to 30 at each corner, logs in build/studies/comparator_extracted/offset_samples/). Values are in mV.
+The preamplifier offset over mismatch comes from `signoff sim signoff/modulator_sky130.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 30 -j 3` (seeds 1 to 30 at each corner, logs in build/studies/comparator_extracted/offset_samples/). Values are in mV.
 
 | corner | mean | sigma | least | largest |
 |---|---|---|---|---|
-| tt | 0.27 | 1.95 | -3.37 | 3.56 |
-| ss_cold | 0.28 | 1.97 | -3.40 | 3.58 |
-| ff_hot | 0.25 | 1.94 | -3.35 | 3.58 |
+| tt | 0.33 | 1.61 | -2.38 | 3.37 |
+| ss_cold | 0.34 | 1.61 | -2.30 | 3.40 |
+| ff_hot | 0.30 | 1.62 | -2.56 | 3.36 |
 
 The kickback testbench was not run over mismatch samples here. The schematic study runs it over 10 samples.
 
 ## Trnoise source for transistor-level transients
 
-The preamplifier's noise enters the transients as a white source in series with the differential input. Its one-sided density is the input-referred noise squared over the noise bandwidth, and ngspice's trnoise gives that density when its rms value is sigma = sqrt(density / (2 step)), which is white up to 1 / (2 step). This script computes both from the comparator_noise figures for a step of 0.5 ns. The comparator_trnoise testbench repeats the same arithmetic on its own .noise run, drives the preamplifier with that source in a 16.4 us transient, and compares its differential output noise from 100 kHz to 200 MHz with the .noise output over the same band. It must agree within 1 dB. Note that trnoise draws new values in every run, so the transient figure changes a little from run to run.
+The preamplifier's noise enters the transients as a white source in series with the differential input. Its one-sided density is the input-referred noise squared over the noise bandwidth, and ngspice's trnoise gives that density when its rms value is sigma = sqrt(density / (2 step)), which is white up to 1 / (2 step). This script computes both from the comparator_noise figures for a step of 0.5 ns. The comparator_trnoise testbench repeats the same arithmetic on its own .noise run, drives the preamplifier with that source in a 16.4 us transient, and compares its differential output noise from 100 kHz to 200 MHz with the .noise output over the same band. Note that trnoise draws new values in every run, so the transient figure changes a little from run to run.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| density from comparator_noise (nV/rtHz) | 15.86 | 12.42 | 18.96 |
-| sigma from comparator_noise (uV) | 501.6 | 392.7 | 599.6 |
+| density from comparator_noise (nV/rtHz) | 19.43 | 15.41 | 22.97 |
+| sigma from comparator_noise (uV) | 614.6 | 487.4 | 726.4 |
 | bandwidth of the source (MHz) | 1000 | 1000 | 1000 |
-| sigma used by comparator_trnoise (uV) | 501.6 | 392.7 | 599.6 |
-| .noise output, 100 kHz to 200 MHz (uVrms) | 2459 | 2783 | 2099 |
-| transient output, 100 kHz to 200 MHz (uVrms) | 2428 | 2839 | 2168 |
-| transient against .noise (dB) | -0.11 | +0.17 | +0.28 |
-
-The transient agrees with .noise within 1 dB at every corner.
+| sigma used by comparator_trnoise (uV) | 614.6 | 487.4 | 726.4 |
+| .noise output, 100 kHz to 200 MHz (uVrms) | 5501 | 6364 | 4544 |
+| transient output, 100 kHz to 200 MHz (uVrms) | 5558 | 6321 | 4613 |
+| transient against .noise (dB) | +0.09 | -0.06 | +0.13 |
 
 ## Against the targets
 
-The worst value over the three corners is shown. The current budget is the preamplifier's 30 uA, the latch's 5 uA and IBIAS's 5 uA.
+The worst value over the three corners is shown. The gain target is the plan's, and every other row is a row of the specification. The current budget is the preamplifier's 30 uA, the latch's 5 uA and IBIAS's 5 uA.
 
-| figure | target | worst over the corners | met |
+| figure | target | worst | met |
 |---|---|---|---|
-| input-referred noise | at most 90 uVrms (ceiling 200) | 43.5 uVrms | yes |
-| preamplifier gain | at least 30 dB | 33.8 dB | yes |
-| decision time at ss_cold, 10 uV | about 6 ns | 46.98 ns | no |
-| VDD plus IBIAS | at most 40 uA | 46.5 uA | no |
-| trnoise against .noise | within 1 dB | 0.28 dB | yes |
+| decision time | at most 4 ns | 1.419 ns | yes |
+| memory after +-1 mV | within +-20 uV | -1.95 uV | yes |
+| input-referred noise | at most 90 uVrms | 51.9 uVrms | yes |
+| VDD plus IBIAS | at most 40 uA | 30.4 uA | yes |
+| trnoise against .noise | within +-1 dB | +0.13 dB | yes |
+| differential kickback | at most 20 uV | 14.50 uV | yes |
+| preamplifier gain | at least 30 dB | 39.0 dB | yes |
 
-Missed: decision time at ss_cold, 10 uV, VDD plus IBIAS.
+Every target is met on the extracted layout.
