@@ -156,7 +156,7 @@ covers below are still missing.
        gains only 2.3 dB and its nodes pass VDD + 0.2 V below 1.8 V. The
        comparator meets the 90 uVrms target on its extracted layout at every
        corner in the comparator_noise row of ``signoff run
-       signoff/modulator_sky130.toml`` on commit cd0b079 (51.9 uVrms at
+       signoff/modulator_sky130.toml`` on commit d183b46 (51.7 uVrms at
        ff_hot, the worst). The
        sndr_mismatch row waits for the modulator top.
    * - R10
@@ -184,7 +184,7 @@ covers below are still missing.
        sampling event (``python studies/switch_sizing.py``). The comparator's
        extracted layout decides 1 mV either side of its threshold within
        1.42 ns at ss_cold, the worst corner, in the comparator_decision row of
-       ``signoff run signoff/modulator_sky130.toml`` on commit cd0b079, inside
+       ``signoff run signoff/modulator_sky130.toml`` on commit d183b46, inside
        the 6 ns assumed.
        The DAC delay is not measured yet, and the settle bench waits for the
        modulator top.
@@ -234,13 +234,13 @@ covers below are still missing.
        that does not happen voids the run.
      - comparator_decision, comparator_memory, comparator_noise,
        comparator_supply, comparator_trnoise and comparator_kickback rows
-     - Met. ``signoff run signoff/modulator_sky130.toml`` on commit cd0b079
+     - Met. ``signoff run signoff/modulator_sky130.toml`` on commit d183b46
        measures every row on the extracted layout at tt, ss_cold and ff_hot,
        and all six pass. The worst corner's values are a decision within
-       1.42 ns, a memory of at most 1.95 uV in magnitude after +-1 mV (11.7 uV
-       after +-10 mV at ff_hot, which no row bounds), 51.9 uVrms of noise,
-       30.4 uA, trnoise within 0.28 dB of .noise and a differential kickback
-       of 14.5 uV.
+       1.42 ns, no memory after +-1 mV that the 2 uV search resolves (5.9 uV
+       after +-10 mV at tt, which no row bounds), 51.7 uVrms of noise,
+       30.4 uA, trnoise within 0.06 dB of .noise and a differential kickback
+       of 16.6 uV.
    * - R17
      - The comparator's input steps at every edge of CLK1 and CLK2, and a
        continuous preamplifier carries part of the previous half into the
@@ -256,9 +256,9 @@ covers below are still missing.
        after one at -1 mV, input stepping at every CLK1 and CLK2 rise, at most
        20 uV)
      - Met. The comparator_memory row of ``signoff run
-       signoff/modulator_sky130.toml`` on commit cd0b079 reads -1.95 uV at tt
-       and ff_hot and 0 uV at ss_cold, at most one step of its 2 uV search.
-       The bitstream comparison waits for the modulator top.
+       signoff/modulator_sky130.toml`` on commit d183b46 reads 0 uV at every
+       corner, within one step of its 2 uV search. The bitstream comparison
+       waits for the modulator top.
 
 Closing a row
 -------------

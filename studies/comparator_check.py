@@ -11,6 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bench_runs import ROOT, BenchError, read_log, run_script, run_sim, signoff_version, source_state, write_report
+from gossamer_charge.measure.comparator import (BIAS_CURRENT, COMMON_MODE, DECISION_SWING, EDGE, GAP, LOAD, PERIOD,
+                                                RAIL_FRACTION, RESET_END, clk1_rise, clk2_rise, read_time)
+from gossamer_charge.measure.comparator import decision_time as clk1_fall
 from gossamer_charge.measure.ngspice import SimulationError
 from gossamer_charge.measure.ngspice import check as check_output
 
@@ -26,17 +29,7 @@ FIGURES = ["offset_mv", "threshold_mv", "threshold_plus_1mv_mv", "threshold_minu
            "decision_negative_ns", "decision_ns"]
 JOBS = 3
 
-# Testbench of the threshold command, restated
-PERIOD = 97.65625e-9
-GAP = 1.5e-9
-EDGE = 0.1e-9
-RESET_END = 50e-9
-COMMON_MODE = 0.7
-BIAS_CURRENT = 5e-6
-LOAD = 10e-15
-SWING = 1e-3
-RAIL_FRACTION = 0.1
-
+SWING = DECISION_SWING
 STEP = 5e-12
 DECISION_AGREEMENT_NS = 0.020
 MARGIN = 3e-6
@@ -54,25 +47,6 @@ class Run:
     points: tuple[tuple[float, float], ...]
     decision: int
     positive: bool
-
-
-# Clock timing of decision k
-
-
-def clk1_fall(k: int) -> float:
-    return k * PERIOD
-
-
-def clk1_rise(k: int) -> float:
-    return k * PERIOD + PERIOD / 2
-
-
-def clk2_rise(k: int) -> float:
-    return k * PERIOD + GAP
-
-
-def read_time(k: int) -> float:
-    return k * PERIOD + PERIOD / 2 - GAP
 
 
 # Waveforms
@@ -319,9 +293,11 @@ def main() -> int:
              "This check repeats figures of the comparator_threshold command on the extracted layout at tt with "
              "testbenches of its own. The command's figures come from one run of "
              f"`{command}`, whose logs and netlists are kept in {folder.relative_to(ROOT)}/. Every deck of the "
-             "check includes that run's header and extracted netlist, restates the command's testbench (the same "
-             "clocks, RST, bias, input sources and 10 fF loads) and runs a transient with a "
-             f"{STEP / 1e-12:g} ps step, where the command uses 50 ps. ngspice writes CLK1, Y, YB and VDD at every "
+             "check includes that run's header and extracted netlist, is written by this script with the command's "
+             "testbench values (the same clocks, RST, bias, input sources and 10 fF loads, taken from "
+             "gossamer_charge.measure.comparator) and runs a transient with a "
+             f"{STEP / 1e-12:g} ps step at ngspice's default reltol, where the command uses 50 ps at reltol 1e-4. "
+             "ngspice writes CLK1, Y, YB and VDD at every "
              "time point, and the script reads the decisions and crossings from those waveforms by linear "
              f"interpolation. The {len(runs)} decks took {elapsed:.0f} s with {JOBS} ngspice processes at a time.", "",
              "## Decision time", "",

@@ -95,7 +95,7 @@ The cfb_halved fault is expected to escape, as the plan says, and it stays a fau
 
 ## Open points
 
-- The windows assume a 6 ns comparator and DAC delay and 2 ns of dead time. The comparator's extracted layout decides 1 mV either side of its threshold within 1.42 ns at ss_cold (the comparator_decision row of `signoff run signoff/modulator_sky130.toml` on commit cd0b079), so the comparator's share fits. The DAC delay is not measured yet.
+- The windows assume a 6 ns comparator and DAC delay and 2 ns of dead time. The comparator's extracted layout decides 1 mV either side of its threshold within 1.42 ns at ss_cold (the comparator_decision row of `signoff run signoff/modulator_sky130.toml` on commit d183b46), so the comparator's share fits. The DAC delay is not measured yet.
 - The 1.62 V supply breaks the standard sharing switches near 0.8 V, as described above.
 - The extracted C_S is 3.7 % above the plan's 209 fF at tt. The loop runs above use 209 fF, and the later benches take the extracted values.
 - Leakage, injection (including the input switch's signal-dependent charge) and the settling of the real switches are not in these loop runs. They enter through the sndr bench, which is not built yet.

@@ -18,7 +18,7 @@ The comparator decides the sign of the differential voltage on the second hold c
 
 The preamplifier amplifies the input during the CLK1 half. The StrongARM latch evaluates while CLK1 is low, so it starts at the falling edge of CLK1. With PREAMPP above PREAMPN, LATCHP rises, its inverter pulls SETB low, and the SR latch raises Y. The other way round, LATCHN rises, RESETB falls and YB goes high. The comparator_decision row below gives the time from the edge to Y.
 
-When CLK2 rises, EQ rises and two nmos switches short FIRSTP to FIRSTN and PREAMPP to PREAMPN. The outputs stay shorted through the CLK2 half and the dead time. When CLK1 rises, the latch resets its outputs to VSS, the inverters raise SETB and RESETB, and only then does EQ fall and release the preamplifier, about 0.6 ns after the edge. Every decision therefore starts from the same state. The hold-capacitor plate that drives the comparator steps at every CLK1 and CLK2 edge in the loop, and a preamplifier whose outputs were not reset would carry a share of the previous half into the decision (R17 in the design review). A slow preamplifier now loses gain instead. Because EQ falls only after the latch and both inverters have settled, every edge that depends on the previous decision happens while the outputs are shorted, so none of them reaches the next decision through the wiring.
+When CLK2 rises, EQ rises and two nmos switches short FIRSTP to FIRSTN and PREAMPP to PREAMPN. The outputs stay shorted through the CLK2 half and the dead time. When CLK1 rises, the latch resets its outputs to VSS, the inverters raise SETB and RESETB, and only then does EQ fall and release the preamplifier. Every decision therefore starts from the same state. The hold-capacitor plate that drives the comparator steps at every CLK1 and CLK2 edge in the loop, and a preamplifier whose outputs were not reset would carry a share of the previous half into the decision (R17 in the design review). A slow preamplifier now loses gain instead. Because EQ falls only after the latch and both inverters have settled, every edge that depends on the previous decision happens while the outputs are shorted, so none of them reaches the next decision through the wiring.
 
 EQ comes from a set-reset latch built from a NOR of CLK2 and EQ, and a complex gate that clears EQ when CLK1, SETB and RESETB are all high. Its AND of SETB and RESETB is drawn as two stacks in parallel, SETB over RESETB and RESETB over SETB, so both signals carry the same load.
 
@@ -26,7 +26,7 @@ The first stage is continuous. Its pfet_01v8_lvt pair sits in an n-well tied to 
 
 The second stage is a pfet_01v8_lvt pair with nfet_01v8_lvt diode loads and a cross-coupled pair at 0.85 of the diode width, all 2 um long, which raises its gain while the diodes still set the common mode. It stays on through the whole period. The earlier design switched it off in CLK2 and pulled its outputs to VDD, and it then recovered with a time constant of about 40 ns inside a 49 ns window.
 
-The preamplifier's output common mode is about 0.55 V to 0.66 V over the corners. An nmos latch pair is barely on there at ss_cold, and an nmos version of this latch, tried first on the same layout style, decided too slowly at ss_cold once the wiring of its outputs was extracted. The latch pair is therefore pmos (pfet_01v8_lvt, L = 0.35 um), whose gate sits about 1.1 V below the tail, and the tail is clocked by CLK1 directly, so the latch needs no clock inverter.
+The preamplifier's output common mode is about 0.55 V to 0.66 V over the corners (comparator_extracted.md). An nmos latch pair is barely on there at ss_cold, and an nmos version of this latch, tried first on the same layout style, decided too slowly at ss_cold once the wiring of its outputs was extracted. The latch pair is therefore pmos (pfet_01v8_lvt, L = 0.35 um), whose gate sits about 1.1 V below the tail, and the tail is clocked by CLK1 directly, so the latch needs no clock inverter.
 
 The SR latch's Y side has an nmos that holds Y low and a pmos that opens the Y pull-up while RST is high. The YB side has copies of both tied to VSS, RST's level in normal operation, so both NAND gates have the same stack and the same load.
 
@@ -131,11 +131,11 @@ The block is mirror-symmetric about a vertical axis. A device is placed opposite
 
 Every pin reaches a met3 track in the channel next to its row through a via and a met2 stub. The tracks of the row below and of the row above a channel lie in separate parts, so stubs from the two rows never meet. A net in more than one part gets a met4 trunk near its pins, and its image gets the trunk at the mirrored place. A net that is its own image gets a trunk on each side. The nets are sorted into quiet nets (the input, the preamplifier and the bias), supplies, and switching nets (the clocks and every net that the latch and the logic drive). In each part of a channel, the quiet tracks and the switching tracks are kept apart by the supply tracks and a grounded met3 shield that spans the part. The ports are labelled on their met4 trunks at the bottom edge (INP, INN, IBIAS) or the top edge (the clocks, RST, Y, YB), and a p+ guard ring on VSS encloses the block.
 
-On the extracted layout of commit cd0b079 (the netlist that `signoff extract signoff/modulator_sky130.toml comparator` writes), every switching net but EQ and CLK1 couples 0.17 fF or less onto each preamplifier output, and LATCHP and LATCHN couple 0.09 fF to 0.10 fF onto both PREAMPP and PREAMPN. EQ (1.33 fF on each output, 3.57 fF on each first-stage output) and CLK1 (0.95 fF on each) couple the most, and they move both sides together. Y, YB, SETB and RESETB couple nothing that the extraction reports onto the preamplifier. Three nets are not quite balanced, because the pair cell draws its INP bar below the row and its INN strap above it, over the drain columns: INN carries 35.5 fF of wiring against 33.1 fF on INP, FIRSTN 51.0 fF against 49.7 fF on FIRSTP, and PREAMPP 24.2 fF against 23.0 fF on PREAMPN. The nominal schematic has no offset, so the offsets of 0.1 mV to 0.7 mV that the threshold command finds on the extracted layout come from differences of this kind. They are static, so they give no memory.
+On the extracted layout of commit d183b46 (the netlist that `signoff extract signoff/modulator_sky130.toml comparator` writes), every switching net but EQ and CLK1 couples 0.17 fF or less onto each preamplifier output, and LATCHP and LATCHN couple 0.09 fF to 0.10 fF onto both PREAMPP and PREAMPN. EQ (1.36 fF and 1.38 fF on the two outputs, 3.62 fF and 3.63 fF on the first-stage outputs) and CLK1 (0.95 fF on each) couple the most, and they move both sides together. Y, YB, SETB and RESETB couple nothing that the extraction reports onto the preamplifier. Three nets are not quite balanced, because the pair cell draws its INP bar below the row and its INN strap above it, over the drain columns: INN carries 35.5 fF of wiring against 33.1 fF on INP, FIRSTN 51.3 fF against 49.8 fF on FIRSTP, and PREAMPP 24.4 fF against 23.3 fF on PREAMPN. The nominal schematic has no offset, so the offsets of 0.1 mV to 0.7 mV that the threshold command finds on the extracted layout come from differences of this kind. They are static, so they give no memory.
 
 ## Sign-off rows
 
-Each row is measured by `signoff run signoff/modulator_sky130.toml` on the extracted layout at tt, ss_cold and ff_hot. The decision and memory figures come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold by bisection to 2 uV with ngspice transients. It finds the settled threshold first, then the threshold after two periods at 1 mV above and below it and after two at 10 mV, with the input stepping at every CLK1 and CLK2 rise. The decisions alternate 1 mV either side of the threshold in periodic operation, the middle of the two thresholds after 1 mV, because the first decision after RST starts from a preamplifier that was never shorted and sits 0.15 mV to 0.35 mV away from it.
+Each row is measured by `signoff run signoff/modulator_sky130.toml` on the extracted layout at tt, ss_cold and ff_hot. The decision and memory figures come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold by bisection to 2 uV with ngspice transients. It finds the settled threshold first, then the threshold after two periods at 1 mV above and below it and after two at 10 mV, with the input stepping at every CLK1 and CLK2 rise. The decisions alternate 1 mV either side of the threshold in periodic operation, the middle of the two thresholds after 1 mV, because the first decision after RST starts from a preamplifier that was never shorted and sees a threshold 0.1 mV to 0.35 mV away from it.
 
 | row | figure | limit |
 |---|---|---|
@@ -148,4 +148,4 @@ Each row is measured by `signoff run signoff/modulator_sky130.toml` on the extra
 
 The measured values at each corner are in comparator_extracted.md, and the last sign-off run prints them.
 
-The rows measure the nominal netlist only. Over mismatch, `signoff sim signoff/modulator_sky130.toml comparator_threshold --corner tt --samples 6 -j 3` on commit ab1d887 (seeds 1 to 6 at tt) gave settled offsets from -1.00 mV to 1.61 mV, a memory of 0 uV or -1.95 uV after +-1 mV in every sample, at most 7.8 uV in magnitude after +-10 mV, and decisions within 1.11 ns to 1.19 ns. The threshold in periodic operation lies up to 0.77 mV from the settled one in these samples, which is why the decisions are centred on it.
+The rows measure the nominal netlist only. Over mismatch, `signoff sim signoff/modulator_sky130.toml comparator_threshold --corner tt --samples 6 -j 3` on commit d183b46 (seeds 1 to 6 at tt) gave settled offsets from -3.78 mV to 0.63 mV, a memory from -7.8 uV to +7.8 uV after +-1 mV, at most 7.8 uV in magnitude after +-10 mV, and decisions within 1.14 ns to 1.18 ns. The memory over mismatch is therefore larger than the nominal one, which the 2 uV search cannot tell from zero, but stays within the row's 20 uV in these six samples. The threshold in periodic operation lies up to 0.33 mV from the settled one in these samples, which is why the decisions are centred on it.

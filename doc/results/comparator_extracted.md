@@ -1,4 +1,4 @@
-Made by `python studies/comparator.py --extracted` (working tree ab1d887 with local changes, signoff 1.6c).
+Made by `python studies/comparator.py --extracted` (working tree d183b46 with local changes, signoff 1.6c).
 
 # Comparator on the extracted layout
 
@@ -12,10 +12,10 @@ Every column on this page, except the mismatch tables, is one run of `signoff si
 |---|---|---|---|
 | preamplifier gain (dB) | 42.7 | 46.5 | 39.0 |
 | first-stage gain (dB) | 22.3 | 22.1 | 21.8 |
-| -3 dB bandwidth (MHz) | 3.6 | 3.2 | 4.2 |
-| noise bandwidth (MHz) | 4.5 | 4.1 | 5.1 |
-| input-referred noise, 1 kHz to 10 GHz (uVrms) | 41.2 | 31.0 | 51.9 |
-| output noise, 1 kHz to 10 GHz (uVrms) | 5622 | 6551 | 4623 |
+| -3 dB bandwidth (MHz) | 3.6 | 3.2 | 4.1 |
+| noise bandwidth (MHz) | 4.5 | 4.0 | 5.1 |
+| input-referred noise, 1 kHz to 10 GHz (uVrms) | 41.0 | 30.9 | 51.7 |
+| output noise, 1 kHz to 10 GHz (uVrms) | 5596 | 6518 | 4603 |
 | input-referred density at 10 kHz (nV/rtHz) | 33.1 | 30.0 | 35.5 |
 | input-referred density at 1 MHz (nV/rtHz) | 18.9 | 15.0 | 22.1 |
 | first-stage common mode (V) | 0.537 | 0.457 | 0.600 |
@@ -26,7 +26,7 @@ The preamplifier's offset is the input at which its differential output crosses 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| preamplifier offset (mV) | -1.4e-08 | -3.9e-10 | -6.7e-06 |
+| preamplifier offset (mV) | 1.1e-09 | 1.4e-10 | -4e-07 |
 
 ## Threshold, memory and decision time
 
@@ -44,19 +44,19 @@ The first decision after RST starts from a preamplifier whose outputs were never
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| settled threshold (mV) | +0.202026 | +0.081177 | +0.402222 |
-| threshold in periodic operation (mV) | +0.407104 | +0.187622 | +0.720581 |
-| threshold after +1 mV (mV) | +0.406128 | +0.187622 | +0.719604 |
-| threshold after -1 mV (mV) | +0.408081 | +0.187622 | +0.721558 |
-| threshold after +10 mV (mV) | +0.404175 | +0.187622 | +0.713745 |
-| threshold after -10 mV (mV) | +0.408081 | +0.187622 | +0.725464 |
-| memory after +-1 mV (uV) | -1.953 | +0.000 | -1.953 |
-| memory after +-10 mV (uV) | -3.906 | +0.000 | -11.719 |
-| decision time, positive (ns) | 1.1465 | 1.4143 | 0.9340 |
-| decision time, negative (ns) | 1.1519 | 1.4193 | 0.9372 |
-| decision time, slowest (ns) | 1.1519 | 1.4193 | 0.9372 |
+| settled threshold (mV) | +0.194702 | +0.081177 | +0.397339 |
+| threshold in periodic operation (mV) | +0.412476 | +0.197388 | +0.722534 |
+| threshold after +1 mV (mV) | +0.412476 | +0.197388 | +0.722534 |
+| threshold after -1 mV (mV) | +0.412476 | +0.197388 | +0.722534 |
+| threshold after +10 mV (mV) | +0.412476 | +0.197388 | +0.718628 |
+| threshold after -10 mV (mV) | +0.406616 | +0.197388 | +0.720581 |
+| memory after +-1 mV (uV) | +0.000 | +0.000 | +0.000 |
+| memory after +-10 mV (uV) | +5.859 | +0.000 | -1.953 |
+| decision time, positive (ns) | 1.1398 | 1.4145 | 0.9301 |
+| decision time, negative (ns) | 1.1474 | 1.4185 | 0.9328 |
+| decision time, slowest (ns) | 1.1474 | 1.4185 | 0.9328 |
 
-The memory after +-10 mV has no row in the specification and is shown for comparison. The threshold in periodic operation lies +205.1 uV, +106.4 uV, +318.4 uV from the settled one at tt, ss_cold, ff_hot.
+The memory after +-10 mV has no row in the specification and is shown for comparison. The threshold in periodic operation lies +217.8 uV, +116.2 uV, +325.2 uV from the settled one at tt, ss_cold, ff_hot.
 
 ## Kickback and supply current
 
@@ -64,9 +64,9 @@ The kickback testbench drives the inputs from two 21 pF capacitors precharged to
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest input disturbance (uV) | 176 | 161 | 198 |
-| largest differential disturbance (uV) | 15 | 14 | 14 |
-| input change after eight periods (uV) | -0.83 | -0.69 | -1.2 |
+| largest input disturbance (uV) | 186 | 169 | 208 |
+| largest differential disturbance (uV) | 17 | 16 | 16 |
+| input change after eight periods (uV) | -0.92 | -0.78 | -1.3 |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -82,9 +82,9 @@ The preamplifier offset over mismatch comes from `signoff sim signoff/modulator_
 
 | corner | mean | sigma | least | largest |
 |---|---|---|---|---|
-| tt | 0.33 | 1.61 | -2.38 | 3.37 |
-| ss_cold | 0.34 | 1.61 | -2.30 | 3.40 |
-| ff_hot | 0.30 | 1.62 | -2.56 | 3.36 |
+| tt | 0.10 | 1.77 | -4.07 | 4.95 |
+| ss_cold | 0.09 | 1.78 | -4.07 | 4.98 |
+| ff_hot | 0.10 | 1.81 | -4.09 | 5.06 |
 
 The kickback testbench was not run over mismatch samples here. The schematic study runs it over 10 samples.
 
@@ -94,13 +94,13 @@ The preamplifier's noise enters the transients as a white source in series with 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| density from comparator_noise (nV/rtHz) | 19.43 | 15.41 | 22.97 |
-| sigma from comparator_noise (uV) | 614.6 | 487.4 | 726.4 |
+| density from comparator_noise (nV/rtHz) | 19.44 | 15.42 | 22.97 |
+| sigma from comparator_noise (uV) | 614.7 | 487.6 | 726.4 |
 | bandwidth of the source (MHz) | 1000 | 1000 | 1000 |
-| sigma used by comparator_trnoise (uV) | 614.6 | 487.4 | 726.4 |
-| .noise output, 100 kHz to 200 MHz (uVrms) | 5501 | 6364 | 4544 |
-| transient output, 100 kHz to 200 MHz (uVrms) | 5558 | 6321 | 4613 |
-| transient against .noise (dB) | +0.09 | -0.06 | +0.13 |
+| sigma used by comparator_trnoise (uV) | 614.7 | 487.6 | 726.4 |
+| .noise output, 100 kHz to 200 MHz (uVrms) | 5475 | 6330 | 4524 |
+| transient output, 100 kHz to 200 MHz (uVrms) | 5459 | 6515 | 4463 |
+| transient against .noise (dB) | -0.03 | +0.25 | -0.12 |
 
 ## Against the targets
 
@@ -109,11 +109,11 @@ The worst value over the three corners is shown. The gain target is the plan's, 
 | figure | target | worst | met |
 |---|---|---|---|
 | decision time | at most 4 ns | 1.419 ns | yes |
-| memory after +-1 mV | within +-20 uV | -1.95 uV | yes |
-| input-referred noise | at most 90 uVrms | 51.9 uVrms | yes |
+| memory after +-1 mV | within +-20 uV | +0.00 uV | yes |
+| input-referred noise | at most 90 uVrms | 51.7 uVrms | yes |
 | VDD plus IBIAS | at most 40 uA | 30.4 uA | yes |
-| trnoise against .noise | within +-1 dB | +0.13 dB | yes |
-| differential kickback | at most 20 uV | 14.50 uV | yes |
+| trnoise against .noise | within +-1 dB | +0.25 dB | yes |
+| differential kickback | at most 20 uV | 16.59 uV | yes |
 | preamplifier gain | at least 30 dB | 39.0 dB | yes |
 
 Every target is met on the extracted layout.

@@ -1,4 +1,4 @@
-Made by `python studies/comparator.py` (working tree ab1d887 with local changes, signoff 1.6c).
+Made by `python studies/comparator.py` (working tree d183b46 with local changes, signoff 1.6c).
 
 # Comparator on the schematic
 
@@ -12,10 +12,10 @@ Every column on this page, except the mismatch tables, is one run of `signoff si
 |---|---|---|---|
 | preamplifier gain (dB) | 42.7 | 46.5 | 39.0 |
 | first-stage gain (dB) | 22.3 | 22.1 | 21.8 |
-| -3 dB bandwidth (MHz) | 5.4 | 4.9 | 6.1 |
-| noise bandwidth (MHz) | 6.6 | 6.1 | 7.5 |
-| input-referred noise, 1 kHz to 10 GHz (uVrms) | 49.7 | 37.7 | 62.6 |
-| output noise, 1 kHz to 10 GHz (uVrms) | 6786 | 7955 | 5571 |
+| -3 dB bandwidth (MHz) | 5.3 | 4.8 | 6.0 |
+| noise bandwidth (MHz) | 6.6 | 6.0 | 7.4 |
+| input-referred noise, 1 kHz to 10 GHz (uVrms) | 49.5 | 37.5 | 62.3 |
+| output noise, 1 kHz to 10 GHz (uVrms) | 6748 | 7903 | 5543 |
 | input-referred density at 10 kHz (nV/rtHz) | 33.1 | 30.0 | 35.5 |
 | input-referred density at 1 MHz (nV/rtHz) | 18.9 | 15.0 | 22.1 |
 | first-stage common mode (V) | 0.537 | 0.457 | 0.600 |
@@ -26,7 +26,7 @@ The preamplifier's offset is the input at which its differential output crosses 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| preamplifier offset (mV) | -4.7e-11 | -1.2e-10 | -8.3e-10 |
+| preamplifier offset (mV) | -7.6e-11 | -8.9e-11 | 3.2e-10 |
 
 ## Threshold, memory and decision time
 
@@ -48,13 +48,13 @@ The first decision after RST starts from a preamplifier whose outputs were never
 | threshold in periodic operation (mV) | +0.000366 | -0.000366 | +0.000122 |
 | threshold after +1 mV (mV) | +0.000366 | -0.000366 | +0.001099 |
 | threshold after -1 mV (mV) | +0.000366 | -0.000366 | -0.000854 |
-| threshold after +10 mV (mV) | -0.009399 | -0.006226 | -0.010620 |
-| threshold after -10 mV (mV) | +0.010132 | +0.005493 | +0.010864 |
+| threshold after +10 mV (mV) | -0.001587 | -0.000366 | -0.002808 |
+| threshold after -10 mV (mV) | +0.002319 | +0.001587 | +0.003052 |
 | memory after +-1 mV (uV) | +0.000 | +0.000 | +1.953 |
-| memory after +-10 mV (uV) | -19.531 | -11.719 | -21.484 |
-| decision time, positive (ns) | 0.4003 | 0.4849 | 0.3381 |
-| decision time, negative (ns) | 0.4003 | 0.4848 | 0.3380 |
-| decision time, slowest (ns) | 0.4003 | 0.4849 | 0.3381 |
+| memory after +-10 mV (uV) | -3.906 | -1.953 | -5.859 |
+| decision time, positive (ns) | 0.4000 | 0.4844 | 0.3348 |
+| decision time, negative (ns) | 0.4000 | 0.4845 | 0.3348 |
+| decision time, slowest (ns) | 0.4000 | 0.4845 | 0.3348 |
 
 The memory after +-10 mV has no row in the specification and is shown for comparison. The threshold in periodic operation lies +1.0 uV, -1.0 uV, +2.0 uV from the settled one at tt, ss_cold, ff_hot.
 
@@ -64,15 +64,15 @@ The kickback testbench drives the inputs from two 21 pF capacitors precharged to
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest input disturbance (uV) | 20 | 16 | 25 |
-| largest differential disturbance (uV) | 0.0011 | 0.00077 | 0.0015 |
-| input change after eight periods (uV) | -0.062 | -0.05 | -0.086 |
+| largest input disturbance (uV) | 35 | 30 | 41 |
+| largest differential disturbance (uV) | 0.001 | 0.00074 | 0.0015 |
+| input change after eight periods (uV) | -0.12 | -0.1 | -0.17 |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| average VDD current (uA) | 21.0 | 20.5 | 21.6 |
+| average VDD current (uA) | 21.1 | 20.5 | 21.7 |
 | average IBIAS current (uA) | 5.00 | 5.00 | 5.00 |
-| VDD plus IBIAS (uA) | 26.0 | 25.5 | 26.6 |
+| VDD plus IBIAS (uA) | 26.1 | 25.5 | 26.7 |
 
 The nominal schematic is symmetric, so its preamplifier offset and differential kickback are numerical residue. The mismatch samples below give their spread.
 
@@ -82,16 +82,16 @@ The preamplifier offset over mismatch comes from `signoff sim signoff/modulator_
 
 | corner | mean | sigma | least | largest |
 |---|---|---|---|---|
-| tt | 0.06 | 1.65 | -2.44 | 6.31 |
-| ss_cold | 0.07 | 1.66 | -2.42 | 6.33 |
-| ff_hot | 0.05 | 1.67 | -2.54 | 6.31 |
+| tt | 0.20 | 2.02 | -3.98 | 7.34 |
+| ss_cold | 0.20 | 2.04 | -4.02 | 7.38 |
+| ff_hot | 0.20 | 2.05 | -4.06 | 7.43 |
 
 The kickback testbench was run over 10 samples at tt by `signoff sim signoff/modulator_sky130.toml comparator_kickback --schematic --corner tt --samples 10 -j 3` (logs in build/studies/comparator/kickback_samples/).
 
 | figure | mean | sigma | least | largest |
 |---|---|---|---|---|
-| largest input disturbance (uV) | 21 | 0.4 | 20 | 22 |
-| largest differential disturbance (uV) | 0.80 | 0.35 | 0.28 | 1.54 |
+| largest input disturbance (uV) | 36 | 0.6 | 35 | 37 |
+| largest differential disturbance (uV) | 0.82 | 0.36 | 0.29 | 1.58 |
 
 ## Trnoise source for transistor-level transients
 
@@ -99,13 +99,13 @@ The preamplifier's noise enters the transients as a white source in series with 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| density from comparator_noise (nV/rtHz) | 19.32 | 15.26 | 22.89 |
-| sigma from comparator_noise (uV) | 610.9 | 482.6 | 723.8 |
+| density from comparator_noise (nV/rtHz) | 19.32 | 15.26 | 22.88 |
+| sigma from comparator_noise (uV) | 610.9 | 482.7 | 723.7 |
 | bandwidth of the source (MHz) | 1000 | 1000 | 1000 |
-| sigma used by comparator_trnoise (uV) | 610.9 | 482.6 | 723.8 |
-| .noise output, 100 kHz to 200 MHz (uVrms) | 6682 | 7797 | 5499 |
-| transient output, 100 kHz to 200 MHz (uVrms) | 6606 | 7567 | 5248 |
-| transient against .noise (dB) | -0.10 | -0.26 | -0.41 |
+| sigma used by comparator_trnoise (uV) | 610.9 | 482.7 | 723.7 |
+| .noise output, 100 kHz to 200 MHz (uVrms) | 6643 | 7744 | 5470 |
+| transient output, 100 kHz to 200 MHz (uVrms) | 6491 | 7891 | 5400 |
+| transient against .noise (dB) | -0.20 | +0.16 | -0.11 |
 
 ## Against the targets
 
@@ -113,12 +113,12 @@ The worst value over the three corners and the kickback samples is shown. The ga
 
 | figure | target | worst | met |
 |---|---|---|---|
-| decision time | at most 4 ns | 0.485 ns | yes |
+| decision time | at most 4 ns | 0.484 ns | yes |
 | memory after +-1 mV | within +-20 uV | +1.95 uV | yes |
-| input-referred noise | at most 90 uVrms | 62.6 uVrms | yes |
-| VDD plus IBIAS | at most 40 uA | 26.6 uA | yes |
-| trnoise against .noise | within +-1 dB | -0.41 dB | yes |
-| differential kickback | at most 20 uV | 1.54 uV | yes |
+| input-referred noise | at most 90 uVrms | 62.3 uVrms | yes |
+| VDD plus IBIAS | at most 40 uA | 26.7 uA | yes |
+| trnoise against .noise | within +-1 dB | -0.20 dB | yes |
+| differential kickback | at most 20 uV | 1.58 uV | yes |
 | preamplifier gain | at least 30 dB | 39.0 dB | yes |
 
 Every target is met on the schematic.
