@@ -234,15 +234,15 @@ def test_decisions_alternate_about_the_periodic_threshold(shift):
 
 
 def test_trial_log_decides():
-    assert read_trial(CASES / "trial_low.log", "trial_low") is False
+    assert read_trial(CASES / "trial_low.txt", "trial_low") is False
 
 
 @pytest.mark.parametrize("case, message", [
-    ("trial_missing.log", "yb_end 0 times"),
-    ("trial_garbled.log", "not a number"),
-    ("trial_error.log", "unknown subckt"),
-    ("trial_failed_measure.log", "out of interval"),
-    ("trial_metastable.log", "no decision"),
+    ("trial_missing.txt", "yb_end 0 times"),
+    ("trial_garbled.txt", "not a number"),
+    ("trial_error.txt", "unknown subckt"),
+    ("trial_failed_measure.txt", "out of interval"),
+    ("trial_metastable.txt", "no decision"),
 ])
 def test_bad_trial_log_raises(case, message):
     with pytest.raises(ngspice.SimulationError, match=re.escape(message)) as error:
@@ -258,15 +258,15 @@ def test_missing_log_raises(tmp_path):
 
 
 def test_decision_log_gives_each_time():
-    times = read_decisions(CASES / "decision.log", "decision")
+    times = read_decisions(CASES / "decision.txt", "decision")
     print(", ".join(f"{times[k] / 1e-9:.4f} ns" for k in sorted(times)))
     assert times[1] == pytest.approx(98.74633e-9 - 97.70625e-9, abs=1e-15)
     assert times[2] == pytest.approx(197.0957e-9 - 195.3625e-9, abs=1e-15)
     assert times[4] > times[3]
 
 
-@pytest.mark.parametrize("case, message", [("decision_no_cross.log", "decision 2: YB does not cross"),
-                                           ("decision_wrong_side.log", "decision 3 ends low")])
+@pytest.mark.parametrize("case, message", [("decision_no_cross.txt", "decision 2: YB does not cross"),
+                                           ("decision_wrong_side.txt", "decision 3 ends low")])
 def test_bad_decision_log_names_the_decision(case, message):
     with pytest.raises(ComparatorError, match=message) as error:
         read_decisions(CASES / case, "decision")
@@ -274,10 +274,10 @@ def test_bad_decision_log_names_the_decision(case, message):
 
 
 def test_failed_measure_outside_may_fail_raises():
-    text = (CASES / "decision_no_cross.log").read_text()
+    text = (CASES / "decision_no_cross.txt").read_text()
     with pytest.raises(ngspice.SimulationError, match="cross_2"):
-        ngspice.check(text, "decision", CASES / "decision_no_cross.log", may_fail=["cross_1"])
-    ngspice.check(text, "decision", CASES / "decision_no_cross.log", may_fail=["cross_2"])
+        ngspice.check(text, "decision", CASES / "decision_no_cross.txt", may_fail=["cross_1"])
+    ngspice.check(text, "decision", CASES / "decision_no_cross.txt", may_fail=["cross_2"])
 
 
 # Concurrent searches
