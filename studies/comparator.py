@@ -3,6 +3,7 @@
 import math
 import statistics
 import sys
+import tomllib
 from collections.abc import Callable
 from pathlib import Path
 
@@ -35,14 +36,10 @@ KICKBACK_SAMPLES = 10
 TRNOISE_STEP = 0.5e-9
 TRNOISE_BAND = "100 kHz to 200 MHz"
 
-# Targets of the specification, and the plan's gain
-DECISION_LIMIT_NS = 4.0
-MEMORY_LIMIT_UV = 20.0
-NOISE_LIMIT_UV = 90.0
-CURRENT_LIMIT_UA = 40.0
-AGREEMENT_DB = 1.0
-KICKBACK_LIMIT_UV = 20.0
+# The plan's gain target; every other target is a row of the configuration
 GAIN_LIMIT_DB = 30.0
+ROWS = ("comparator_decision", "comparator_memory", "comparator_noise", "comparator_supply", "comparator_trnoise",
+        "comparator_kickback")
 
 THRESHOLD_FIGURES = ["offset_mv", "threshold_mv", "threshold_plus_1mv_mv", "threshold_minus_1mv_mv",
                      "threshold_plus_10mv_mv", "threshold_minus_10mv_mv", "memory_uv", "memory_10mv_uv",
@@ -125,6 +122,21 @@ def simulate(benches: list[str], corners: tuple[str, ...], label: str, samples: 
     return command, results
 
 
+def row_limits(config: Path) -> dict[str, float]:
+    """The bound of each comparator row in the configuration, as the largest magnitude it allows."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(config.read_text()).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the rows of {config}: {error}") from None
+    limits = {}
+    for name in ROWS:
+        bounds = [abs(rows[name][key]) for key in ("min", "max") if name in rows and key in rows[name]]
+        if not bounds:
+            raise BenchError(f"{config} has no bound for the row {name}")
+        limits[name] = max(bounds)
+    return limits
+
+
 def trnoise_sizing(noise_uv: float, enbw_mhz: float, step: float) -> dict[str, float]:
     """White source that gives the input-referred noise over the noise bandwidth: its density, and its rms value
     over the bandwidth 1 / (2 step) that ngspice's trnoise has for that time step."""
@@ -150,7 +162,8 @@ def largest_magnitude(values: list[float]) -> float:
     return max(values, key=abs)
 
 
-def targets(nominal: dict, kickback_samples: list[float] | None = None) -> list[tuple[str, str, str, bool]]:
+def targets(nominal: dict, limits: dict[str, float], kickback_samples: list[float] | None = None
+            ) -> list[tuple[str, str, str, bool]]:
     """Rows of (figure, target, worst value, met) over the nominal corners."""
     def over_corners(bench: str, name: str) -> list[float]:
         return [figures[name] for (corner, sample), figures in nominal[bench].items() if sample == 0]
@@ -162,16 +175,17 @@ def targets(nominal: dict, kickback_samples: list[float] | None = None) -> list[
     agreement = largest_magnitude(over_corners("comparator_trnoise", "trnoise_agreement_db"))
     kickback = max(over_corners("comparator_kickback", "kick_diff_uv") + (kickback_samples or []))
     gain = min(over_corners("comparator_noise", "gain_db"))
+    decision_limit, memory_limit = limits["comparator_decision"], limits["comparator_memory"]
+    noise_limit, supply_limit = limits["comparator_noise"], limits["comparator_supply"]
+    agreement_limit, kickback_limit = limits["comparator_trnoise"], limits["comparator_kickback"]
     return [
-        ("decision time", f"at most {DECISION_LIMIT_NS:g} ns", f"{decision:.3f} ns", decision <= DECISION_LIMIT_NS),
-        ("memory after +-1 mV", f"within +-{MEMORY_LIMIT_UV:g} uV", f"{memory:+.2f} uV",
-         abs(memory) <= MEMORY_LIMIT_UV),
-        ("input-referred noise", f"at most {NOISE_LIMIT_UV:g} uVrms", f"{noise:.1f} uVrms", noise <= NOISE_LIMIT_UV),
-        ("VDD plus IBIAS", f"at most {CURRENT_LIMIT_UA:g} uA", f"{supply:.1f} uA", supply <= CURRENT_LIMIT_UA),
-        ("trnoise against .noise", f"within +-{AGREEMENT_DB:g} dB", f"{agreement:+.2f} dB",
-         abs(agreement) <= AGREEMENT_DB),
-        ("differential kickback", f"at most {KICKBACK_LIMIT_UV:g} uV", f"{kickback:.2f} uV",
-         kickback <= KICKBACK_LIMIT_UV),
+        ("decision time", f"at most {decision_limit:g} ns", f"{decision:.3f} ns", decision <= decision_limit),
+        ("memory after +-1 mV", f"within +-{memory_limit:g} uV", f"{memory:+.2f} uV", abs(memory) <= memory_limit),
+        ("input-referred noise", f"at most {noise_limit:g} uVrms", f"{noise:.1f} uVrms", noise <= noise_limit),
+        ("VDD plus IBIAS", f"at most {supply_limit:g} uA", f"{supply:.1f} uA", supply <= supply_limit),
+        ("trnoise against .noise", f"within +-{agreement_limit:g} dB", f"{agreement:+.2f} dB",
+         abs(agreement) <= agreement_limit),
+        ("differential kickback", f"at most {kickback_limit:g} uV", f"{kickback:.2f} uV", kickback <= kickback_limit),
         ("preamplifier gain", f"at least {GAIN_LIMIT_DB:g} dB", f"{gain:.1f} dB", gain >= GAIN_LIMIT_DB),
     ]
 
@@ -194,6 +208,7 @@ def signed(digits: int) -> Callable[[float], str]:
 
 def main() -> int:
     version = signoff_version()
+    limits = row_limits(ROOT / CONFIG)
 
     # Run every bench at the nominal corners
     nominal_command, nominal = simulate(list(BENCHES), CORNERS, "nominal")
@@ -256,7 +271,8 @@ def main() -> int:
 
     # Threshold, memory and decision time
     lines += ["## Threshold, memory and decision time", "",
-              "The comparator_threshold command runs its own transients with a 50 ps step and 10 fF on Y and YB. "
+              "The comparator_threshold command runs its own transients with a 50 ps step at reltol 1e-4 and 10 fF on "
+              "Y and YB. "
               "A decision is read when CLK2 falls, and Y and YB must then sit within 10 % of "
               "opposite rails. Every threshold below is found by bisection to a bracket at most 2 uV wide, so "
               "each is known to about 1 uV, and a memory of one bracket width (1.953 uV for the 1 mV bracket "
@@ -370,7 +386,7 @@ def main() -> int:
               " | ".join(f"{trnoise[corner, 0]['trnoise_agreement_db']:+.2f}" for corner in CORNERS) + " |", ""]
 
     # Targets
-    checks = targets(nominal, kickback_samples)
+    checks = targets(nominal, limits, kickback_samples)
     where = "the three corners and the kickback samples" if kickback_samples else "the three corners"
     lines += ["## Against the targets", "",
               f"The worst value over {where} is shown. The gain target is the plan's, and every other row is a "

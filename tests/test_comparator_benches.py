@@ -16,6 +16,8 @@ import comparator_check  # noqa: E402
 from bench_runs import BenchError, parse_figures, sim_faults  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "comparator_check"
+CONFIG = STUDIES.parent / "signoff" / "modulator_sky130.toml"
+LIMITS = comparator.row_limits(CONFIG)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 THRESHOLD_LOG = """comparator: offset threshold +0.197144 mV
 offset_mv = 0.197144
@@ -199,8 +201,30 @@ def test_largest_magnitude_needs_a_value():
         comparator.largest_magnitude([])
 
 
+def test_row_limits_come_from_the_configuration():
+    print(f"limits: {LIMITS}")
+    assert LIMITS == {"comparator_decision": 4, "comparator_memory": 20, "comparator_noise": 90,
+                      "comparator_supply": 40, "comparator_trnoise": 1, "comparator_kickback": 20}
+
+
+def test_a_configuration_without_a_row_bound_is_refused(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text(CONFIG.read_text().replace('name = "comparator_noise"', 'name = "comparator_noise_renamed"'))
+    with pytest.raises(BenchError, match="comparator_noise"):
+        comparator.row_limits(config)
+
+
+@pytest.mark.parametrize("text", ["[[spec]\nname = ", None])
+def test_a_garbled_or_missing_configuration_is_refused(tmp_path, text):
+    config = tmp_path / "rows.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(BenchError, match="cannot read"):
+        comparator.row_limits(config)
+
+
 def test_every_target_is_met_inside_the_limits():
-    rows = comparator.targets(nominal())
+    rows = comparator.targets(nominal(), LIMITS)
     assert [row[0] for row in rows] == ["decision time", "memory after +-1 mV", "input-referred noise",
                                         "VDD plus IBIAS", "trnoise against .noise", "differential kickback",
                                         "preamplifier gain"]
@@ -219,35 +243,35 @@ def test_every_target_is_met_inside_the_limits():
     ("comparator_noise", "gain_db", 30.0, 29.99, "preamplifier gain"),
 ])
 def test_a_target_fails_just_past_its_limit(bench, name, limit, past, label):
-    assert met(comparator.targets(nominal({(bench, name, "ss_cold"): limit})), label)
-    assert not met(comparator.targets(nominal({(bench, name, "ss_cold"): past})), label)
+    assert met(comparator.targets(nominal({(bench, name, "ss_cold"): limit}), LIMITS), label)
+    assert not met(comparator.targets(nominal({(bench, name, "ss_cold"): past}), LIMITS), label)
 
 
 @pytest.mark.parametrize("first, second", [(1.5, 3.9), (3.9, 1.5)])
 def test_the_slowest_decision_is_shown_in_either_order(first, second):
     rows = comparator.targets(nominal({("comparator_threshold", "decision_ns", "tt"): first,
-                                           ("comparator_threshold", "decision_ns", "ff_hot"): second}))
+                                           ("comparator_threshold", "decision_ns", "ff_hot"): second}), LIMITS)
     assert rows[0][2] == "3.900 ns"
 
 
 @pytest.mark.parametrize("first, second", [(-15.0, 5.0), (5.0, -15.0)])
 def test_the_largest_memory_is_shown_with_its_sign_in_either_order(first, second):
     rows = comparator.targets(nominal({("comparator_threshold", "memory_uv", "tt"): first,
-                                           ("comparator_threshold", "memory_uv", "ff_hot"): second}))
+                                           ("comparator_threshold", "memory_uv", "ff_hot"): second}), LIMITS)
     assert rows[1][2] == "-15.00 uV"
 
 
 @pytest.mark.parametrize("first, second", [(35.0, 28.0), (28.0, 35.0)])
 def test_the_least_gain_is_shown_in_either_order(first, second):
     rows = comparator.targets(nominal({("comparator_noise", "gain_db", "tt"): first,
-                                           ("comparator_noise", "gain_db", "ss_cold"): second}))
+                                           ("comparator_noise", "gain_db", "ss_cold"): second}), LIMITS)
     assert rows[6][2] == "28.0 dB"
     assert not rows[6][3]
 
 
 def test_a_kickback_sample_past_the_limit_fails():
-    assert met(comparator.targets(nominal(), [3.0, 20.0]), "differential kickback")
-    assert not met(comparator.targets(nominal(), [20.01, 3.0]), "differential kickback")
+    assert met(comparator.targets(nominal(), LIMITS, [3.0, 20.0]), "differential kickback")
+    assert not met(comparator.targets(nominal(), LIMITS, [20.01, 3.0]), "differential kickback")
 
 
 def test_command_line_runs_the_extracted_layout():

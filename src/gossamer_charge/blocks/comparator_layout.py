@@ -406,12 +406,9 @@ def _stubs(nets: dict[str, str], placed: Placed, mirrored: bool = False, sides: 
                         key=lambda pin: pin.box[1])
         thick = [pin for pin in chosen if pin.box[3] - pin.box[1] >= THICK - 1e-9]
         thin = [pin for pin in chosen if pin.box[3] - pin.box[1] < THICK - 1e-9]
-        x = -1e9
+        landed = _landings(thick, placed.name)
         for pin in thick:
-            x = max(pin.box[0] + 0.2, x + PAD + PAD_SPACE)
-            if x > pin.box[2] - 0.2:
-                raise ParameterError(f"{placed.name} is too narrow for {len(thick)} landings")
-            found.append(_Stub(nets[pin.net], x, (pin.box[1] + pin.box[3]) / 2, up))
+            found.append(_Stub(nets[pin.net], landed[id(pin)], (pin.box[1] + pin.box[3]) / 2, up))
         for index, pin in enumerate(thin):
             step = index // 2
             if index % 2 == 0:
@@ -424,6 +421,17 @@ def _stubs(nets: dict[str, str], placed: Placed, mirrored: bool = False, sides: 
                        None if stub.rail is None else (-stub.rail[2], stub.rail[1], -stub.rail[0], stub.rail[3]))
                  for stub in found]
     return found
+
+
+def _landings(thick: list, name: str) -> dict[int, float]:
+    """Via landings on thick pins, one after the other from the left in the order of the pins' heights."""
+    landed, x = {}, -1e9
+    for pin in sorted(thick, key=lambda pin: pin.box[1]):
+        x = max(pin.box[0] + 0.2, x + PAD + PAD_SPACE)
+        if x > pin.box[2] - 0.2:
+            raise ParameterError(f"{name} is too narrow for {len(thick)} landings")
+        landed[id(pin)] = x
+    return landed
 
 
 def _centred_stubs(nets: dict[str, str], placed: Placed, sides: dict[str, str]) -> list[_Stub]:
@@ -448,12 +456,7 @@ def _centred_stubs(nets: dict[str, str], placed: Placed, sides: dict[str, str]) 
                 break
             landed[id(pin)] = x
         if len(landed) < len(thick):
-            x = -1e9
-            for pin in sorted(thick, key=lambda pin: pin.box[1]):
-                x = max(pin.box[0] + 0.2, x + spacing)
-                if x > pin.box[2] - 0.2:
-                    raise ParameterError(f"{placed.name} is too narrow for {len(thick)} landings")
-                landed[id(pin)] = x
+            landed = _landings(thick, placed.name)
         for pin in thick:
             found.append(_Stub(nets[pin.net], landed[id(pin)], (pin.box[1] + pin.box[3]) / 2, up))
 

@@ -30,7 +30,7 @@ The preamplifier's offset is the input at which its differential output crosses 
 
 ## Threshold, memory and decision time
 
-The comparator_threshold command runs its own transients with a 50 ps step and 10 fF on Y and YB. A decision is read when CLK2 falls, and Y and YB must then sit within 10 % of opposite rails. Every threshold below is found by bisection to a bracket at most 2 uV wide, so each is known to about 1 uV, and a memory of one bracket width (1.953 uV for the 1 mV bracket that each history search starts from) cannot be told from zero.
+The comparator_threshold command runs its own transients with a 50 ps step at reltol 1e-4 and 10 fF on Y and YB. A decision is read when CLK2 falls, and Y and YB must then sit within 10 % of opposite rails. Every threshold below is found by bisection to a bracket at most 2 uV wide, so each is known to about 1 uV, and a memory of one bracket width (1.953 uV for the 1 mV bracket that each history search starts from) cannot be told from zero.
 
 | figure | how it is found |
 |---|---|
