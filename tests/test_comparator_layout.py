@@ -477,6 +477,22 @@ def test_swapped_images_are_drawn_as_images():
     assert not faults
 
 
+def test_nets_on_the_axis_are_mirrored_by_their_images(comparator):
+    # The input pair lands INP and INN on the axis, in different parts, so compare their extents as sets
+    sides, tracks, trunks = comparator.sides(), comparator.tracks(), comparator.plan.trunks
+    on_axis = sorted(net for net, found in sides.items() if found == {"axis"}
+                     and mirror_net(net, comparator.nets) != net)
+    print(f"image nets with every stub on the axis: {on_axis}")
+    assert {"INP", "INN"} <= set(on_axis)
+    for net in on_axis:
+        image = mirror_net(net, comparator.nets)
+        ours = sorted((round(track.low, 3), round(track.high, 3)) for track in tracks[net].values())
+        theirs = sorted((round(-track.high, 3), round(-track.low, 3)) for track in tracks[image].values())
+        print(f"{net}: tracks {ours}, trunks {trunks.get(net)}; {image} mirrored {theirs}, trunks {trunks.get(image)}")
+        assert ours == theirs
+        assert sorted(trunks.get(net, [])) == pytest.approx(sorted(-x for x in trunks.get(image, [])))
+
+
 @pytest.mark.parametrize("net", _one_sided(_build(COMPARATOR)))
 def test_one_sided_net_is_mirrored_by_its_image(comparator, net):
     image = mirror_net(net, comparator.nets)
