@@ -7,9 +7,11 @@ vpower vdd 0 {vdd}
 vcommon vcm 0 0.7
 ibias vdd ibias 5u
 
-* Differential input: an AC source for .noise in series with the trnoise source
+* Differential input: an AC source for .noise in series with the transient noise source
+* The source is trrandom's Gaussian, which the run's seed repeats, because trnoise draws new values in every run.
+* Both give the one-sided density sigma^2 * 2 * step far below 1 / step.
 vdiff diff noise_node dc 0 ac 1
-vnoise noise_node 0 dc 0 trnoise({trnoise_sigma} {trnoise_step} 0 0)
+vnoise noise_node 0 dc 0 trrandom(2 {trnoise_step} 0 {trnoise_sigma} 0)
 einp inp vcm diff 0 0.5
 einn inn vcm diff 0 -0.5
 
@@ -62,7 +64,7 @@ let band_noise_uv = band_noise / 1u
 echo "noise_band_output_uv = $&band_noise_uv"
 set band_noise_value = "$&band_noise"
 
-* Run the same preamplifier with the trnoise source, which is off until here
+* Run the same preamplifier with the noise source, which is off until here
 * Record 2^15 points after 0.5 us, so that the FFT needs no padding
 alterparam trnoise_sigma = $sigma_value
 alterparam trnoise_step = $step_value

@@ -239,8 +239,12 @@ covers below are still missing.
        and all six pass. The worst corner's values are a decision within
        1.42 ns, no memory after +-1 mV that the 2 uV search resolves (5.9 uV
        after +-10 mV at tt, which no row bounds), 51.7 uVrms of noise,
-       30.4 uA, trnoise within 0.06 dB of .noise and a differential kickback
-       of 16.6 uV.
+       30.4 uA and a differential kickback of 16.6 uV. The transient noise
+       source agrees with .noise within 0.07 dB in ``signoff sim
+       signoff/modulator_sky130.toml comparator_trnoise``, with the seeded
+       trrandom source that replaced trnoise in the bench. trnoise drew new
+       values in every run, and the row once read 1.24 dB at tt in a
+       clean-clone CI run.
    * - R17
      - The comparator's input steps at every edge of CLK1 and CLK2, and a
        continuous preamplifier carries part of the previous half into the

@@ -139,7 +139,7 @@ def row_limits(config: Path) -> dict[str, float]:
 
 def trnoise_sizing(noise_uv: float, enbw_mhz: float, step: float) -> dict[str, float]:
     """White source that gives the input-referred noise over the noise bandwidth: its density, and its rms value
-    over the bandwidth 1 / (2 step) that ngspice's trnoise has for that time step."""
+    over the bandwidth 1 / (2 step) that ngspice's trnoise and trrandom have for that time step."""
     if noise_uv <= 0 or enbw_mhz <= 0 or step <= 0:
         raise ValueError("noise, noise bandwidth and time step must be positive")
     density = (noise_uv * 1e-6) ** 2 / (enbw_mhz * 1e6)
@@ -362,13 +362,14 @@ def main() -> int:
     lines += ["## Trnoise source for transistor-level transients", "",
               "The preamplifier's noise enters the transients as a white source in series with the differential "
               "input. Its one-sided density is the input-referred noise squared over the noise bandwidth, and "
-              "ngspice's trnoise gives that density when its rms value is sigma = sqrt(density / (2 step)), "
-              f"which is white up to 1 / (2 step). This script computes both from the comparator_noise figures "
-              f"for a step of {TRNOISE_STEP / 1e-9:g} ns. The comparator_trnoise testbench repeats the same "
-              "arithmetic on its own .noise run, drives the preamplifier with that source in a 16.4 us transient, "
-              f"and compares its differential output noise from {TRNOISE_BAND} with the .noise output over the "
-              f"same band. Note that trnoise draws new values in every run, so the transient figure changes a "
-              "little from run to run.", "",
+              "ngspice's trnoise and trrandom give that density when their rms value is sigma = "
+              "sqrt(density / (2 step)), which is white far below 1 / step. This script computes both from the "
+              f"comparator_noise figures for a step of {TRNOISE_STEP / 1e-9:g} ns. The comparator_trnoise testbench "
+              "repeats the same arithmetic on its own .noise run, drives the preamplifier with a Gaussian trrandom "
+              "source of that sigma and step in a 16.4 us transient, and compares its differential output noise "
+              f"from {TRNOISE_BAND} with the .noise output over the same band. It uses trrandom, which the run's "
+              "seed repeats, because trnoise draws new values in every run and would make the row differ from run "
+              "to run.", "",
               "| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|",
               "| density from comparator_noise (nV/rtHz) | " +
               " | ".join(f"{sizing[corner]['density_nv']:.2f}" for corner in CORNERS) + " |",

@@ -143,7 +143,7 @@ Each row is measured by `signoff run signoff/modulator_sky130.toml` on the extra
 | comparator_memory | threshold after +1 mV minus threshold after -1 mV | within +-20 uV |
 | comparator_noise | input-referred noise, 1 kHz to 10 GHz | at most 90 uV |
 | comparator_supply | VDD current plus IBIAS | at most 40 uA |
-| comparator_trnoise | trnoise source against .noise, 100 kHz to 200 MHz | within +-1 dB |
+| comparator_trnoise | transient noise source (seeded trrandom) against .noise, 100 kHz to 200 MHz | within +-1 dB |
 | comparator_kickback | largest differential disturbance on two 21 pF hold capacitors | at most 20 uV |
 
 The measured values at each corner are in comparator_extracted.md, and the last sign-off run prints them.

@@ -1,4 +1,4 @@
-Made by `python studies/comparator.py --extracted` (working tree d183b46 with local changes, signoff 1.6c).
+Made by `python studies/comparator.py --extracted` (working tree e8f3936 with local changes, signoff 1.6c).
 
 # Comparator on the extracted layout
 
@@ -90,7 +90,7 @@ The kickback testbench was not run over mismatch samples here. The schematic stu
 
 ## Trnoise source for transistor-level transients
 
-The preamplifier's noise enters the transients as a white source in series with the differential input. Its one-sided density is the input-referred noise squared over the noise bandwidth, and ngspice's trnoise gives that density when its rms value is sigma = sqrt(density / (2 step)), which is white up to 1 / (2 step). This script computes both from the comparator_noise figures for a step of 0.5 ns. The comparator_trnoise testbench repeats the same arithmetic on its own .noise run, drives the preamplifier with that source in a 16.4 us transient, and compares its differential output noise from 100 kHz to 200 MHz with the .noise output over the same band. Note that trnoise draws new values in every run, so the transient figure changes a little from run to run.
+The preamplifier's noise enters the transients as a white source in series with the differential input. Its one-sided density is the input-referred noise squared over the noise bandwidth, and ngspice's trnoise and trrandom give that density when their rms value is sigma = sqrt(density / (2 step)), which is white far below 1 / step. This script computes both from the comparator_noise figures for a step of 0.5 ns. The comparator_trnoise testbench repeats the same arithmetic on its own .noise run, drives the preamplifier with a Gaussian trrandom source of that sigma and step in a 16.4 us transient, and compares its differential output noise from 100 kHz to 200 MHz with the .noise output over the same band. It uses trrandom, which the run's seed repeats, because trnoise draws new values in every run and would make the row differ from run to run.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -99,8 +99,8 @@ The preamplifier's noise enters the transients as a white source in series with 
 | bandwidth of the source (MHz) | 1000 | 1000 | 1000 |
 | sigma used by comparator_trnoise (uV) | 614.7 | 487.6 | 726.4 |
 | .noise output, 100 kHz to 200 MHz (uVrms) | 5475 | 6330 | 4524 |
-| transient output, 100 kHz to 200 MHz (uVrms) | 5459 | 6515 | 4463 |
-| transient against .noise (dB) | -0.03 | +0.25 | -0.12 |
+| transient output, 100 kHz to 200 MHz (uVrms) | 5440 | 6336 | 4485 |
+| transient against .noise (dB) | -0.06 | +0.01 | -0.07 |
 
 ## Against the targets
 
@@ -112,7 +112,7 @@ The worst value over the three corners is shown. The gain target is the plan's, 
 | memory after +-1 mV | within +-20 uV | +0.00 uV | yes |
 | input-referred noise | at most 90 uVrms | 51.7 uVrms | yes |
 | VDD plus IBIAS | at most 40 uA | 30.4 uA | yes |
-| trnoise against .noise | within +-1 dB | +0.25 dB | yes |
+| trnoise against .noise | within +-1 dB | -0.07 dB | yes |
 | differential kickback | at most 20 uV | 16.59 uV | yes |
 | preamplifier gain | at least 30 dB | 39.0 dB | yes |
 

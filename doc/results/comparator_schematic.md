@@ -1,4 +1,4 @@
-Made by `python studies/comparator.py` (working tree d183b46 with local changes, signoff 1.6c).
+Made by `python studies/comparator.py` (working tree e8f3936 with local changes, signoff 1.6c).
 
 # Comparator on the schematic
 
@@ -95,7 +95,7 @@ The kickback testbench was run over 10 samples at tt by `signoff sim signoff/mod
 
 ## Trnoise source for transistor-level transients
 
-The preamplifier's noise enters the transients as a white source in series with the differential input. Its one-sided density is the input-referred noise squared over the noise bandwidth, and ngspice's trnoise gives that density when its rms value is sigma = sqrt(density / (2 step)), which is white up to 1 / (2 step). This script computes both from the comparator_noise figures for a step of 0.5 ns. The comparator_trnoise testbench repeats the same arithmetic on its own .noise run, drives the preamplifier with that source in a 16.4 us transient, and compares its differential output noise from 100 kHz to 200 MHz with the .noise output over the same band. Note that trnoise draws new values in every run, so the transient figure changes a little from run to run.
+The preamplifier's noise enters the transients as a white source in series with the differential input. Its one-sided density is the input-referred noise squared over the noise bandwidth, and ngspice's trnoise and trrandom give that density when their rms value is sigma = sqrt(density / (2 step)), which is white far below 1 / step. This script computes both from the comparator_noise figures for a step of 0.5 ns. The comparator_trnoise testbench repeats the same arithmetic on its own .noise run, drives the preamplifier with a Gaussian trrandom source of that sigma and step in a 16.4 us transient, and compares its differential output noise from 100 kHz to 200 MHz with the .noise output over the same band. It uses trrandom, which the run's seed repeats, because trnoise draws new values in every run and would make the row differ from run to run.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -104,8 +104,8 @@ The preamplifier's noise enters the transients as a white source in series with 
 | bandwidth of the source (MHz) | 1000 | 1000 | 1000 |
 | sigma used by comparator_trnoise (uV) | 610.9 | 482.7 | 723.7 |
 | .noise output, 100 kHz to 200 MHz (uVrms) | 6643 | 7744 | 5470 |
-| transient output, 100 kHz to 200 MHz (uVrms) | 6491 | 7891 | 5400 |
-| transient against .noise (dB) | -0.20 | +0.16 | -0.11 |
+| transient output, 100 kHz to 200 MHz (uVrms) | 6628 | 7747 | 5465 |
+| transient against .noise (dB) | -0.02 | +0.00 | -0.01 |
 
 ## Against the targets
 
@@ -117,7 +117,7 @@ The worst value over the three corners and the kickback samples is shown. The ga
 | memory after +-1 mV | within +-20 uV | +1.95 uV | yes |
 | input-referred noise | at most 90 uVrms | 62.3 uVrms | yes |
 | VDD plus IBIAS | at most 40 uA | 26.7 uA | yes |
-| trnoise against .noise | within +-1 dB | -0.20 dB | yes |
+| trnoise against .noise | within +-1 dB | -0.02 dB | yes |
 | differential kickback | at most 20 uV | 1.58 uV | yes |
 | preamplifier gain | at least 30 dB | 39.0 dB | yes |
 
