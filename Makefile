@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SWEEPS := spec/primitives_sky130.yaml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup views test signoff check check-rings clean
+.PHONY: all setup views test signoff check check-rings check-decisions clean
 
 all: views
 
@@ -21,6 +21,7 @@ setup: $(VENV)/installed
 views: $(VENV)/installed
 	$(PY) -m gossamer_charge.views $(SWEEPS) --out build
 	$(PY) -m gossamer_charge.blocks.comparator_layout cells/comparator.spice --out build
+	$(PY) -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q
@@ -36,7 +37,12 @@ signoff: views
 check-rings: views
 	$(PY) -m gossamer_charge.measure.rings --skip-unmarked --require comparator build/gds/*.gds
 
-check: views test check-rings signoff
+# Compare the decision times given to the clock benches with the comparator row just measured
+check-decisions: signoff
+	$(PY) -m gossamer_charge.measure.clock --check-decisions build/signoff/modulator_sky130/spec/values.csv \
+		--decision $$(sed -n 's/.*--cell clock_generator --decision \([^ "]*\).*/\1/p' signoff/modulator_sky130.toml)
+
+check: views test check-rings signoff check-decisions
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -245,6 +245,24 @@ covers below are still missing.
        trrandom source that replaced trnoise in the bench. trnoise drew new
        values in every run, and the row once read 1.24 dB at tt in a
        clean-clone CI run.
+   * - R15
+     - Reset left the C_FB top plate at VCM, or at the value of a decision on
+       a 0 V input when RST fell outside CLK1, so the first decision was a tie
+       or had the wrong sign. About 190 of 200 random 64-period inputs then
+       differ from the model on a correct circuit. Reset and the feedback
+       precharge could also join VCM and VREFP on one plate.
+     - high
+     - The clock generator clears its one-hot phase ring at once when RST
+       rises and releases it through two flops on falling CLK edges, so PHI1
+       is the first phase after a release and rises with CLK1. The precharge
+       of C_FB to the value that Y low selects belongs to the switch control.
+     - control_reset_phases, control_reset_complements, control_reset_clear,
+       control_first_phase and control_first_clk1 rows on the extracted clock
+       generator; the switch control's reset rows and the bitstream bench
+     - Open. The clock generator's reset rows are run by ``signoff run
+       signoff/modulator_sky130.toml``, with one release while CLK is high and
+       one while it is low. The switch control and the bitstream bench are not
+       built yet.
    * - R17
      - The comparator's input steps at every edge of CLK1 and CLK2, and a
        continuous preamplifier carries part of the previous half into the
@@ -263,6 +281,23 @@ covers below are still missing.
        signoff/modulator_sky130.toml`` on commit d183b46 reads 0 uV at every
        corner, within one step of its 2 uV search. The bitstream comparison
        waits for the modulator top.
+   * - R18
+     - No bench printed the timing that the switch control must hold (edge
+       order, gaps, the DAC window against the decision time, the sampling
+       window, late decisions), so a block with PHIk falling before DACW at
+       ff_hot would have signed off.
+     - medium
+     - A bench on the extracted clock generator prints the dead times, the
+       order of DACW, PHIk and CLK1, the DACW delay against the comparator's
+       decision time at the same corner plus 2 ns, the DAC window, the complement
+       skew and the current, each as a control_ row at every corner. CI checks
+       that the decision times given to the bench agree with the
+       comparator_decision row of the same run within 2 %.
+     - control_ rows of clock_generator and clock_generator_long; the switch
+       control's gap rows and the late-decision estimate
+     - Open. The clock generator's rows are run at every corner. The gaps of
+       the decoded switch controls and the rate of late decisions wait for the
+       switch control.
 
 Closing a row
 -------------

@@ -1,0 +1,8 @@
+# Clock generator records on sky130A, with every delay counted in kit delay cells
+kit: sky130A
+records:
+  - name: clock_generator
+  - name: clock_generator_long
+    dead_cells: 5
+    clk1_cells: 8
+    dacw_cells: 8

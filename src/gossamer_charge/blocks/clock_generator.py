@@ -1,0 +1,272 @@
+"""Four-phase clock generator from sky130_fd_sc_hd cells."""
+
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import yaml
+
+from ..errors import KitError, ParameterError
+from ..primitives.common import check_types
+from . import stdcell_layout
+
+LIBRARY = "sky130_fd_sc_hd"
+KIT = "sky130A"
+
+# Kit cells that the generator places, with their pins in the order of the kit's SPICE
+PINS = {
+    "inv_1": ("A", "Y"), "inv_2": ("A", "Y"), "inv_4": ("A", "Y"), "inv_8": ("A", "Y"),
+    "buf_1": ("A", "X"), "buf_2": ("A", "X"), "buf_4": ("A", "X"), "buf_8": ("A", "X"),
+    "nand2_1": ("A", "B", "Y"), "nor3_1": ("A", "B", "C", "Y"),
+    "dfrtp_1": ("CLK", "D", "RESET_B", "Q"),
+    "clkdlybuf4s50_1": ("A", "X"), "clkdlybuf4s25_1": ("A", "X"), "dlygate4sd1_1": ("A", "X"),
+}
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+OUTPUTS = ("PHI1", "PHI2", "PHI3", "PHI4", "PHI1B", "PHI2B", "PHI3B", "PHI4B",
+           "CLK1", "CLK1B", "CLK2", "CLK2B", "DACW", "DACWB")
+PORTS = ("CLK", "RST") + OUTPUTS + ("VDD", "VSS")
+# dlygate4sd3_1 is left out because its 0.42/0.5 um pfet_01v8_hvt stops ngspice at ss with negative Dsub and Pclm
+DELAY_CELLS = ("clkdlybuf4s50_1", "clkdlybuf4s25_1", "dlygate4sd1_1")
+DRIVES = (1, 2, 4, 8)
+
+
+@dataclasses.dataclass(frozen=True)
+class ClockGenerator:
+    """Non-overlapping PHI1 to PHI4, CLK1, CLK2 and the DAC window, counted in kit delay cells."""
+
+    name: str = "clock_generator"
+    dead_cells: int = 3
+    clk1_cells: int = 6
+    order_cells: int = 2
+    dacw_cells: int = 7
+    delay_cell: str = "clkdlybuf4s50_1"
+    phase_drive: int = 2
+    clock_drive: int = 4
+    dacw_drive: int = 4
+    utilization: float = 0.55
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: tuple[tuple[str, str], ...]
+
+    def net(self, pin: str) -> str:
+        return dict(self.pins)[pin]
+
+
+def validate(record: ClockGenerator, kit: str = KIT) -> None:
+    """Refuse a record that the generator cannot build, before anything is written."""
+    if kit != KIT:
+        raise KitError(f"the clock generator is drawn in {LIBRARY}, which only {KIT} has, not {kit}")
+    if not isinstance(record, ClockGenerator):
+        raise ParameterError(f"{record!r} is not a clock generator record")
+    try:
+        _check(record)
+    except ParameterError as error:
+        raise ParameterError(f"ClockGenerator {record.name!r}: {error}") from None
+
+
+def _check(record: ClockGenerator) -> None:
+    check_types(record)
+    for field in ("dead_cells", "clk1_cells", "order_cells", "dacw_cells"):
+        value = getattr(record, field)
+        if not 1 <= value <= 32:
+            raise ParameterError(f"{field} {value} must be from 1 to 32 delay cells")
+    if record.clk1_cells < record.order_cells + record.dead_cells:
+        raise ParameterError(f"clk1_cells {record.clk1_cells} must be at least order_cells {record.order_cells} and "
+                             f"dead_cells {record.dead_cells} together, because CLK1 rises a dead time after the "
+                             "ring clock has dropped the old phase")
+    if record.dacw_cells <= record.dead_cells:
+        raise ParameterError(f"dacw_cells {record.dacw_cells} must exceed dead_cells {record.dead_cells}, "
+                             "because DACW and CLK2 tap one chain behind CLK1B")
+    if record.delay_cell not in DELAY_CELLS:
+        raise ParameterError(f"delay_cell {record.delay_cell!r} is none of {', '.join(DELAY_CELLS)}")
+    for field in ("phase_drive", "clock_drive", "dacw_drive"):
+        value = getattr(record, field)
+        if value not in DRIVES:
+            raise ParameterError(f"{field} {value} is none of the drives {', '.join(map(str, DRIVES))}")
+    if not 0.1 <= record.utilization <= 0.7:
+        raise ParameterError(f"utilization {record.utilization!r} must be from 0.1 to 0.7")
+
+
+def instances(record: ClockGenerator) -> tuple[Instance, ...]:
+    """Every kit cell of the block, in netlist order."""
+    cells: list[Instance] = []
+
+    def add(name: str, cell: str, *nets: str) -> None:
+        cells.append(Instance(name, cell, tuple(zip(PINS[cell], nets, strict=True))))
+
+    def chain(name: str, start: str, count: int, taps: tuple[int, ...] = ()) -> dict[int, str]:
+        """A chain of delay cells, returning its output after each tapped count."""
+        net, outputs = start, {}
+        for index in range(1, count + 1):
+            output = f"{name}_{index}"
+            add(f"{name}_{index}", record.delay_cell, net, output)
+            net = output
+            if index in taps or index == count:
+                outputs[index] = net
+        return outputs
+
+    def driver(name: str, nand: str, true: str, complement: str, drive: int) -> None:
+        add(f"{name}_true", f"inv_{drive}", nand, true)
+        add(f"{name}_complement", f"buf_{drive}", nand, complement)
+
+    # Input clock, and a later copy for CLK2 so that it falls after DACW
+    add("clock_in", "inv_2", "CLK", "clk_b")
+    add("clock_high", "inv_1", "clk_b", "clk_i")
+    add("clock_low", "buf_1", "clk_b", "clk_b2")
+
+    # Reset: asserted at once, released on a falling CLK edge by two flops
+    add("reset_in", "inv_1", "RST", "rst_b")
+    add("reset_sync1", "dfrtp_1", "clk_b", "rst_b", "rst_b", "rst_s1")
+    add("reset_sync2", "dfrtp_1", "clk_b", "rst_s1", "rst_b", "rst_s2")
+
+    # CLK1 and CLK2 with a dead time each way; DACW taps the same chain behind CLK1B
+    clk1b = chain("clk1b_delay", "CLK1B", record.dacw_cells, (record.dead_cells,))
+    clk2b = chain("clk2b_delay", "CLK2B", record.clk1_cells)
+    add("clk2_gate", "nand2_1", "clk_b2", clk1b[record.dead_cells], "clk2_n")
+    driver("clk2", "clk2_n", "CLK2", "CLK2B", record.clock_drive)
+    add("dacw_gate", "nand2_1", "clk_b", clk1b[record.dacw_cells], "dacw_n")
+    driver("dacw", "dacw_n", "DACW", "DACWB", record.dacw_drive)
+
+    # CLK1 rises late enough for the ring, which moves after DACW has fallen
+    add("clk1_gate", "nand2_1", "clk_i", clk2b[record.clk1_cells], "clk1_n")
+    driver("clk1", "clk1_n", "CLK1", "CLK1B", record.clock_drive)
+    ring_clock = chain("order_delay", "DACWB", record.order_cells)[record.order_cells]
+
+    # One-hot ring that restarts with PHI1 from the cleared state
+    add("ring_next", "nor3_1", "ring_1", "ring_2", "ring_3", "ring_d1")
+    for phase in range(1, 5):
+        data = "ring_d1" if phase == 1 else f"ring_{phase - 1}"
+        add(f"ring_flop{phase}", "dfrtp_1", ring_clock, data, "rst_s2", f"ring_{phase}")
+
+    # Phases, each held off until the other three have been low for the dead time
+    late = {phase: chain(f"phi{phase}_delay", f"PHI{phase}", record.dead_cells)[record.dead_cells]
+            for phase in range(1, 5)}
+    for phase in range(1, 5):
+        others = [late[other] for other in range(1, 5) if other != phase]
+        add(f"phi{phase}_clear", "nor3_1", *others, f"phi{phase}_ok")
+        add(f"phi{phase}_gate", "nand2_1", f"ring_{phase}", f"phi{phase}_ok", f"phi{phase}_n")
+        driver(f"phi{phase}", f"phi{phase}_n", f"PHI{phase}", f"PHI{phase}B", record.phase_drive)
+    return tuple(cells)
+
+
+def verilog(record: ClockGenerator) -> str:
+    """Structural Verilog of the block, for placement and routing."""
+    nets = sorted({net for cell in instances(record) for _, net in cell.pins} - set(PORTS))
+    lines = [f"// {record.name}: written by gossamer_charge.blocks.clock_generator from its record",
+             f"module {record.name} ({', '.join(PORTS[:-2])});",
+             "  input CLK, RST;",
+             f"  output {', '.join(OUTPUTS)};"]
+    lines += [f"  wire {net};" for net in nets]
+    for cell in instances(record):
+        pins = ", ".join(f".{pin}({net})" for pin, net in cell.pins)
+        lines.append(f"  {LIBRARY}__{cell.cell} {cell.name} ({pins});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def library_spice() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's cell netlists cannot be found")
+    path = Path(root) / KIT / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+    if not path.is_file():
+        raise KitError(f"the kit's cell netlists are missing: {path}")
+    return path
+
+
+def spice(record: ClockGenerator) -> str:
+    """The SPICE subcircuit of the same netlist, on the kit's own cell netlists."""
+    lines = [f"* {record.name}: written by gossamer_charge.blocks.clock_generator from its record",
+             f".include {library_spice()}",
+             f".subckt {record.name} {' '.join(PORTS)}"]
+    for cell in instances(record):
+        nets = [net for _, net in cell.pins]
+        signal, output = nets[:-1], nets[-1]
+        lines.append(f"X{cell.name} {' '.join(signal)} VSS VSS VDD VDD {output} {LIBRARY}__{cell.cell}")
+    lines += [f".ends {record.name}", ""]
+    return "\n".join(lines)
+
+
+def write(record: ClockGenerator, out: Path, kit: str = KIT) -> tuple[Path, Path]:
+    """Check the record whole, then write its Verilog and SPICE under out."""
+    validate(record, kit)
+    texts = {out / "verilog" / f"{record.name}.v": verilog(record), out / "spice" / f"{record.name}.spice": spice(record)}
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return tuple(texts)
+
+
+def load(path: Path) -> tuple[str, tuple[ClockGenerator, ...]]:
+    """The kit and the records of a YAML list, refused whole if any entry is malformed."""
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    if not isinstance(data, dict) or set(data) != {"kit", "records"} or not isinstance(data["records"], list):
+        raise ParameterError(f"{path} must hold exactly a kit and a list of records")
+    records, names = [], set()
+    known = {field.name for field in dataclasses.fields(ClockGenerator)}
+    for index, entry in enumerate(data["records"], start=1):
+        if not isinstance(entry, dict) or "name" not in entry:
+            raise ParameterError(f"{path}: record {index} must be a mapping with a name")
+        unknown = sorted(set(entry) - known)
+        if unknown:
+            raise ParameterError(f"{path}: record {entry['name']!r} has unknown fields {', '.join(map(str, unknown))}")
+        if entry["name"] in names:
+            raise ParameterError(f"{path}: the cell name {entry['name']!r} is used twice")
+        names.add(entry["name"])
+        records.append(ClockGenerator(**entry))
+    if not records:
+        raise ParameterError(f"{path} lists no record")
+    return str(data["kit"]), tuple(records)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m gossamer_charge.blocks.clock_generator")
+    parser.add_argument("records", type=Path, help="YAML file with the kit and the records")
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    parser.add_argument("--layout", action="store_true", help="also place and route each record with OpenROAD")
+    arguments = parser.parse_args(argv)
+    try:
+        kit, records = load(arguments.records)
+        for record in records:
+            validate(record, kit)
+        for record in records:
+            for path in write(record, arguments.out, kit):
+                print(f"clock generator: {path}")
+    except (KitError, ParameterError) as error:
+        print(f"clock generator: {error}", file=sys.stderr)
+        return 2
+    if not arguments.layout:
+        return 0
+
+    # Place and route every record
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        print("clock generator: openroad is not on PATH, so no layout can be made; none was written", file=sys.stderr)
+        return 2
+    for record in records:
+        try:
+            stdcell_layout.build(arguments.out / "verilog" / f"{record.name}.v", record.name, arguments.out,
+                                 stdcell_layout.Settings(utilization=record.utilization), openroad)
+        except (OSError, KitError, ParameterError) as error:
+            print(f"clock generator: {record.name}: {error}", file=sys.stderr)
+            return 2
+        except stdcell_layout.FlowError as error:
+            print(f"clock generator: {record.name}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

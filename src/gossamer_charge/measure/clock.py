@@ -1,0 +1,397 @@
+"""Clock generator timing, reset state and current."""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import dataclasses
+import io
+import math
+import os
+import sys
+from collections.abc import Mapping, Sequence
+from pathlib import Path
+
+import numpy
+
+from . import ngspice
+from .ngspice import SimulationError
+
+PERIOD = 97.65625e-9
+EDGE = 0.2e-9
+# The step bounds the output points; ngspice shortens it on every edge, so a longer largest step only saves the
+# quiet stretches between edges
+STEP = "20p"
+LARGEST_STEP = "100p"
+RELTOL = 1e-4
+MINUTES = 25
+
+# Reset from the start, released while CLK is high; asserted again while PHI2 is high and released while CLK is low
+RESETS = ((0.0, 3.7 * PERIOD), (11.3 * PERIOD, 13.2 * PERIOD))
+STOP = 18 * PERIOD
+# The phases may take this long to clear after RST rises
+CLEAR_ALLOWANCE = 2e-9
+# Whole periods averaged for the current, from the first CLK rise after the first phase
+CURRENT_PERIODS = 4
+
+PHASES = ("PHI1", "PHI2", "PHI3", "PHI4")
+COMPLEMENTS = {name: f"{name}B" for name in PHASES + ("CLK1", "CLK2", "DACW")}
+SIGNALS = ("CLK", "RST") + PHASES + tuple(COMPLEMENTS.values()) + ("CLK1", "CLK2", "DACW")
+PORT_ORDER = ("CLK", "RST", "PHI1", "PHI2", "PHI3", "PHI4", "PHI1B", "PHI2B", "PHI3B", "PHI4B",
+              "CLK1", "CLK1B", "CLK2", "CLK2B", "DACW", "DACWB")
+
+# Gate loads of the switch control and switches that each output drives, from the plan's switch sizes
+LOADS = {"PHI1": 20e-15, "PHI2": 20e-15, "PHI3": 20e-15, "PHI4": 20e-15,
+         "PHI1B": 20e-15, "PHI2B": 20e-15, "PHI3B": 20e-15, "PHI4B": 20e-15,
+         "CLK1": 40e-15, "CLK1B": 40e-15, "CLK2": 50e-15, "CLK2B": 50e-15, "DACW": 40e-15, "DACWB": 40e-15}
+
+DECISION_GUARD = 2e-9
+DECISION_ROW = "comparator_decision"
+DECISION_TOLERANCE = 0.02
+FORMATS = {"_ns": ".4f", "_ua": ".3f", "_v": ".4f", "": "d"}
+
+
+class ClockError(SimulationError):
+    """A waveform that lacks an edge that a figure needs."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Edges:
+    rises: numpy.ndarray
+    falls: numpy.ndarray
+
+
+def crossings(time: numpy.ndarray, value: numpy.ndarray, level: float) -> Edges:
+    """Rising and falling crossings of a level, interpolated between samples."""
+    above = value >= level
+    change = numpy.nonzero(above[1:] != above[:-1])[0]
+    t0, t1, v0, v1 = time[change], time[change + 1], value[change], value[change + 1]
+    at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    rising = above[change + 1]
+    return Edges(at[rising], at[~rising])
+
+
+def last_before(times: numpy.ndarray, moment: float) -> float | None:
+    earlier = times[times < moment]
+    return float(earlier[-1]) if earlier.size else None
+
+
+def first_after(times: numpy.ndarray, moment: float) -> float | None:
+    later = times[times > moment]
+    return float(later[0]) if later.size else None
+
+
+def _need(value: float | None, what: str) -> float:
+    if value is None:
+        raise ClockError(f"no {what}")
+    return value
+
+
+def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: numpy.ndarray, vdd: float,
+            decision: float, resets: Sequence[tuple[float, float]] = RESETS) -> dict[str, float]:
+    """Every timing figure of one run; a missing edge raises, so the run is void."""
+    level = vdd / 2
+    edges = {name: crossings(time, waves[name], level) for name in SIGNALS}
+    clk_rises = edges["CLK"].rises
+    stop = float(time[-1])
+
+    # Periods of normal operation, from the first phase after a release to the next reset or the end
+    windows = []
+    for index, (_, release) in enumerate(resets):
+        start = _need(first_after(numpy.sort(numpy.concatenate([edges[p].rises for p in PHASES])), release),
+                      f"phase rising after the release at {release * 1e9:.1f} ns")
+        end = resets[index + 1][0] if index + 1 < len(resets) else stop
+        windows.append((start, end))
+
+    def inside(moment: float) -> bool:
+        return any(start <= moment < end for start, end in windows)
+
+    result: dict[str, float] = {}
+
+    # Dead time from any phase falling to the next rising
+    phase_gaps = []
+    for name in PHASES:
+        for rise in edges[name].rises:
+            if not inside(rise):
+                continue
+            falls = []
+            for other in PHASES:
+                if other == name:
+                    continue
+                fall = last_before(edges[other].falls, rise)
+                high = last_before(edges[other].rises, rise)
+                if high is not None and (fall is None or high > fall):
+                    fall = _need(first_after(edges[other].falls, rise), f"{other} falling after {name} rose")
+                if fall is not None:
+                    falls.append(fall)
+            if falls:
+                phase_gaps.append(rise - max(falls))
+    result["phase_dead_ns"] = _least(phase_gaps, "phase rising in normal operation")
+
+    # Dead time between CLK1 and CLK2, both ways
+    clock_gaps = []
+    for rising, other in (("CLK1", "CLK2"), ("CLK2", "CLK1")):
+        for rise in edges[rising].rises:
+            if not inside(rise):
+                continue
+            fall = _need(last_before(edges[other].falls, rise), f"{other} falling before {rising} rose")
+            high = last_before(edges[other].rises, rise)
+            if high is not None and high > fall:
+                fall = _need(first_after(edges[other].falls, rise), f"{other} falling after {rising} rose")
+            clock_gaps.append(rise - fall)
+    result["clock_dead_ns"] = _least(clock_gaps, "CLK1 or CLK2 rising in normal operation")
+
+    # DACW falls before the phase, and CLK1 rises after it
+    dacw_orders, clk1_orders = [], []
+    for name in PHASES:
+        for fall in edges[name].falls:
+            if not inside(fall):
+                continue
+            dacw_fall = _need(last_before(edges["DACW"].falls, fall), f"DACW falling before {name} fell")
+            dacw_orders.append(fall - dacw_fall)
+            clk1_rise = _need(first_after(edges["CLK1"].rises, fall), f"CLK1 rising after {name} fell")
+            clk1_high = last_before(edges["CLK1"].rises, fall)
+            clk1_low = last_before(edges["CLK1"].falls, fall)
+            if clk1_high is not None and (clk1_low is None or clk1_high > clk1_low):
+                clk1_rise = clk1_high
+            clk1_orders.append(clk1_rise - fall)
+    result["dacw_phase_ns"] = _least(dacw_orders, "phase falling in normal operation")
+    result["clk1_phase_ns"] = _least(clk1_orders, "phase falling in normal operation")
+
+    # DACW after the decision, and the window it leaves
+    delays, windows_left = [], []
+    for rise in edges["DACW"].rises:
+        if not inside(rise):
+            continue
+        clk1_fall = _need(last_before(edges["CLK1"].falls, rise), "CLK1 falling before DACW rose")
+        delays.append(rise - clk1_fall)
+        windows_left.append(_need(first_after(edges["DACW"].falls, rise), "DACW falling after it rose") - rise)
+    result["dacw_delay_ns"] = _least(delays, "DACW rising in normal operation")
+    result["dacw_margin_ns"] = result["dacw_delay_ns"] - (decision + DECISION_GUARD)
+    result["window_ns"] = _least(windows_left, "DACW rising in normal operation")
+
+    # Every complement against its output
+    skews = []
+    for name, complement in COMPLEMENTS.items():
+        for ours, theirs in ((edges[name].rises, edges[complement].falls), (edges[name].falls, edges[complement].rises)):
+            for moment in ours:
+                if inside(moment):
+                    nearest = theirs[numpy.argmin(numpy.abs(theirs - moment))] if theirs.size else None
+                    skews.append(abs(moment - _need(nearest, f"{complement} edge near {name}")))
+    result["complement_skew_ns"] = _most(skews, "output edge in normal operation")
+
+    # Outputs while RST is high, the clearing time, and the first phase after each release
+    highest, lowest, clears, firsts, leads = [], [], [], [], []
+    rst_rises, rst_falls = edges["RST"].rises, edges["RST"].falls
+    for asserted, release in resets:
+        rst_up = float(time[0]) if asserted <= time[0] else _need(first_after(rst_rises, asserted - PERIOD / 4), "RST rising")
+        rst_down = _need(first_after(rst_falls, release - PERIOD / 4), "RST falling")
+        held = (time >= rst_up + (CLEAR_ALLOWANCE if asserted > time[0] else 0.0)) & (time <= rst_down)
+        if not held.any():
+            raise ClockError(f"no sample while RST is high from {rst_up * 1e9:.1f} ns")
+        highest.append(max(float(waves[p][held].max()) for p in PHASES))
+        lowest.append(min(float(waves[COMPLEMENTS[p]][held].min()) for p in PHASES))
+        if asserted > time[0]:
+            last_fall = max((last_before(edges[p].falls, rst_up + CLEAR_ALLOWANCE) or rst_up) for p in PHASES)
+            clears.append(max(last_fall - rst_up, 0.0))
+        first_times = {p: first_after(edges[p].rises, rst_down) for p in PHASES}
+        found = {p: t for p, t in first_times.items() if t is not None}
+        if not found:
+            raise ClockError(f"no phase rises after the release at {rst_down * 1e9:.1f} ns")
+        first = min(found, key=found.get)
+        firsts.append(PHASES.index(first) + 1)
+        clk1_rise = _need(first_after(edges["CLK1"].rises, found[first] - PERIOD / 4), "CLK1 rising with the first phase")
+        leads.append(found[first] - clk1_rise)
+    result["reset_phase_v"] = max(highest)
+    result["reset_complement_v"] = min(lowest)
+    result["reset_clear_ns"] = _most(clears, "reset asserted in normal operation")
+    result["first_phase"] = next((first for first in firsts if first != 1), 1)
+    result["first_clk1_ns"] = max(leads, key=abs)
+
+    # Average current over whole periods of normal operation
+    start = _need(first_after(clk_rises, windows[0][0]), "CLK rising in normal operation")
+    end = start + CURRENT_PERIODS * PERIOD
+    if end > windows[0][1]:
+        raise ClockError("the first window of normal operation is too short for the current")
+    span = (time >= start) & (time <= end)
+    result["supply_ua"] = float(numpy.trapezoid(supply[span], time[span]) / (time[span][-1] - time[span][0]))
+
+    return {name: value * (1e9 if name.endswith("_ns") else 1e6 if name.endswith("_ua") else 1) for name, value in result.items()}
+
+
+def _least(values: Sequence[float], what: str) -> float:
+    if not values:
+        raise ClockError(f"no {what}")
+    return min(values)
+
+
+def _most(values: Sequence[float], what: str) -> float:
+    if not values:
+        raise ClockError(f"no {what}")
+    return max(values)
+
+
+# Deck
+
+
+def reset_source() -> str:
+    points = []
+    for asserted, release in RESETS:
+        if asserted <= 0:
+            points += ["0 {vdd}"]
+        else:
+            points += [f"{asserted:.12g} 0", f"{asserted + EDGE:.12g} {{vdd}}"]
+        points += [f"{release:.12g} {{vdd}}", f"{release + EDGE:.12g} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def build_deck(netlist: Path, header: Path, cell: str, step: str = STEP, reltol: float = RELTOL) -> str:
+    nets = [name.lower() for name in PORT_ORDER]
+    lines = [f"{cell} timing", f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
+             f".options reltol={reltol:g}", "",
+             "* Supply, clock and reset",
+             "vpower vdd 0 {vdd}",
+             f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.12g} {PERIOD:.12g})",
+             f"vreset rst 0 {reset_source()}", "",
+             f"xdut {' '.join(nets)} vdd 0 {cell}", "",
+             "* Switch gate loads"]
+    lines += [f"cload_{name.lower()} {name.lower()} 0 {value:g}" for name, value in LOADS.items()]
+    columns = " ".join(f"v({name})" for name in nets)
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", f"tran {step} {STOP:.12g} 0 {LARGEST_STEP}",
+              f"wrdata waves.txt {columns} i(vpower)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_waves(path: Path, vdd: float) -> tuple[numpy.ndarray, dict[str, numpy.ndarray], numpy.ndarray]:
+    """Time, every port's voltage and the supply current from wrdata's single-scale table."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"waveforms {path} cannot be read: {error}") from None
+    width = len(PORT_ORDER) + 2
+    if table.shape[1] != width or table.shape[0] < 100:
+        raise SimulationError(f"waveforms {path} hold {table.shape[1]} columns and {table.shape[0]} rows, "
+                              f"not {width} columns and at least 100 rows")
+    if not numpy.isfinite(table).all():
+        raise SimulationError(f"waveforms {path} hold a value that is not a number")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) <= 0):
+        raise SimulationError(f"waveforms {path} do not advance in time")
+    waves = {name: table[:, index + 1] for index, name in enumerate(PORT_ORDER)}
+    return time, waves, -table[:, -1]
+
+
+def decisions(text: str) -> dict[str, float]:
+    """Corner names and decision times in ns, as 'tt=1.147,ss_cold=1.419'."""
+    found = {}
+    for item in text.split(","):
+        corner, _, value = item.partition("=")
+        number = ngspice.spice_number(value.strip()) if value.strip() else None
+        if not corner.strip() or number is None or not 0 < number < 50:
+            raise ValueError(f"decision time {item!r} is not CORNER=NANOSECONDS")
+        found[corner.strip()] = number * 1e-9
+    return found
+
+
+def stale_decisions(values: str, configured: Mapping[str, float], tolerance: float = DECISION_TOLERANCE) -> list[str]:
+    """Corners where the decision time given to the bench differs from the comparator row's last measured one."""
+    rows = list(csv.DictReader(io.StringIO(values)))
+    if not rows or not {"row", "where", "value", "unit"} <= set(rows[0]):
+        raise ValueError("the values table has no row, where, value and unit columns")
+    measured = {}
+    for row in rows:
+        if row["row"] != DECISION_ROW:
+            continue
+        if row["unit"] != "ns":
+            raise ValueError(f"{DECISION_ROW} at {row['where']} is in {row['unit']!r}, not ns")
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise ValueError(f"{DECISION_ROW} at {row['where']} reads {row['value']!r}, not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{DECISION_ROW} at {row['where']} reads {row['value']!r}, not a number")
+        measured[row["where"]] = value * 1e-9
+    problems = []
+    for corner, given in configured.items():
+        if corner not in measured:
+            problems.append(f"{corner}: no {DECISION_ROW} figure in the values table")
+        elif abs(given - measured[corner]) > tolerance * measured[corner]:
+            problems.append(f"{corner}: the bench is given {given * 1e9:.4f} ns, and {DECISION_ROW} measured "
+                            f"{measured[corner] * 1e9:.4f} ns")
+    for corner in sorted(set(measured) - set(configured)):
+        problems.append(f"{corner}: {DECISION_ROW} was measured there, and the bench is given no decision time")
+    return problems
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m gossamer_charge.measure.clock",
+                                     description="Dead times, edge order, DAC window, reset state and current of the clock generator")
+    parser.add_argument("--cell", default="clock_generator")
+    parser.add_argument("--decision", required=True,
+                        help="the comparator's decision time at each corner in ns, as tt=1.147,ss_cold=1.419,ff_hot=0.933")
+    parser.add_argument("--netlist", help="netlist with the cell (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", help="model lines of the corner, setting vdd (default $SIGNOFF_HEADER)")
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--step", default=STEP)
+    parser.add_argument("--reltol", type=float, default=RELTOL)
+    parser.add_argument("--minutes", type=float, default=MINUTES, help=f"longest ngspice run (default {MINUTES:g})")
+    parser.add_argument("--check-decisions", type=Path, metavar="VALUES",
+                        help="only compare --decision with the comparator row in signoff's values.csv, and simulate nothing")
+    arguments = parser.parse_args(argv)
+
+    # Compare the given decision times with the comparator's measured ones
+    if arguments.check_decisions:
+        try:
+            problems = stale_decisions(arguments.check_decisions.read_text(), decisions(arguments.decision))
+        except (OSError, ValueError) as error:
+            print(f"clock: error: {error}", file=sys.stderr)
+            return 1
+        for problem in problems:
+            print(f"clock: stale decision time at {problem}", file=sys.stderr)
+        if not problems:
+            print(f"clock: the decision times agree with {arguments.check_decisions} within {DECISION_TOLERANCE:.0%}")
+        return 1 if problems else 0
+
+    # Check the inputs
+    given = {}
+    for what, variable in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"), ("folder", "SIGNOFF_DIR"),
+                           ("corner", "SIGNOFF_CORNER"), ("vdd", "SIGNOFF_VDD")):
+        value = getattr(arguments, what) or os.environ.get(variable)
+        if value in (None, ""):
+            parser.error(f"no {what}: pass --{what} or set ${variable}")
+        given[what] = value
+    for what in ("netlist", "header"):
+        if not Path(given[what]).is_file():
+            parser.error(f"{what} {given[what]} does not exist")
+    try:
+        vdd = float(given["vdd"])
+        table = decisions(arguments.decision)
+    except ValueError as error:
+        parser.error(str(error))
+    if given["corner"] not in table:
+        parser.error(f"no decision time for corner {given['corner']} in --decision")
+
+    # Simulate and measure
+    folder = Path(given["folder"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / "clock.sp", folder / "clock.txt"
+    deck.write_text(build_deck(Path(given["netlist"]), Path(given["header"]), arguments.cell, arguments.step,
+                               arguments.reltol))
+    print(f"clock: ngspice on {deck}", file=sys.stderr)
+    try:
+        ngspice.run(deck, log, f"{arguments.cell} at {given['corner']}", minutes=arguments.minutes)
+        time, waves, supply = read_waves(folder / "waves.txt", vdd)
+        result = figures(time, waves, supply, vdd, table[given["corner"]])
+    except SimulationError as error:
+        print(f"clock: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        suffix = next((end for end in FORMATS if end and name.endswith(end)), "")
+        print(f"{name} = {int(value) if not suffix else format(value, FORMATS[suffix])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

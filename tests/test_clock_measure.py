@@ -1,0 +1,263 @@
+"""Clock generator timing figures on drawn waveforms."""
+
+import numpy
+import pytest
+
+from gossamer_charge.measure import clock
+from gossamer_charge.measure.clock import PERIOD, RESETS, STOP, ClockError, figures, read_waves, stale_decisions
+
+VDD = 1.8
+NS = 1e-9
+RAMP = 0.1 * NS
+STEP = 0.01 * NS
+# Delay of the first phase after a release, behind the ring clock, when no old phase must fall first
+FIRST_LEAD = 0.3 * NS
+
+NOMINAL = dict(dead=1.5, clock_dead=1.6, order=1.2, clk1_after=1.3, dacw_delay=4.0, skew=0.1, current=12.0)
+
+
+class Drawing:
+    """Edges of every port in ideal operation, with one parameter changed in one place if asked."""
+
+    def __init__(self, dead=1.5, clock_dead=1.6, order=1.2, clk1_after=1.3, dacw_delay=4.0, skew=0.1, current=12.0,
+                 late_dead=None, late_period=None, first=1, reset_leak=0.0):
+        self.levels = {name: [] for name in clock.PORT_ORDER}
+        self.current = current
+        periods = int(STOP / PERIOD) + 1
+        starts = [PERIOD / 2 + n * PERIOD for n in range(periods)]
+
+        # Reset: each release lets the ring start two CLK rises later
+        active = {}
+        for asserted, release in RESETS:
+            if asserted > 0:
+                self.edge("RST", asserted, 1)
+            self.edge("RST", release, 0)
+        for index, (asserted, release) in enumerate(RESETS):
+            end = RESETS[index + 1][0] if index + 1 < len(RESETS) else STOP
+            begin = next(n for n, start in enumerate(starts) if start > release + PERIOD / 2)
+            for n in range(begin, periods):
+                if starts[n] + PERIOD / 2 > end and n > begin:
+                    # The phase high when RST rises clears at once
+                    break
+                active[n] = (n - begin + first - 1) % 4 + 1
+        self.active = active
+
+        for n, start in enumerate(starts):
+            if start > STOP:
+                break
+            self.edge("CLK", start, 1)
+            self.edge("CLK", start + PERIOD / 2, 0)
+            self.edge("DACW", start + 0.1 * NS, 0)
+            self.edge("CLK2", start + 0.15 * NS, 0)
+            ring = start + 0.1 * NS + order * NS
+            old, new = active.get(n - 1), active.get(n)
+            gap = (late_dead if late_period == n and late_dead is not None else dead) * NS
+            if old:
+                self.edge(f"PHI{old}", ring, 0)
+            if new:
+                self.edge(f"PHI{new}", ring + gap if old else ring + FIRST_LEAD, 1)
+            self.edge("CLK1", ring + clk1_after * NS, 1)
+            clk1_fall = start + PERIOD / 2 + 0.1 * NS
+            self.edge("CLK1", clk1_fall, 0)
+            self.edge("CLK2", clk1_fall + clock_dead * NS, 1)
+            self.edge("DACW", clk1_fall + dacw_delay * NS, 1)
+
+        # Phases that RST clears
+        for asserted, _ in RESETS[1:]:
+            n = max(k for k in active if PERIOD / 2 + k * PERIOD < asserted)
+            self.edge(f"PHI{active[n]}", asserted + 0.5 * NS, 0)
+        self.skew = skew * NS
+        self.reset_leak = reset_leak
+
+    def edge(self, name, at, level):
+        self.levels[name].append((at, level))
+
+    def waves(self):
+        time = numpy.arange(0.0, STOP, STEP)
+        waves = {}
+        for name in ("CLK", "RST", "PHI1", "PHI2", "PHI3", "PHI4", "CLK1", "CLK2", "DACW"):
+            events = sorted(self.levels[name])
+            start = 1 if name in ("RST", "CLK2", "DACW") else 0
+            if name == "CLK2":
+                start = 1
+            points_t, points_v, level = [0.0], [start * VDD], start
+            for at, new in events:
+                if new == level:
+                    continue
+                points_t += [at, at + RAMP]
+                points_v += [level * VDD, new * VDD]
+                level = new
+            points_t.append(STOP)
+            points_v.append(level * VDD)
+            waves[name] = numpy.interp(time, points_t, points_v)
+        for name in ("PHI1", "PHI2", "PHI3", "PHI4", "CLK1", "CLK2", "DACW"):
+            shift = int(round(self.skew / STEP))
+            waves[f"{name}B"] = VDD - numpy.concatenate([numpy.full(shift, waves[name][0]), waves[name][: len(time) - shift]])
+        if self.reset_leak:
+            held = waves["RST"] > VDD / 2
+            waves["PHI3"] = numpy.where(held, self.reset_leak, waves["PHI3"])
+        return time, waves, numpy.full(len(time), self.current * 1e-6)
+
+
+def measure(**changes):
+    drawing = Drawing(**changes)
+    time, waves, supply = drawing.waves()
+    return figures(time, waves, supply, VDD, 1.0 * NS)
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return measure()
+
+
+def test_ideal_figures_are_read_back(nominal):
+    print(nominal)
+    assert nominal["phase_dead_ns"] == pytest.approx(1.5, abs=0.005)
+    assert nominal["clock_dead_ns"] == pytest.approx(1.6, abs=0.005)
+    assert nominal["dacw_phase_ns"] == pytest.approx(1.2, abs=0.005)
+    assert nominal["clk1_phase_ns"] == pytest.approx(1.3, abs=0.005)
+    assert nominal["dacw_delay_ns"] == pytest.approx(4.0, abs=0.005)
+    assert nominal["dacw_margin_ns"] == pytest.approx(4.0 - 1.0 - 2.0, abs=0.005)
+    assert nominal["window_ns"] == pytest.approx(PERIOD / 2 / NS - 4.0, abs=0.01)
+    assert nominal["complement_skew_ns"] == pytest.approx(0.1, abs=0.005)
+    assert nominal["reset_phase_v"] == pytest.approx(0.0, abs=1e-9)
+    assert nominal["reset_complement_v"] == pytest.approx(VDD, abs=1e-9)
+    assert nominal["reset_clear_ns"] == pytest.approx(0.5, abs=0.01)
+    assert nominal["first_phase"] == 1
+    assert nominal["first_clk1_ns"] == pytest.approx((FIRST_LEAD / NS) - 1.3, abs=0.005)
+    assert nominal["supply_ua"] == pytest.approx(12.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, changes, figure, expected", [
+    ("dead_just_short", {"dead": 0.99}, "phase_dead_ns", 0.99),
+    ("clock_dead_just_short", {"clock_dead": 0.99}, "clock_dead_ns", 0.99),
+    ("order_just_short", {"order": 0.49}, "dacw_phase_ns", 0.49),
+    ("clk1_just_early", {"clk1_after": 0.99}, "clk1_phase_ns", 0.99),
+    ("dacw_just_early", {"dacw_delay": 2.99}, "dacw_margin_ns", -0.01),
+    ("window_just_short", {"dacw_delay": PERIOD / 2 / NS - 40.79}, "window_ns", 40.79),
+    ("skew_just_long", {"skew": 0.51}, "complement_skew_ns", 0.51),
+])
+def test_figure_just_past_its_limit(name, changes, figure, expected):
+    assert measure(**changes)[figure] == pytest.approx(expected, abs=0.006)
+
+
+def test_phase_overlap_is_negative():
+    assert measure(dead=-0.5)["phase_dead_ns"] == pytest.approx(-0.5, abs=0.006)
+
+
+@pytest.mark.parametrize("period", [7, 16], ids=["first_window", "second_window"])
+def test_least_dead_time_is_found_in_either_window(period):
+    assert measure(late_dead=1.1, late_period=period)["phase_dead_ns"] == pytest.approx(1.1, abs=0.006)
+
+
+def test_least_dead_time_is_the_smaller_of_two_unequal():
+    # The nominal gaps against one shortened gap, then the shortened value raised above nominal
+    assert measure(dead=1.4, late_dead=1.2, late_period=8)["phase_dead_ns"] == pytest.approx(1.2, abs=0.006)
+    assert measure(dead=1.2, late_dead=1.4, late_period=8)["phase_dead_ns"] == pytest.approx(1.2, abs=0.006)
+
+
+def test_wrong_first_phase_is_reported():
+    assert measure(first=3)["first_phase"] == 3
+
+
+def test_phase_high_during_reset_is_reported():
+    assert measure(reset_leak=0.3)["reset_phase_v"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_missing_dacw_edges_void_the_run():
+    drawing = Drawing()
+    time, waves, supply = drawing.waves()
+    waves["DACW"] = numpy.zeros_like(time)
+    with pytest.raises(ClockError, match="DACW"):
+        figures(time, waves, supply, VDD, 1.0 * NS)
+
+
+def test_no_phase_after_release_voids_the_run():
+    drawing = Drawing()
+    time, waves, supply = drawing.waves()
+    for phase in clock.PHASES:
+        waves[phase] = numpy.zeros_like(time)
+    with pytest.raises(ClockError, match="phase"):
+        figures(time, waves, supply, VDD, 1.0 * NS)
+
+
+# Waveform files
+
+
+def write_table(path, rows, columns):
+    path.write_text("\n".join(" ".join(f"{value:g}" for value in numpy.arange(columns) + row) for row in range(rows)))
+
+
+def test_waves_file_reads_with_current_sign(tmp_path):
+    path = tmp_path / "waves.txt"
+    table = numpy.column_stack([numpy.arange(200) * 1e-9] + [numpy.ones(200)] * 16 + [numpy.full(200, -2e-6)])
+    numpy.savetxt(path, table)
+    time, waves, supply = read_waves(path, VDD)
+    assert set(waves) == set(clock.PORT_ORDER)
+    assert supply[0] == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("missing", None),
+    ("garbled", "0 1 2 x\n"),
+    ("short_columns", "\n".join("0 1 2 3" for _ in range(200))),
+    ("nan", "\n".join(" ".join(["nan"] * 18) for _ in range(200))),
+    ("few_rows", "\n".join(" ".join(["1"] * 18) for _ in range(5))),
+])
+def test_bad_waves_file_is_refused(tmp_path, name, text):
+    path = tmp_path / "waves.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(clock.SimulationError):
+        read_waves(path, VDD)
+
+
+def test_time_going_back_is_refused(tmp_path):
+    path = tmp_path / "waves.txt"
+    table = numpy.column_stack([numpy.r_[numpy.arange(150), numpy.arange(50)] * 1e-9] + [numpy.ones(200)] * 17)
+    numpy.savetxt(path, table)
+    with pytest.raises(clock.SimulationError, match="advance"):
+        read_waves(path, VDD)
+
+
+# Decision times
+
+
+VALUES = "row,where,value,unit,netlist\ncomparator_decision,tt,1.1474,ns,layout\ncomparator_decision,ss_cold,1.4185,ns,layout\n" \
+         "comparator_memory,tt,0.0,uV,layout\n"
+
+
+def test_decisions_parse():
+    assert clock.decisions("tt=1.147, ss_cold=1.419") == {"tt": pytest.approx(1.147e-9), "ss_cold": pytest.approx(1.419e-9)}
+
+
+@pytest.mark.parametrize("text", ["tt", "tt=", "=1.1", "tt=x", "tt=-1", "tt=80"])
+def test_garbled_decisions_are_refused(text):
+    with pytest.raises(ValueError):
+        clock.decisions(text)
+
+
+def test_agreeing_decisions_pass():
+    assert stale_decisions(VALUES, {"tt": 1.147e-9, "ss_cold": 1.419e-9}) == []
+
+
+@pytest.mark.parametrize("given", [1.1474 * 1.021, 1.1474 * 0.979], ids=["high", "low"])
+def test_decision_just_past_two_percent_is_stale(given):
+    problems = stale_decisions(VALUES, {"tt": given * 1e-9, "ss_cold": 1.419e-9})
+    assert len(problems) == 1 and problems[0].startswith("tt")
+
+
+def test_missing_and_extra_corners_are_stale():
+    assert [p.split(":")[0] for p in stale_decisions(VALUES, {"tt": 1.147e-9, "ff_hot": 0.933e-9})] == ["ff_hot", "ss_cold"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "a,b\n1,2\n",
+    "row,where,value,unit\ncomparator_decision,tt,x,ns\n",
+    "row,where,value,unit\ncomparator_decision,tt,nan,ns\n",
+    "row,where,value,unit\ncomparator_decision,tt,1.1,us\n",
+])
+def test_garbled_values_table_is_refused(text):
+    with pytest.raises(ValueError):
+        stale_decisions(text, {"tt": 1.147e-9})

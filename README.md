@@ -1,6 +1,6 @@
 # gossamer-charge
 
-gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model, the design study and the comparator of the modulator exist, and its other circuits are not built yet.
+gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model, the design study, the comparator and the clock generator of the modulator exist, and its other circuits are not built yet.
 
 ## Getting started
 
@@ -18,7 +18,7 @@ From a fresh clone, with the tools listed under Required tools on the machine, s
 
 ## Required tools
 
-The machine must provide the PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice and the `signoff` command. `signoff` is the project's sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items that all stand in signoff/pending, which is the one list of what is not met yet.
+The machine must provide the PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice, OpenROAD (`openroad`) and the `signoff` command. Without `openroad`, `make views` stops with a message and writes no clock generator layout. `signoff` is the project's sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items that all stand in signoff/pending, which is the one list of what is not met yet.
 
 ## Primitives
 
@@ -72,6 +72,12 @@ The comparator's schematic is written by hand in cells/comparator.spice: a two-s
 
 signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_decision, comparator_memory, comparator_noise, comparator_supply, comparator_trnoise and comparator_kickback run on the extracted layout at every corner. The decision time and the memory come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold to 2 uV by bisection over ngspice transients, after a settled start and after periods at +-1 mV and +-10 mV, and times four alternating decisions 1 mV either side of the threshold. A decision that does not happen, or ends on the wrong side, voids its run.
 
+## Clock generator
+
+The clock generator makes PHI1 to PHI4 at fs/4, CLK1 and CLK2 at fs and the DAC window DACW, each with its complement, from CLK and RST, out of sky130_fd_sc_hd cells. A one-hot ring of four reset flops holds the phase, and each phase rises only after the other three have been low for a chain of delay cells. CLK1 and CLK2 form a cross-coupled pair with a delay chain on each side. DACW rises a chain after CLK1 falls and falls at once when CLK rises, and the ring is clocked a further chain after DACW has fallen, so every period ends in the order DACW, PHIk, then PHI(k+1) with CLK1. RST clears the ring at once, and two flops on falling CLK edges release it, so PHI1 is the first phase after a release and comes with CLK1.
+
+Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract. The control_ rows of signoff/modulator_sky130.toml come from `python -m gossamer_charge.measure.clock` on the extracted cell, driven by CLK with the switch gate loads as capacitors.
+
 ## Layout of the repository
 
 | path | contents |
@@ -79,9 +85,9 @@ signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_deci
 | src/gossamer_charge/kits | layer map, rule values, devices and corners of each kit |
 | src/gossamer_charge/layout | drawing on klayout.db and the LEF writer |
 | src/gossamer_charge/primitives | one module per primitive |
-| src/gossamer_charge/blocks | generators of the modulator's blocks (the comparator's layout) |
+| src/gossamer_charge/blocks | generators of the modulator's blocks (the comparator's layout, the clock generator and its OpenROAD flow) |
 | src/gossamer_charge/modulator | behavioural model, closed forms, the conventional loop and the specification records |
-| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check, comparator threshold and decision time, ngspice runs |
+| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check, comparator threshold and decision time, clock timing, ngspice runs |
 | spec | parameter sweeps and the modulator's operating point and design values |
 | cells | hand-written schematics of blocks (the comparator) |
 | benches | ngspice testbenches run through `signoff sim` |
