@@ -167,7 +167,7 @@ def test_a_missing_def_is_refused(tmp_path):
 
 def test_the_routed_cells_must_be_the_netlists(netlist_folder):
     netlist = read_verilog((netlist_folder / "verilog" / "clock_generator.v").read_text(), "clock_generator")
-    assert len(netlist.instances) == 66
+    assert len(netlist.instances) == len(clock_generator.instances(clock_generator.ClockGenerator()))
     assert netlist.ports == PORTS[:-2]
     pins = {port: "met3" for port in PORTS}
     same = Routed("clock_generator", 1000, (0, 0, 50, 50), (2, 2, 48, 48),
@@ -231,7 +231,7 @@ def test_the_clock_generator_is_placed_and_routed(capsys, netlist_folder):
     out = netlist_folder
     code, printed, _ = run_main(capsys, out / "verilog" / "clock_generator.v", "--top", "clock_generator", "--out", out)
     assert code == 0
-    assert "66 cells" in printed
+    assert f"{len(clock_generator.instances(clock_generator.ClockGenerator()))} cells" in printed
     run = out / "stdcell" / "clock_generator"
     assert "ends with no violations" in (run / "flow.log").read_text()
 
