@@ -4,5 +4,6 @@ records:
   - name: clock_generator
   - name: clock_generator_long
     dead_cells: 5
-    clk1_cells: 8
+    clk1_cells: 6
+    order_cells: 1
     dacw_cells: 8

@@ -106,11 +106,20 @@ def test_every_net_has_one_driver_and_is_read():
 
 
 def test_delay_counts_follow_the_record():
-    short, long = ClockGenerator(), ClockGenerator(name="longer", dead_cells=5, clk1_cells=8, dacw_cells=8)
+    short = ClockGenerator()
+    long = ClockGenerator(name="longer", dead_cells=5, clk1_cells=6, order_cells=1, dacw_cells=8)
     count = lambda record: sum(cell.cell == record.delay_cell for cell in instances(record))
-    # Four phase chains, the CLK1B chain, the CLK2B chain and the order chain
-    assert count(short) == 4 * 3 + 7 + 6 + 2
-    assert count(long) == 4 * 5 + 8 + 8 + 2
+    # Four phase chains, the CLK1B chain and the CLK2B chain, which the ring clock taps
+    assert count(short) == 4 * 3 + 7 + 6
+    assert count(long) == 4 * 5 + 8 + 6
+
+
+def test_ring_clock_taps_the_clk2b_chain():
+    for order in (1, 2, 3):
+        record = ClockGenerator(order_cells=order)
+        flops = [cell for cell in instances(record) if cell.name.startswith("ring_flop")]
+        assert len(flops) == 4
+        assert {flop.net("CLK") for flop in flops} == {f"clk2b_delay_{order}"}
 
 
 def test_verilog_and_spice_hold_the_same_instances():

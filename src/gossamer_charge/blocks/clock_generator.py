@@ -46,8 +46,8 @@ class ClockGenerator:
     dacw_cells: int = 7
     delay_cell: str = "clkdlybuf4s50_1"
     phase_drive: int = 2
-    clock_drive: int = 4
-    dacw_drive: int = 4
+    clock_drive: int = 2
+    dacw_drive: int = 2
     utilization: float = 0.55
 
 
@@ -130,16 +130,16 @@ def instances(record: ClockGenerator) -> tuple[Instance, ...]:
 
     # CLK1 and CLK2 with a dead time each way; DACW taps the same chain behind CLK1B
     clk1b = chain("clk1b_delay", "CLK1B", record.dacw_cells, (record.dead_cells,))
-    clk2b = chain("clk2b_delay", "CLK2B", record.clk1_cells)
+    clk2b = chain("clk2b_delay", "CLK2B", record.clk1_cells, (record.order_cells,))
     add("clk2_gate", "nand2_1", "clk_b2", clk1b[record.dead_cells], "clk2_n")
     driver("clk2", "clk2_n", "CLK2", "CLK2B", record.clock_drive)
     add("dacw_gate", "nand2_1", "clk_b", clk1b[record.dacw_cells], "dacw_n")
     driver("dacw", "dacw_n", "DACW", "DACWB", record.dacw_drive)
 
-    # CLK1 rises late enough for the ring, which moves after DACW has fallen
+    # CLK1 rises late enough for the ring, which is clocked from the same chain once CLK2 and DACW have fallen
     add("clk1_gate", "nand2_1", "clk_i", clk2b[record.clk1_cells], "clk1_n")
     driver("clk1", "clk1_n", "CLK1", "CLK1B", record.clock_drive)
-    ring_clock = chain("order_delay", "DACWB", record.order_cells)[record.order_cells]
+    ring_clock = clk2b[record.order_cells]
 
     # One-hot ring that restarts with PHI1 from the cleared state
     add("ring_next", "nor3_1", "ring_1", "ring_2", "ring_3", "ring_d1")
