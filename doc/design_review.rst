@@ -297,8 +297,8 @@ covers below are still missing.
        control's gap rows and the late-decision estimate
      - Open. The clock generator's rows are run at every corner. The rate of
        late decisions at ss_cold is estimated by ``python
-       studies/late_decisions.py`` (doc/results/late_decisions.md, on
-       8884a14): about 3e-6 per decision, or 33 per second, are unresolved
+       studies/late_decisions.py`` (results page "Late comparator decisions
+       at ss_cold", on 8884a14): about 3e-6 per decision, or 33 per second, are unresolved
        when DACW rises, and none in practice 15 ns later. The gaps of the
        decoded switch controls wait for the switch control.
 

@@ -379,7 +379,7 @@ def page(decisions: Decisions, loop: Loop, reuse: bool) -> list[str]:
               "so the threshold error is well below the smallest amplitude.", "",
               "## Smallest input that resolves in time", "",
               f"At ss_cold the extracted clock generator raises DACW {DACW_DELAY * 1e9:.3f} ns after CLK1 falls "
-              f"(clock_generator.md). A decision that resolves up to about {SETTLED_AFTER_DACW * 1e9:g} ns after DACW "
+              f"(results page 'Clock generator on the extracted layout', section clock_generator). A decision that resolves up to about {SETTLED_AFTER_DACW * 1e9:g} ns after DACW "
               "still lets the sampling event settle to 1e-4, so both bounds are given. Inverting the fit gives "
               "v_min = 1 mV exp(-(T - t0) / tau).", "",
               "| decision done by | time after CLK1 falls (ns) | v_min (V) | v_min from the fit at 10 uV and below (V) |",

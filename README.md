@@ -76,7 +76,7 @@ signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_deci
 
 The clock generator makes PHI1 to PHI4 at fs/4, CLK1 and CLK2 at fs and the DAC window DACW, each with its complement, from CLK and RST, out of sky130_fd_sc_hd cells. A one-hot ring of four reset flops holds the phase, and each phase rises only after the other three have been low for a chain of delay cells. CLK1 and CLK2 form a cross-coupled pair with a delay chain on each side. DACW rises a chain after CLK1 falls and falls at once when CLK rises. The ring is clocked from a tap of the chain behind CLK2B, which starts only after DACW has fallen, so every period ends in the order DACW, PHIk, then PHI(k+1) with CLK1. RST clears the ring at once, and two flops on falling CLK edges release it, so PHI1 is the first phase after a release and comes with CLK1.
 
-Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract. The control_ rows of signoff/modulator_sky130.toml come from `python -m gossamer_charge.measure.clock` on the extracted cell, driven by CLK with the switch gate loads as capacitors. doc/results/clock_generator.md gives every figure at each corner, and doc/results/clock_liberty.md compares one dead time with the sum of the kit's Liberty delays along its path.
+Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract. The control_ rows of signoff/modulator_sky130.toml come from `python -m gossamer_charge.measure.clock` on the extracted cell, driven by CLK with the switch gate loads as capacitors. The results page "Clock generator on the extracted layout" gives every figure at each corner, and "Clock generator dead time against Liberty delays" compares one dead time with the sum of the kit's Liberty delays along its path. Both are in doc/results.
 
 ## Layout of the repository
 

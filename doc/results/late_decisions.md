@@ -1,4 +1,4 @@
-Made by `python studies/late_decisions.py --reuse` (working tree 8884a14 with local changes, signoff 1.6c).
+Made by `python studies/late_decisions.py --reuse` (working tree 030a6d7 with local changes, signoff 1.6c).
 
 # Late comparator decisions at ss_cold
 
@@ -36,7 +36,7 @@ The command prints 1.4185 ns for 1 mV (decisions that alternate about the thresh
 
 ## Smallest input that resolves in time
 
-At ss_cold the extracted clock generator raises DACW 5.103 ns after CLK1 falls (clock_generator.md). A decision that resolves up to about 15 ns after DACW still lets the sampling event settle to 1e-4, so both bounds are given. Inverting the fit gives v_min = 1 mV exp(-(T - t0) / tau).
+At ss_cold the extracted clock generator raises DACW 5.103 ns after CLK1 falls (results page 'Clock generator on the extracted layout', section clock_generator). A decision that resolves up to about 15 ns after DACW still lets the sampling event settle to 1e-4, so both bounds are given. Inverting the fit gives v_min = 1 mV exp(-(T - t0) / tau).
 
 | decision done by | time after CLK1 falls (ns) | v_min (V) | v_min from the fit at 10 uV and below (V) |
 |---|---|---|---|
