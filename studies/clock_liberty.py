@@ -13,6 +13,7 @@ from bench_runs import BenchError, ROOT, run_script, run_sim, signoff_version, s
 from gossamer_charge.blocks import clock_generator
 from gossamer_charge.measure import clock, ngspice
 from gossamer_charge.measure.ngspice import spice_number
+from gossamer_charge.netlist import joined_lines
 
 COMMAND = "python studies/clock_liberty.py"
 OUT = ROOT / "doc" / "results" / "clock_liberty.md"
@@ -295,13 +296,7 @@ def wire_capacitance(text: str, nets: list[str]) -> dict[str, tuple[float, float
     supplies = {"vdd", "vss", "0", "gnd"}
     wanted = {net.lower(): net for net in nets}
     totals = {net: [0.0, 0.0] for net in nets}
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if not words or not words[0][0] in "cC":
             continue

@@ -5,7 +5,7 @@ import pytest
 from gossamer_charge import ParameterError
 from gossamer_charge.kits import get_kit
 from gossamer_charge.layout import Canvas, lef_text
-from gossamer_charge.netlist import Device, Subcircuit
+from gossamer_charge.netlist import Device, Subcircuit, joined_lines
 
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -101,3 +101,10 @@ def test_cut_array_fills_region(canvas):
 
     assert placed == 6
     assert canvas.region("via3").count() == 6
+
+
+def test_joined_lines_leave_out_comments_and_join_continuations():
+    text = "* title\n\nX1 a b\n+ c  \n  * note\n+ d\nC1 a 0 1f\n"
+    assert [line.split() for line in joined_lines(text)] == [["X1", "a", "b", "c", "d"], ["C1", "a", "0", "1f"]]
+    assert joined_lines("+ orphan\n") == ["+ orphan"]
+    assert joined_lines("") == []

@@ -31,3 +31,17 @@ class Subcircuit:
         lines += [device.line() for device in self.devices]
         lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
+
+
+def joined_lines(text: str) -> list[str]:
+    """The statements of a SPICE file, stripped, with comments and blank lines left out and continuations joined."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines

@@ -13,6 +13,7 @@ from ..errors import KitError, ParameterError
 from ..kits import Kit, get_kit
 from ..layout import Canvas, lef_text
 from ..layout.assembly import Placed, place, placement
+from ..netlist import joined_lines
 from ..primitives import build
 from ..primitives.diff_pair import DifferentialPair
 from ..primitives.guard_ring import draw_ring, guard_text, guarded_region, mark
@@ -75,16 +76,8 @@ class Group(Device):
 
 def _subcircuits(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
     """{name: (ports, instance lines as words)} of a SPICE file, with continuations joined."""
-    lines, found, current = [], {}, None
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    found, current = {}, None
+    for line in joined_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

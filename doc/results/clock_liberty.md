@@ -1,4 +1,4 @@
-Made by `python studies/clock_liberty.py` (working tree 472d40f with local changes, signoff 1.6c).
+Made by `python studies/clock_liberty.py --reuse` (working tree 554f80f with local changes, signoff 1.6c).
 
 # Clock generator dead time against Liberty delays
 
