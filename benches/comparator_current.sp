@@ -25,7 +25,9 @@ cload y 0 10f
 cload_bar yb 0 10f
 
 .control
-tran 5p 880n
+set num_threads=1
+* The 200 ps largest step moved supply_ua by 0.04 % against a 5 ps one on the extracted comparator at tt
+tran 5p 880n 0 200p
 
 * Average over eight whole periods from the first falling CLK1 edge
 meas tran supply_charge integ i(vpower) from=97.65625n to=878.90625n

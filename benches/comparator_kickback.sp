@@ -23,8 +23,10 @@ cload y 0 10f
 cload_bar yb 0 10f
 
 .control
+set num_threads=1
 * Clock eight periods after the first CLK1 edge
-tran 5p 880n
+* The 200 ps largest step moved kick_diff_uv by 0.05 % against a 5 ps one on the extracted comparator at tt
+tran 5p 880n 0 200p
 
 * Take the largest excursion of each input from VCM and of their difference
 let positive = v(inp) - 0.7

@@ -20,6 +20,7 @@ vreset rst 0 {vdd}
 xdut inp inn clk1 clk2 rst ibias y yb vdd 0 comparator
 
 .control
+set num_threads=1
 * Operating point
 op
 let supply_ua = -i(vpower) / 1u

@@ -20,6 +20,7 @@ vreset rst 0 {vdd}
 xdut inp inn clk1 clk2 rst ibias y yb vdd 0 comparator
 
 .control
+set num_threads=1
 * Sweep coarsely, then finely around the crossing of the differential output
 dc vdiff -50m 50m 1m
 let output = v(xdut.preampp) - v(xdut.preampn)

@@ -24,6 +24,7 @@ vreset rst 0 {vdd}
 xdut inp inn clk1 clk2 rst ibias y yb vdd 0 comparator
 
 .control
+set num_threads=1
 * Integrate the output noise and the squared gain from 1 kHz to 10 GHz
 noise v(xdut.preampp, xdut.preampn) vdiff dec 50 1k 10g
 setplot noise1

@@ -6,7 +6,9 @@ the plan found. Rows R1 to R12 come from the design review of the plan. R13 come
 from the second review of the plan, which was a reading of the plan with nothing
 simulated. R14 and R17 come from the review of the switch control and the
 extracted comparator, R14 from measurements on the comparator's extracted netlist
-and R17 from transients of its schematic. Each row gives the case, its severity, the fix that was made
+and R17 from transients of its schematic. R19 and R20 come from the review after
+the comparator and the clock generator, which ran checks on their extracted
+netlists and on the behavioural model. Each row gives the case, its severity, the fix that was made
 in the plan or the reason for making none, the test or run that covers it, and
 whether that cover exists today.
 
@@ -15,9 +17,12 @@ capacitor primitives (SPICE, GDS and LEF), signed off for DRC, LVS, extraction
 and LEF by ``signoff`` on a sweep of thirteen switches and five MIMs, the
 common-centroid capacitor array, the guard ring, the transistor, differential
 pair and current mirror, unit tests, the behavioural model, the design study,
-and the comparator (schematic, mirror-symmetric layout drawn from it, signed off
-for DRC, LVS and extraction, and six specification rows on its extracted layout). The clock generator, the modulator top,
-its benches and three of the four planted faults are not built yet, so most
+the comparator (schematic, mirror-symmetric layout drawn from it, signed off
+for DRC, LVS and extraction, and eight specification rows on its extracted
+layout), and the four-phase clock generator (placed and routed from kit cells by
+OpenROAD, signed off for DRC, LVS, extraction and LEF, and its control_ rows on
+the extracted layout). The switch control, the sampling stages, the modulator
+top, its benches and three of the four planted faults are not built yet, so most
 covers below are still missing.
 
 .. list-table::
@@ -40,8 +45,8 @@ covers below are still missing.
        counter. The model and every bench start from reset. A power-up
        transient from 0 V is run once per release.
      - settle, supply and bitstream benches, power-up run
-     - Not built yet. The benches wait for the modulator top, and the power-up
-       run also waits for the clock generator.
+     - Not built yet. The benches and the power-up run wait for the modulator
+       top.
    * - R2
      - A C_FB of 2.1 fF is below the smallest legal MIM (2.65 fF at tt for
        capm.1, plus about 1 fF of wiring). The ratio of a minimum MIM to a
@@ -301,6 +306,45 @@ covers below are still missing.
        at ss_cold", on 8884a14): about 3e-6 per decision, or 33 per second, are unresolved
        when DACW rises, and none in practice 15 ns later. The gaps of the
        decoded switch controls wait for the switch control.
+   * - R19
+     - The mismatch budget rests on one of the kit's two model sets. The
+       combined continuous models, which signoff simulates, give
+       cap_mim_m3_1 a mismatch of 0.47 % for one square micrometre, about
+       0.05 % for a 10 um unit. The kit's older ngspice library gives 2.8 %,
+       about 0.28 % for the unit. With the older figure the behavioural loop
+       (gamma 100, beta 0.0175, 90 uVrms comparator noise, seeds 1 to 30)
+       reaches a least peak SNDR of 69.0 dB and a median of 75.6 dB, so
+       sndr_mismatch would fail under that set.
+     - medium
+     - The sign-off model set is the reference, because signoff's Monte Carlo
+       samples come from it. Every study takes its mismatch from that set and
+       reports the least of 30 samples under the older figure as a
+       sensitivity. A C_S of two stacked units (cap_mim_m3_1 under
+       cap_mim_m3_2) is the first change after release 1.
+     - sndr_mismatch row on signoff's 30 samples, and the behavioural Monte
+       Carlo with both figures in doc/results
+     - Open. The Monte Carlo bench waits for the sndr bench and the modulator
+       top.
+   * - R20
+     - The comparator's decision rows were timed on ideal 0.1 ns CLK1 and CLK2
+       edges, and the DACW row subtracted those figures. Driven by the
+       extracted clock generator, the extracted comparator decides 4.6 % to
+       7.0 % later, because the generator's CLK1 falls in about 220 ps under
+       the comparator's 55 fF clock input and stays high for only 44.0 to
+       45.4 ns, so the preamplifier integrates for less time.
+     - medium
+     - The threshold command drives CLK1 and CLK2 through the generator's own
+       output stage (inv_1, nand2_1, inv_2 and buf_2 from the kit, with the
+       switch gate loads of the clock testbench and the comparator itself as
+       load), and holds CLK1 high for the generator's shortest 44.0 ns. The
+       clock testbench loads CLK1 and CLK2 with the comparator's clock inputs
+       as well (comparator_clk1_load and comparator_clk2_load bound them), and
+       its DACW row takes the new decision times.
+     - comparator_decision and control_dacw_delay rows; the study "Comparator
+       decision time on the extracted clock generator", which runs the
+       extracted generator and comparator together and must agree with the
+       row within 2 % at every corner
+     - STATUS_R20
 
 Closing a row
 -------------

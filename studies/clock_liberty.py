@@ -1,16 +1,21 @@
-"""Clock dead time against Liberty delays"""
+"""Clock dead time against OpenSTA"""
 
 import argparse
 import dataclasses
 import math
+import os
 import re
+import resource
+import shutil
+import subprocess
 import time
 from pathlib import Path
 
 import numpy
 
 from bench_runs import BenchError, ROOT, run_script, run_sim, signoff_version, source_state, write_report
-from gossamer_charge.blocks import clock_generator
+from gossamer_charge.blocks import clock_generator, stdcell_layout
+from gossamer_charge.errors import KitError, ParameterError
 from gossamer_charge.measure import clock, ngspice
 from gossamer_charge.measure.ngspice import spice_number
 from gossamer_charge.netlist import joined_lines
@@ -28,267 +33,39 @@ STAGE_DECK = STAGES / "stages.sp"
 STAGE_WAVES = STAGES / "waves.txt"
 STAGE_LOG = STAGES / "run.log"
 CELL = "clock_generator"
-LIBERTY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 START, END = "PHI1", "PHI2"
 
-# Agreement band, as a fraction of the measured dead time. The wiring count alone moves the sum by 13 %.
+# Timing run on the routed block
+TIMING = RUN / "sta"
+TIMING_SCRIPT = Path(__file__).resolve().with_name("clock_liberty_sta.tcl")
+VERILOG = ROOT / "build" / "verilog" / f"{CELL}.v"
+DATABASE = ROOT / "build" / "stdcell" / CELL / "results" / f"{CELL}.odb"
+RULES = Path("platforms") / "sky130hd" / "rcx_patterns.rules"
+TIMING_MINUTES = 5
+EDGES = {"^": "rise", "v": "fall"}
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+# Agreement band, as a fraction of the measured dead time
 BAND = 0.15
 # The stage run repeats the bench's deck, so its dead time must match to the picosecond
 REPEAT_TOLERANCE = 1e-12
+# The kit's Liberty gives its slews from 20 % to 80 % of the supply, with no derate
+SLEW_LEVELS = {"rise": (0.2, 0.8), "fall": (0.2, 0.8)}
+# Two figures of the report are rounded to 0.01 ps, so a pin's arrival may differ from the sum by this much
+ROUNDING = 0.0151e-12
 
-TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
-CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
-TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
-TOKEN = re.compile(r'\\[ \t]*\r?\n|\s+|/\*.*?\*/|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"\\]+', re.S)
-OPPOSITE = {"rise": "fall", "fall": "rise"}
+PIN_LINE = re.compile(r"^\s*(?:(?P<load>-?\d+\.\d+)\s+)?(?P<slew>-?\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)\s+"
+                      r"(?P<arrival>-?\d+\.\d+)\s+(?P<edge>[\^v])\s+(?P<pin>\S+)\s+\((?P<cell>[^()\s]+)\)$")
+ARRIVAL_LINE = re.compile(r"^(-?\d+\.\d+)\s+data arrival time$")
+HEADER_LINE = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): \S")
+COLUMNS = ["Cap", "Slew", "Delay", "Time", "Description"]
 
 
-class LibertyError(ValueError):
+class ReportError(BenchError):
     pass
 
 
-# Liberty reading
-
-
-@dataclasses.dataclass(frozen=True)
-class Group:
-    kind: str
-    arguments: tuple[str, ...]
-    attributes: dict
-    groups: tuple["Group", ...]
-
-    def children(self, kind: str, name: str | None = None) -> list["Group"]:
-        return [group for group in self.groups
-                if group.kind == kind and (name is None or (group.arguments[:1] == (name,)))]
-
-
-def tokens(text: str) -> list[str]:
-    """Liberty tokens without blanks, comments or line continuations; quoted strings keep their quotes."""
-    found, position = [], 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            line = text.count("\n", 0, position) + 1
-            raise LibertyError(f"unexpected character {text[position]!r} on line {line}")
-        word = match[0]
-        if not (word.isspace() or word.startswith(("/*", "\\"))):
-            found.append(word)
-        position = match.end()
-    return found
-
-
-def bare(word: str) -> str:
-    return word[1:-1] if word.startswith('"') else word
-
-
-def statements(words: list[str], position: int, kind: str = "", arguments: tuple = ()) -> tuple[Group, int]:
-    """Attributes and groups up to the closing brace, or to the end of the words."""
-    attributes, groups = {}, []
-    while position < len(words) and words[position] != "}":
-        name = words[position]
-        following = words[position + 1] if position + 1 < len(words) else ""
-        if following == ":":
-            if position + 2 >= len(words):
-                raise LibertyError(f"attribute {name} has no value")
-            attributes[name] = bare(words[position + 2])
-            position += 3
-        elif following == "(":
-            values, position = [], position + 2
-            while position < len(words) and words[position] != ")":
-                if words[position] != ",":
-                    values.append(bare(words[position]))
-                position += 1
-            if position >= len(words):
-                raise LibertyError(f"{name} ( is never closed")
-            position += 1
-            if position < len(words) and words[position] == "{":
-                group, position = statements(words, position + 1, name, tuple(values))
-                if position >= len(words):
-                    raise LibertyError(f"group {name} ({', '.join(values)}) is never closed")
-                groups.append(group)
-                position += 1
-            else:
-                attributes.setdefault(name, tuple(values))
-        else:
-            raise LibertyError(f"{name!r} is followed by {following!r}, not by ':' or '('")
-        if position < len(words) and words[position] == ";":
-            position += 1
-    return Group(kind, arguments, attributes, tuple(groups)), position
-
-
-def numbers(values: tuple[str, ...], what: str) -> list[float]:
-    try:
-        return [float(item) for value in values for item in value.split(",") if item.strip()]
-    except ValueError:
-        raise LibertyError(f"{what} holds something that is not a number: {values!r}") from None
-
-
-@dataclasses.dataclass(frozen=True)
-class Table:
-    """One NLDM table in seconds, over input transition in seconds and output load in farads."""
-
-    transitions: tuple[float, ...]
-    loads: tuple[float, ...]
-    values: tuple[tuple[float, ...], ...]
-
-    def __call__(self, transition: float, load: float) -> float:
-        """Bilinear interpolation, extrapolated linearly from the two outer points beyond the index range."""
-        row, low_row, high_row = fraction(self.transitions, transition)
-        column, low_column, high_column = fraction(self.loads, load)
-        corners = self.values
-        low = corners[low_row][low_column] + column * (corners[low_row][high_column] - corners[low_row][low_column])
-        high = corners[high_row][low_column] + column * (corners[high_row][high_column] - corners[high_row][low_column])
-        return low + row * (high - low)
-
-
-def fraction(index: tuple[float, ...], value: float) -> tuple[float, int, int]:
-    """Position of value between the two index points that bracket it, or the two outer ones."""
-    if len(index) == 1:
-        return 0.0, 0, 0
-    upper = min(max(int(numpy.searchsorted(index, value)), 1), len(index) - 1)
-    lower = upper - 1
-    return (value - index[lower]) / (index[upper] - index[lower]), lower, upper
-
-
-@dataclasses.dataclass(frozen=True)
-class Arc:
-    cell: str
-    related: str
-    output: str
-    sense: str
-    tables: dict
-
-    def output_edge(self, edge: str) -> str:
-        if self.sense == "positive_unate":
-            return edge
-        if self.sense == "negative_unate":
-            return OPPOSITE[edge]
-        raise LibertyError(f"{self.cell} {self.related} to {self.output} is {self.sense}, so its edge is not fixed")
-
-    def delay(self, edge: str, transition: float, load: float) -> tuple[str, float, float]:
-        """Output edge, cell delay and output transition for an input edge of this arc."""
-        output = self.output_edge(edge)
-        return (output, self.tables[f"cell_{output}"](transition, load),
-                self.tables[f"{output}_transition"](transition, load))
-
-
-class Library:
-    """The header and the cells of a Liberty file, each cell parsed when first asked for."""
-
-    def __init__(self, text: str, name: str = "Liberty"):
-        self.text, self.name = text, name
-        first = re.search(r"^\s*cell\s*\(", text, re.M)
-        words = tokens(text[:first.start() if first else len(text)])
-        if len(words) < 4 or words[0] != "library" or words[1] != "(" or "{" not in words[:6]:
-            raise LibertyError(f"{name} does not begin with a library group")
-        opening = words.index("{")
-        self.header, _ = statements(words, opening + 1, "library", tuple(bare(word) for word in words[2:opening - 1]))
-        attributes = self.header.attributes
-        unit = attributes.get("time_unit", "")
-        if unit not in TIME_UNITS:
-            raise LibertyError(f"{name} has time_unit {unit!r}, none of {', '.join(TIME_UNITS)}")
-        self.time_unit = TIME_UNITS[unit]
-        load_unit = attributes.get("capacitive_load_unit", ())
-        if len(load_unit) != 2 or load_unit[1].lower() not in CAPACITANCE_UNITS:
-            raise LibertyError(f"{name} has capacitive_load_unit {load_unit!r}, not (number, ff or pf)")
-        self.capacitance_unit = numbers(load_unit[:1], "capacitive_load_unit")[0] * CAPACITANCE_UNITS[load_unit[1].lower()]
-        self.derate = float(attributes.get("slew_derate_from_library", 1.0))
-        self.thresholds = {edge: (float(attributes.get(f"slew_lower_threshold_pct_{edge}", 20)) / 100,
-                                  float(attributes.get(f"slew_upper_threshold_pct_{edge}", 80)) / 100)
-                           for edge in ("rise", "fall")}
-        self.voltage = float(attributes.get("nom_voltage", "nan"))
-        self.temperature = float(attributes.get("nom_temperature", "nan"))
-        self.templates = {group.arguments[0]: group for group in self.header.children("lu_table_template")}
-        self.cells: dict[str, Group] = {}
-
-    @classmethod
-    def read(cls, path: Path) -> "Library":
-        return cls(Path(path).read_text(), str(path))
-
-    def cell(self, name: str) -> Group:
-        if name not in self.cells:
-            self.cells[name] = self._parse_cell(name)
-        return self.cells[name]
-
-    def _parse_cell(self, name: str) -> Group:
-        match = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', self.text, re.M)
-        if not match:
-            raise LibertyError(f"{self.name} has no cell {name}")
-
-        # Find the closing brace, passing over strings and comments
-        depth, position = 1, match.end()
-        for token in TOKEN.finditer(self.text, match.end()):
-            word = token[0]
-            depth += (word == "{") - (word == "}")
-            position = token.end()
-            if depth == 0:
-                break
-        if depth:
-            raise LibertyError(f"cell {name} in {self.name} is never closed")
-        words = tokens(self.text[match.start():position])
-        group, end = statements(words, 0)
-        if len(group.groups) != 1 or end != len(words):
-            raise LibertyError(f"cell {name} in {self.name} cannot be read as one group")
-        return group.groups[0]
-
-    def pin(self, cell: str, pin: str) -> Group:
-        pins = self.cell(cell).children("pin", pin)
-        if len(pins) != 1:
-            raise LibertyError(f"cell {cell} has {len(pins)} pins named {pin}, not one")
-        return pins[0]
-
-    def capacitance(self, cell: str, pin: str, edge: str) -> float:
-        """Input capacitance of a pin in farads for a rising or falling input."""
-        attributes = self.pin(cell, pin).attributes
-        value = attributes.get(f"{edge}_capacitance", attributes.get("capacitance"))
-        if value is None:
-            raise LibertyError(f"pin {pin} of {cell} has no capacitance")
-        return float(value) * self.capacitance_unit
-
-    def arc(self, cell: str, related: str, output: str) -> Arc:
-        timings = [timing for timing in self.pin(cell, output).children("timing")
-                   if timing.attributes.get("related_pin") == related]
-        if len(timings) != 1:
-            raise LibertyError(f"cell {cell} has {len(timings)} timing arcs from {related} to {output}, not one")
-        timing = timings[0]
-        tables = {kind: self._table(cell, related, output, timing, kind)
-                  for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        return Arc(cell, related, output, timing.attributes.get("timing_sense", ""), tables)
-
-    def _table(self, cell: str, related: str, output: str, timing: Group, kind: str) -> Table:
-        what = f"{kind} of {cell} {related} to {output}"
-        groups = timing.children(kind)
-        if len(groups) != 1:
-            raise LibertyError(f"{len(groups)} tables for {what}, not one")
-        group = groups[0]
-        template = self.templates.get(group.arguments[0] if group.arguments else "")
-        if template is not None:
-            variables = tuple(template.attributes.get(f"variable_{number}") for number in (1, 2))
-            if variables != TABLE_VARIABLES:
-                raise LibertyError(f"{what} uses template {template.arguments[0]} over {variables}, "
-                                   f"not {TABLE_VARIABLES}")
-
-        # Take the indices from the table, or else from its template
-        indices = []
-        for number in (1, 2):
-            values = group.attributes.get(f"index_{number}") or (template.attributes.get(f"index_{number}")
-                                                                  if template is not None else None)
-            if not values:
-                raise LibertyError(f"{what} has no index_{number}")
-            indices.append(numbers(values, f"index_{number} of {what}"))
-        transitions, loads = indices
-        rows = [numbers((row,), f"values of {what}") for row in group.attributes.get("values", ())]
-        if len(rows) != len(transitions) or any(len(row) != len(loads) for row in rows):
-            raise LibertyError(f"{what} holds {len(rows)} rows of {sorted({len(row) for row in rows})} values, "
-                               f"not {len(transitions)} rows of {len(loads)}")
-        if any(second <= first for index in indices for first, second in zip(index, index[1:])):
-            raise LibertyError(f"an index of {what} does not increase")
-        return Table(tuple(value * self.time_unit for value in transitions),
-                     tuple(value * self.capacitance_unit for value in loads),
-                     tuple(tuple(value * self.time_unit for value in row) for row in rows))
-
-
-# Extracted wiring
+# Extracted wiring of the transient
 
 
 def wire_capacitance(text: str, nets: list[str]) -> dict[str, tuple[float, float]]:
@@ -345,54 +122,271 @@ def path(record: clock_generator.ClockGenerator) -> list[Stage]:
     return stages
 
 
-def fanout(record: clock_generator.ClockGenerator, net: str) -> list[tuple[str, str, str]]:
-    """Instance, cell and input pin of every cell input on a net."""
-    return [(cell.name, cell.cell, pin) for cell in clock_generator.instances(record)
-            for pin, pin_net in cell.pins[:-1] if pin_net == net]
+def side_inputs(record: clock_generator.ClockGenerator, stages: list[Stage]) -> list[tuple[str, str]]:
+    """Instance and pin of every input of a path cell that the path does not pass through."""
+    cells = {cell.name: cell for cell in clock_generator.instances(record)}
+    return [(stage.instance, pin) for stage in stages for pin, _ in cells[stage.instance].pins[:-1]
+            if pin != stage.pin]
+
+
+# OpenSTA reports
 
 
 @dataclasses.dataclass(frozen=True)
-class Step:
+class PathPin:
+    pin: str
+    cell: str
+    edge: str
+    slew: float
+    delay: float
+    arrival: float
+    load: float | None
+
+
+def read_path(text: str, source: str) -> list[PathPin]:
+    """Pins of the one unconstrained path of a report_checks report in full format, read in ps and fF."""
+    pins, arrival, rules, headers, unconstrained = [], None, 0, set(), False
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        where = f"{source} line {number}"
+        if not stripped:
+            continue
+        if set(stripped) == {"-"}:
+            rules += 1
+            continue
+        header = HEADER_LINE.match(stripped)
+        if header and not rules:
+            if header[1] in headers:
+                raise ReportError(f"{where} repeats {header[1]}")
+            headers.add(header[1])
+            continue
+        if stripped.split() == COLUMNS and not rules:
+            continue
+        if stripped == "(Path is unconstrained)" and rules == 2 and not unconstrained:
+            unconstrained = True
+            continue
+        found = PIN_LINE.match(line)
+        if found and rules == 1 and arrival is None:
+            pins.append(PathPin(found["pin"], found["cell"], EDGES[found["edge"]], float(found["slew"]) * 1e-12,
+                                float(found["delay"]) * 1e-12, float(found["arrival"]) * 1e-12,
+                                float(found["load"]) * 1e-15 if found["load"] else None))
+            continue
+        found = ARRIVAL_LINE.match(stripped)
+        if found and rules == 1 and arrival is None:
+            arrival = float(found[1]) * 1e-12
+            continue
+        raise ReportError(f"{where} cannot be read: {stripped!r}")
+
+    # Refuse a cut or inconsistent path
+    missing = {"Startpoint", "Endpoint", "Path Group", "Path Type"} - headers
+    if missing or not pins or arrival is None or rules != 2 or not unconstrained:
+        raise ReportError(f"{source} holds no complete unconstrained path"
+                          + (f" (no {', '.join(sorted(missing))})" if missing else ""))
+    for before, after in zip(pins, pins[1:]):
+        if abs(before.arrival + after.delay - after.arrival) > ROUNDING:
+            raise ReportError(f"{source}: {after.pin} arrives at {after.arrival * 1e12:.2f} ps, not at "
+                              f"{before.arrival * 1e12:.2f} + {after.delay * 1e12:.2f} ps")
+    if abs(pins[-1].arrival - arrival) > ROUNDING:
+        raise ReportError(f"{source} gives a data arrival time of {arrival * 1e12:.2f} ps, and its last pin "
+                          f"{pins[-1].arrival * 1e12:.2f} ps")
+    return pins
+
+
+@dataclasses.dataclass(frozen=True)
+class Timed:
+    """One stage on OpenSTA's path, its delay running from its input pin to the next stage's input pin."""
+
     stage: Stage
-    arc: str
     edge: str
     output_edge: str
-    transition: float
-    pins: float
-    wire: float
-    bench: float
+    slew: float
+    load: float
     delay: float
-    output_transition: float
 
     @property
-    def load(self) -> float:
-        return self.pins + self.wire + self.bench
+    def arc(self) -> str:
+        return f"{self.stage.pin} {self.edge} to {self.stage.output} {self.output_edge}"
 
 
-def stage_step(library: Library, record: clock_generator.ClockGenerator, stage: Stage, edge: str, transition: float,
-               wires: dict[str, tuple[float, float]], with_wires: bool = True, coupling: float = 1.0) -> Step:
-    """Liberty delay of one stage for an input edge and slew. Coupling capacitance to other signals is scaled by
-    coupling, 1 for quiet neighbours."""
-    arc = library.arc(f"{clock_generator.LIBRARY}__{stage.cell}", stage.pin, stage.output)
-    output_edge = arc.output_edge(edge)
-    pins = sum(library.capacitance(f"{clock_generator.LIBRARY}__{cell}", pin, output_edge)
-               for _, cell, pin in fanout(record, stage.net))
-    wire = (wires[stage.net][0] + coupling * wires[stage.net][1]) if with_wires else 0.0
-    bench = clock.LOADS.get(stage.net, 0.0)
-    _, delay, output_transition = arc.delay(edge, transition, pins + wire + bench)
-    return Step(stage, f"{stage.pin} {edge} to {stage.output} {output_edge}", edge, output_edge, transition, pins,
-                wire, bench, delay, output_transition)
+def stage_timing(pins: list[PathPin], stages: list[Stage], end: str, source: str) -> list[Timed]:
+    """Delay, edges, input slew and load of every stage, from the pins of one reported path."""
+    places = {pin.pin: index for index, pin in enumerate(pins)}
+    inputs = [f"{stage.instance}/{stage.pin}" for stage in stages] + [end]
+    missing = [name for name in inputs if name not in places]
+    if missing:
+        raise ReportError(f"{source} has no pin {', '.join(missing)} on its path")
+    if any(places[second] <= places[first] for first, second in zip(inputs, inputs[1:])):
+        raise ReportError(f"{source} passes the stage inputs in another order than {', '.join(inputs)}")
+    timed = []
+    for stage, name, following in zip(stages, inputs, inputs[1:]):
+        entry = pins[places[name]]
+        output = pins[places[name] + 1]
+        if output.pin != f"{stage.instance}/{stage.output}" or output.load is None:
+            raise ReportError(f"{source} follows {name} with {output.pin}, not with the output "
+                              f"{stage.instance}/{stage.output} and its load")
+        timed.append(Timed(stage, entry.edge, output.edge, entry.slew, output.load,
+                           pins[places[following]].arrival - entry.arrival))
+    return timed
 
 
-def propagate(library: Library, record: clock_generator.ClockGenerator, stages: list[Stage], edge: str,
-              transition: float, wires: dict[str, tuple[float, float]], with_wires: bool = True,
-              coupling: float = 1.0) -> list[Step]:
-    """Delay of every stage for an input edge at PHI1, each stage driven by the one before."""
-    steps = []
-    for stage in stages:
-        steps.append(stage_step(library, record, stage, edge, transition, wires, with_wires, coupling))
-        edge, transition = steps[-1].output_edge, steps[-1].output_transition
-    return steps
+def read_units(text: str, source: str) -> None:
+    """Refuse reports in other units than ps and fF."""
+    units = dict(line.split(maxsplit=1) for line in text.splitlines() if len(line.split()) == 2)
+    if units.get("time") != "1ps" or units.get("capacitance") != "1fF":
+        raise ReportError(f"{source} gives time in {units.get('time')} and capacitance in "
+                          f"{units.get('capacitance')}, not in 1ps and 1fF")
+
+
+def read_annotation(text: str, source: str) -> None:
+    """Refuse a run in which any driver's net is not annotated in full from the SPEF."""
+    counts = {}
+    for line in text.splitlines():
+        found = re.match(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$", line.strip())
+        if found:
+            counts[found[2]] = int(found[1])
+        elif line.strip():
+            raise ReportError(f"{source} lists {line.strip()!r}")
+    if counts != {"unannotated": 0, "partially unannotated": 0}:
+        raise ReportError(f"{source} counts {counts or 'nothing'}, not every driver annotated")
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    liberty: str
+    voltage: float
+    temperature: float
+    instances: dict[str, str]
+
+
+def read_design(text: str, source: str) -> Design:
+    """Liberty conditions and routed cells, as the timing script wrote them."""
+    liberty, instances = None, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        try:
+            if len(words) == 6 and words[0] == "liberty" and words[2] == "voltage" and words[4] == "temperature":
+                liberty = (words[1], float(words[3]), float(words[5]))
+                continue
+        except ValueError:
+            pass
+        if len(words) == 3 and words[0] == "instance" and words[1] not in instances:
+            instances[words[1]] = words[2]
+            continue
+        raise ReportError(f"{source} line {number} cannot be read: {line.strip()!r}")
+    if liberty is None or not instances:
+        raise ReportError(f"{source} names no Liberty library or no cells")
+    return Design(*liberty, instances)
+
+
+def read_wires(text: str, nets: list[str], source: str) -> dict[str, float]:
+    """Wire capacitance in farads of every named net."""
+    wires = {}
+    for line in text.splitlines():
+        words = line.split()
+        try:
+            if len(words) != 3 or words[0] != "wire":
+                raise ValueError
+            wires[words[1]] = float(words[2])
+        except ValueError:
+            raise ReportError(f"{source} holds {line.strip()!r}, not wire, net and capacitance") from None
+    missing = [net for net in nets if not math.isfinite(wires.get(net, math.nan))]
+    if missing:
+        raise ReportError(f"{source} gives no wire capacitance for {', '.join(missing)}")
+    return {net: wires[net] for net in nets}
+
+
+def read_disabled(text: str, source: str) -> list[tuple[str, str, str, str]]:
+    """Instance, input, output and reasons of every timing arc that OpenSTA leaves out."""
+    arcs = []
+    for line in text.splitlines():
+        words = line.split(maxsplit=3)
+        if len(words) != 4:
+            if line.strip():
+                raise ReportError(f"{source} holds {line.strip()!r}, not an instance, two pins and a reason")
+            continue
+        arcs.append(tuple(words))
+    return arcs
+
+
+def disabled_on_path(arcs: list[tuple[str, str, str, str]], stages: list[Stage]) -> list[str]:
+    """Disabled arcs that the path passes through."""
+    used = {(stage.instance, stage.pin, stage.output) for stage in stages}
+    return [" ".join(arc) for arc in arcs if arc[:3] in used]
+
+
+# OpenSTA run
+
+
+def tcl_list(values: list) -> str:
+    words = [str(value) for value in values]
+    bad = [word for word in words if not word or re.search(r"[{}\\\s\[\]$\"]", word)]
+    if bad:
+        raise BenchError(f"{bad[0]!r} cannot be passed to the timing script")
+    return "{" + " ".join(words) + "}"
+
+
+def timing_settings(values: dict[str, list]) -> str:
+    lines = [f"# {CELL}: settings of the clock path timing"]
+    lines += [f"set {name} {tcl_list(value)}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run_timing(settings: dict[str, list]) -> Path:
+    """Run the timing script in openroad and return the folder of its reports."""
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        raise BenchError("openroad is not on PATH, so the path cannot be timed in OpenSTA")
+    shutil.rmtree(TIMING, ignore_errors=True)
+    TIMING.mkdir(parents=True)
+    settings_file = TIMING / "settings.tcl"
+    settings_file.write_text(timing_settings(settings))
+    command = [openroad, "-exit", "-no_init", "-no_splash", "-threads", "1", str(TIMING_SCRIPT)]
+    log = TIMING / "openroad.log"
+    print(f"running openroad on {TIMING_SCRIPT.relative_to(ROOT)} with {settings_file.relative_to(ROOT)}", flush=True)
+    started = time.monotonic()
+    with log.open("w") as stream:
+        try:
+            done = subprocess.run(command, cwd=TIMING, env=dict(os.environ, CLOCK_STA_SETTINGS=str(settings_file)),
+                                  stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                  timeout=TIMING_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"openroad ran out of its {TIMING_MINUTES} minutes; see {log}") from None
+    print(f"finished in {time.monotonic() - started:.1f} s with exit status {done.returncode}", flush=True)
+    if done.returncode != 0:
+        errors = [line for line in log.read_text(errors="replace").splitlines() if "error" in line.lower()]
+        raise BenchError(f"openroad failed on the timing script: {errors[-1].strip() if errors else done.returncode}; "
+                         f"see {log}")
+    return TIMING
+
+
+def read_timing(folder: Path, stages: list[Stage], nets: list[str]) -> dict:
+    """Both paths and everything else that the timing script wrote, each checked."""
+    def text(name: str) -> str:
+        file = folder / name
+        if not file.is_file():
+            raise ReportError(f"the timing run wrote no {file}")
+        return file.read_text()
+
+    read_units(text("units.rpt"), "units.rpt")
+    read_annotation(text("annotation.rpt"), "annotation.rpt")
+    disabled = read_disabled(text("disabled.rpt"), "disabled.rpt")
+    blocked = disabled_on_path(disabled, stages)
+    if blocked:
+        raise ReportError(f"OpenSTA leaves out arcs of the path: {'; '.join(blocked)}")
+    pins = {edge: read_path(text(f"{edge}.rpt"), f"{edge}.rpt") for edge in ("fall", "rise")}
+    paths = {edge: stage_timing(pins[edge], stages, END, f"{edge}.rpt") for edge in pins}
+    for edge, timed in paths.items():
+        if timed[0].edge != edge:
+            raise ReportError(f"{edge}.rpt starts the path with a {timed[0].edge} at {START}")
+    for own, swapped in zip(paths["fall"], paths["rise"]):
+        if swapped.edge != OPPOSITE[own.edge] or swapped.output_edge != OPPOSITE[own.output_edge]:
+            raise ReportError(f"{own.stage.instance} carries {own.arc} on one path and {swapped.arc} on the other")
+    return {"paths": paths, "end_slews": {edge: pins[edge][-1].slew for edge in pins}, "disabled": disabled,
+            "design": read_design(text("design.txt"), "design.txt"),
+            "wires": read_wires(text("wires.txt"), nets, "wires.txt")}
+
+
+# Agreement
 
 
 def check(total: float, measured: float, band: float = BAND) -> list[str]:
@@ -593,23 +587,16 @@ def buffer_delays(time: numpy.ndarray, waves: dict[str, numpy.ndarray], stages: 
 # Report
 
 
+def shown(path: Path) -> Path:
+    return Path(path).relative_to(ROOT)
+
+
 def ps(value: float) -> str:
     return f"{value * 1e12:.1f}"
 
 
 def ff(value: float) -> str:
     return f"{value * 1e15:.2f}"
-
-
-def table_lines(steps: list[Step]) -> list[str]:
-    lines = ["| stage | cell | arc | input slew (ps) | pins (fF) | wire (fF) | bench (fF) | load (fF) | delay (ps) "
-             "| output slew (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
-    for step in steps:
-        lines.append(f"| {step.stage.instance} | {step.stage.cell} | {step.arc} | {ps(step.transition)} | "
-                     f"{ff(step.pins)} | {ff(step.wire)} | {ff(step.bench)} | {ff(step.load)} | {ps(step.delay)} | "
-                     f"{ps(step.output_transition)} |")
-    lines.append(f"| total | | | | | | | | {ps(sum(step.delay for step in steps))} | |")
-    return lines
 
 
 def spread(values: numpy.ndarray) -> str:
@@ -619,9 +606,8 @@ def spread(values: numpy.ndarray) -> str:
 @dataclasses.dataclass(frozen=True)
 class Comparison:
     timing: Timing
-    own: Step
-    propagated: Step
-    swapped: Step
+    own: Timed
+    swapped: Timed
 
     @property
     def delay(self) -> float:
@@ -633,17 +619,16 @@ class Comparison:
 
 
 def stage_lines(comparisons: list[Comparison]) -> list[str]:
-    lines = ["| stage | cell | arc | input slew (ps) | measured delay (ps) | own edge (ps) | own edge, propagated slew "
-             "(ps) | swapped edge (ps) | nearer |", "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| stage | cell | arc | input slew, measured (ps) | input slew, OpenSTA (ps) | load, OpenSTA (fF) | "
+             "measured delay (ps) | own edge (ps) | swapped edge (ps) | nearer |", "|---" * 10 + "|"]
     for row in comparisons:
         lines.append(f"| {row.timing.stage.instance} | {row.timing.stage.cell} | {row.own.arc} | "
-                     f"{ps(row.timing.slews.mean())} | {ps(row.delay)} | {ps(row.own.delay)} | "
-                     f"{ps(row.propagated.delay)} | {ps(row.swapped.delay)} | "
+                     f"{ps(row.timing.slews.mean())} | {ps(row.own.slew)} | {ff(row.own.load)} | {ps(row.delay)} | "
+                     f"{ps(row.own.delay)} | {ps(row.swapped.delay)} | "
                      f"{'swapped edge' if row.problem else 'own edge'} |")
     totals = [sum(value(row) for row in comparisons) for value in (
-        lambda row: row.delay, lambda row: row.own.delay, lambda row: row.propagated.delay,
-        lambda row: row.swapped.delay)]
-    lines.append(f"| total | | | | {' | '.join(ps(total) for total in totals)} | |")
+        lambda row: row.delay, lambda row: row.own.delay, lambda row: row.swapped.delay)]
+    lines.append(f"| total | | | | | | {' | '.join(ps(total) for total in totals)} | |")
     return lines
 
 
@@ -673,98 +658,100 @@ def main(argv: list[str] | None = None) -> int:
         STAGE_WAVES.unlink(missing_ok=True)
         STAGE_DECK.write_text(stage_deck(NETLIST, header, nets))
         print(f"running ngspice on {STAGE_DECK.relative_to(ROOT)}", flush=True)
-        started = time.monotonic()
+        stage_started = time.monotonic()
         try:
             ngspice.run(STAGE_DECK, STAGE_LOG, str(STAGE_DECK.relative_to(ROOT)), minutes=clock.MINUTES)
         except ngspice.SimulationError as error:
             raise BenchError(str(error)) from None
-        print(f"finished in {time.monotonic() - started:.0f} s", flush=True)
+        print(f"finished in {time.monotonic() - stage_started:.0f} s", flush=True)
     if not STAGE_WAVES.is_file():
         raise BenchError(f"{STAGE_WAVES.relative_to(ROOT)} is missing; run without --reuse")
 
-    # Read the Liberty file and check its conditions
-    liberty_path = clock_generator.library_spice().parents[4] / LIBERTY
-    print(f"reading {liberty_path}", flush=True)
-    library = Library.read(liberty_path)
+    # Time the path both ways in OpenSTA on the routed block
+    try:
+        files = stdcell_layout.library()
+        expected = stdcell_layout.read_verilog(VERILOG.read_text(), CELL).instances
+    except (OSError, KitError, ParameterError) as error:
+        raise BenchError(f"the timing run cannot start: {error}") from None
+    if not os.environ.get("FLOW_HOME"):
+        raise BenchError("FLOW_HOME is not set, so the sky130hd extraction rules cannot be found")
+    rules = Path(os.environ["FLOW_HOME"]) / RULES
+    for needed in (DATABASE, rules):
+        if not needed.is_file():
+            raise BenchError(f"{needed} is missing; the routed block comes from make views")
+    folder = run_timing({
+        "top": [CELL], "tech_lef": [files.tech_lef], "cell_lef": [files.cell_lef], "liberty": [files.liberty],
+        "database": [DATABASE], "rules": [rules], "reports": [TIMING],
+        "loads": [word for port, load in clock.LOADS.items() for word in (port, f"{load * 1e15:g}")],
+        "path_pins": [f"{stage.instance}/{stage.pin}" for stage in stages], "path_end": [END],
+        "disabled": [word for pair in side_inputs(record, stages) for word in pair], "wires": nets})
+    timing = read_timing(folder, stages, nets)
+    design = timing["design"]
+    routed = {name: master for name, master in design.instances.items()
+              if master != stdcell_layout.TAP and master not in stdcell_layout.FILLERS}
+    if routed != expected:
+        changed = sorted(name for name in set(routed) | set(expected) if routed.get(name) != expected.get(name))
+        raise BenchError(f"the routed block differs from {VERILOG.relative_to(ROOT)} in {', '.join(changed[:5])}; "
+                         "run make views")
+    own, swapped = timing["paths"]["fall"], timing["paths"]["rise"]
+    total = sum(step.delay for step in own)
+    swapped_total = sum(step.delay for step in swapped)
+    loops = [f"{instance} {pin}" for instance, pin, _, reasons in timing["disabled"] if "loop" in reasons]
+
+    # Check the conditions of the run against the Liberty
     vdd, temperature = corner_conditions(header)
-    if not math.isclose(vdd, library.voltage, rel_tol=1e-3):
-        raise BenchError(f"the run is at {vdd} V, and the Liberty at {library.voltage} V")
+    if not math.isclose(vdd, design.voltage, rel_tol=1e-3):
+        raise BenchError(f"the run is at {vdd} V, and the Liberty at {design.voltage} V")
 
     # Measure the dead time and the slews of PHI1 and PHI2
     bench_time, bench_waves, _ = clock.read_waves(RUN_FOLDER / "waves.txt", vdd)
-    measured = measure(bench_time, bench_waves, vdd, library.thresholds)
+    measured = measure(bench_time, bench_waves, vdd, SLEW_LEVELS)
     dead = float(measured["dead"].mean())
-    fall_slew = float(measured["fall_slew"].mean()) / library.derate
-    rise_slew = float(measured["rise_slew"].mean()) / library.derate
-    end_slew = float(measured["end_slew"].mean())
     print(f"measured {len(measured['dead'])} dead times from PHI1 falling to PHI2 rising, mean {spread(measured['dead'])}",
           flush=True)
-
-    # Sum the path with its own edges, with the edges swapped, and with other wiring counts
-    wires = wire_capacitance(NETLIST.read_text(), nets[1:])
-    missing = [net for net in nets[1:] if not sum(wires[net])]
-    if missing:
-        raise BenchError(f"{NETLIST.relative_to(ROOT)} has no capacitor on {', '.join(missing)}, so it does not "
-                         "match the record's path")
-    steps = propagate(library, record, stages, "fall", fall_slew, wires)
-    swapped_steps = propagate(library, record, stages, "rise", rise_slew, wires)
-    variants = {"no wiring": propagate(library, record, stages, "fall", fall_slew, wires, with_wires=False),
-                "wiring to supplies only": propagate(library, record, stages, "fall", fall_slew, wires, coupling=0.0),
-                "coupling to signals counted twice": propagate(library, record, stages, "fall", fall_slew, wires,
-                                                               coupling=2.0)}
-    total = sum(step.delay for step in steps)
-    swapped = sum(step.delay for step in swapped_steps)
-    sums = {name: sum(step.delay for step in variant) for name, variant in variants.items()}
-    for line in table_lines(steps):
-        print(line)
-    print(f"Liberty sum {ps(total)} ps, measured {ps(dead)} ps, ratio {total / dead:.3f}; swapped edges {ps(swapped)} ps "
-          f"({swapped / dead:.3f}), without wiring {ps(sums['no wiring'])} ps ({sums['no wiring'] / dead:.3f})",
-          flush=True)
+    print(f"OpenSTA path {ps(total)} ps, ratio {total / dead:.3f}; swapped edges {ps(swapped_total)} ps "
+          f"({swapped_total / dead:.3f})", flush=True)
 
     # Measure every stage in the stage run, which must repeat the bench's dead times
     stage_time, stage_waves = read_stage_waves(STAGE_WAVES, list(dict.fromkeys(clock.PHASES + tuple(nets))))
-    repeat = measure(stage_time, stage_waves, vdd, library.thresholds)
+    repeat = measure(stage_time, stage_waves, vdd, SLEW_LEVELS)
     if len(repeat["dead"]) != len(measured["dead"]) or \
             numpy.abs(repeat["dead"] - measured["dead"]).max() > REPEAT_TOLERANCE:
         raise BenchError(f"the stage run gives dead times of {spread(repeat['dead'])}, and the bench run "
                          f"{spread(measured['dead'])}, so the two decks differ")
-    timings = stage_delays(stage_time, stage_waves, stages, [step.edge for step in steps], repeat["moments"], vdd,
-                           library.thresholds)
+    timings = stage_delays(stage_time, stage_waves, stages, [step.edge for step in own], repeat["moments"], vdd,
+                           SLEW_LEVELS)
     walked = sum(timing.delays for timing in timings)
     if numpy.abs(walked - repeat["dead"]).max() > REPEAT_TOLERANCE:
         raise BenchError(f"the stage delays add up to {spread(walked)}, not to the dead times of "
                          f"{spread(repeat['dead'])}, so a stage input has no edge in that period")
 
-    # Compare every stage with its own edge and the swapped edge at the measured input slew
-    comparisons = []
-    for timing, propagated in zip(timings, steps):
-        transition = float(timing.slews.mean()) / library.derate
-        own = stage_step(library, record, timing.stage, timing.edge, transition, wires)
-        other = stage_step(library, record, timing.stage, OPPOSITE[timing.edge], transition, wires)
-        comparisons.append(Comparison(timing, own, propagated, other))
+    # Compare every stage with OpenSTA's own and swapped edges
+    comparisons = [Comparison(timing, step, other) for timing, step, other in zip(timings, own, swapped)]
     for line in stage_lines(comparisons):
         print(line)
     problems = check(total, dead) + [row.problem for row in comparisons if row.problem]
     for problem in problems:
         print(f"check: {problem}", flush=True)
-    # Measure the delay cells on the PHI1 rise as well, to see how far the extracted cells sit from their tables
+
+    # Measure the delay cells on the PHI1 rise as well
     chain = stages[:record.dead_cells]
     starts = [rise for rise in clock.crossings(stage_time, stage_waves[START], vdd / 2).rises
               if any(low <= rise < high for low, high in repeat["windows"])]
-    rising = buffer_delays(stage_time, stage_waves, chain, "rise", starts, vdd, library.thresholds)
-    rising_rows = [(timing, stage_step(library, record, timing.stage, "rise",
-                                       float(timing.slews.mean()) / library.derate, wires)) for timing in rising]
+    rising = buffer_delays(stage_time, stage_waves, chain, "rise", starts, vdd, SLEW_LEVELS)
 
-    own_total = sum(row.own.delay for row in comparisons)
-    swapped_stage_total = sum(row.swapped.delay for row in comparisons)
-    measured_total = sum(row.delay for row in comparisons)
-    margins = [abs(row.delay - row.swapped.delay) - abs(row.delay - row.own.delay) for row in comparisons]
-    closest = min(range(len(comparisons)), key=lambda index: margins[index])
+    # Compare the wiring of the two extractions
+    wires = wire_capacitance(NETLIST.read_text(), nets)
+    bare = [net for net in nets[1:] if not sum(wires[net])]
+    if bare:
+        raise BenchError(f"{NETLIST.relative_to(ROOT)} has no capacitor on {', '.join(bare)}, so it does not "
+                         "match the record's path")
 
     # Write the page
-    delay_stages = record.dead_cells
-    chain_gain = sum(step.delay for step in swapped_steps[:delay_stages]) - sum(step.delay for step in steps[:delay_stages])
-    gate_gain = sum(step.delay for step in swapped_steps[delay_stages:]) - sum(step.delay for step in steps[delay_stages:])
+    margins = [abs(row.delay - row.swapped.delay) - abs(row.delay - row.own.delay) for row in comparisons]
+    closest = min(range(len(comparisons)), key=lambda index: margins[index])
+    nearest = comparisons[closest]
+    misses = [row for row in comparisons if row.problem]
     reused = " --reuse" if arguments.reuse else ""
     lines = [f"Made by `{COMMAND}{reused}` (working tree {source_state()}, {signoff_version()}).", "",
              "# Clock generator dead time against Liberty delays", "",
@@ -773,112 +760,122 @@ def main(argv: list[str] | None = None) -> int:
              "PHI1 falls, the phi1 delay chain carries the falling edge to pin A of phi2_clear, its output phi2_ok rises "
              "into pin B of phi2_gate, and the falling phi2_n drives PHI2 high through phi2_true. "
              "Pin A of phi2_gate (ring_2) has already risen with the ring before PHI1 falls, so pin B arrives last. "
-             "This page compares that dead time on the extracted netlist with the sum of the Liberty delays of the "
-             "same cells, and every stage of the path with the Liberty delay of its own edge and of the swapped edge.",
+             "This page compares that dead time on the extracted netlist with OpenSTA's delay of the same path on the "
+             "routed block, and every stage of the path with OpenSTA's delay of its own edge and of the swapped edge.",
              "",
              "## Method", "",
-             f"The dead time comes from `{SIM} --out {RUN.relative_to(ROOT)}`, which runs the clock testbench at tt "
-             f"({vdd:g} V, {temperature:g} C) on the extracted cell with 20 fF on every phase output. "
-             f"The netlist is signoff's extraction of build/gds/clock_generator.gds as it stood at that run, kept in "
-             f"{NETLIST.relative_to(ROOT)}. "
-             "Every PHI2 rise in normal operation is taken with the PHI1 fall before it, both at VDD/2. "
-             f"The Liberty file is {LIBERTY.name} ({library.voltage:g} V, {library.temperature:g} C). Its delays are "
-             f"measured at 50 %, and its slews from {library.thresholds['fall'][0] * 100:.0f} % to "
-             f"{library.thresholds['fall'][1] * 100:.0f} % with a derate of {library.derate:g}. "
-             "Tables are interpolated bilinearly and extrapolated linearly beyond their indices.", "",
+             f"The dead time comes from `{SIM} --out {shown(RUN)}`, which runs the clock testbench at tt "
+             f"({vdd:g} V, {temperature:g} C) on the extracted cell with the switch gate loads on the outputs "
+             f"(20 fF on every phase). The netlist is signoff's extraction of build/gds/{CELL}.gds as it stood at "
+             f"that run, kept in {shown(NETLIST)}. "
+             "Every PHI2 rise in normal operation is taken with the PHI1 fall before it, both at VDD/2.", "",
              "The bench saves only the ports, so the study runs the bench's own deck a second time on the same netlist "
-             f"and model header, with the internal nets of the path added to the saved columns ({STAGE_DECK.relative_to(ROOT)}, "
-             "one ngspice thread). This run must give the bench's dead times to within "
-             f"{REPEAT_TOLERANCE * 1e12:g} ps. From each PHI2 rise it walks back through the last edge on every stage "
-             "input, which must be the edge that the path carries, and the stage delays must add up to that dead time. "
-             "The measured delay of a stage is the mean from its input to its output at VDD/2, and its input slew is "
-             "measured on the extracted input net between the Liberty thresholds.", "",
-             "Each stage is compared with two Liberty delays at its measured input slew: the arc of the edge it carries "
-             "(own edge) and the same arc with the input edge swapped. The load of each net is the Liberty capacitance "
-             "of every input pin on it (the rise or fall value for the edge that the net carries), the extracted "
-             "capacitance of the net and, on PHI2, the testbench's 20 fF. The extracted netlist keeps the logical net "
-             "names, and its wiring is a set of capacitors between net pairs with no resistors. Every capacitor with "
-             "one terminal on the net is counted in full, so a coupling capacitor to another signal is counted as if "
-             "that signal held still. Note that the extracted net also holds the wiring inside the cells on it, part of "
-             "which the Liberty pin capacitance may already contain.", "",
-             "The path sum drives the first cell with the measured PHI1 slew and every later cell with the output "
-             "transition of the cell before (propagated slew), as a timing tool would.", "",
-             f"You can redo the arithmetic on the saved runs with `{COMMAND} --reuse`.", "",
+             f"and model header, with the internal nets of the path added to the saved columns ({shown(STAGE_DECK)}, "
+             f"one ngspice thread). This run must give the bench's dead times to within {REPEAT_TOLERANCE * 1e12:g} ps. "
+             "From each PHI2 rise it walks back through the last edge on every stage input, which must be the edge "
+             "that OpenSTA gives for that input, and the stage delays must add up to that dead time. The measured delay "
+             "of a stage is the mean from its input to its output at VDD/2. Slews are measured from "
+             f"{SLEW_LEVELS['fall'][0] * 100:.0f} % to {SLEW_LEVELS['fall'][1] * 100:.0f} % of the supply, the "
+             "levels of the kit's Liberty.", "",
+             f"OpenSTA runs inside `openroad -exit -no_init -threads 1 {TIMING_SCRIPT.relative_to(ROOT)}`, with the "
+             f"settings that the study writes to {shown(TIMING / 'settings.tcl')} and its reports in "
+             f"{shown(TIMING)}. It reads the kit's {files.liberty.name} ({design.voltage:.2g} V, "
+             f"{design.temperature:g} C) and the routed block {shown(DATABASE)} from `make views`, whose cells "
+             f"must match {shown(VERILOG)} one for one. OpenRCX extracts the routed wiring with the sky130hd "
+             "platform's rules ($FLOW_HOME/platforms/sky130hd/rcx_patterns.rules) and writes a SPEF, which OpenSTA "
+             "reads back with every coupling capacitor counted to ground, and every driver must be annotated in full. "
+             "Each output carries the testbench's load.", "",
+             "The script renames every net that shares its name with an instance (phi1_delay_3, for example) "
+             "until the SPEF is read back, because OpenSTA's SPEF reader takes such a net's internal nodes for pins "
+             "of the instance and drops them. "
+             f"OpenSTA opens the block's combinational loops itself, at {', '.join(loops) or 'no arc'}, and none of "
+             "these arcs lies on the path. The side inputs of the path's own gates "
+             f"({', '.join(f'{instance} {pin}' for instance, pin in side_inputs(record, stages))}) are disabled, so "
+             "each output slew comes from the arc that the path passes through.", "",
+             "The path is reported with `report_checks -unconstrained` through the input pin of every stage, to PHI2 "
+             "rising with PHI1 falling (own edges) and to PHI2 falling with PHI1 rising (swapped edges). Each stage "
+             "runs from its input pin to the input pin of the next stage, so it holds the cell arc and the wire that "
+             "it drives. OpenSTA propagates its own slews from the driver of PHI1 onwards. The path sum runs from "
+             "the input of phi1_delay_1 to the PHI2 port.", "",
+             f"You can redo the comparison on the saved transient runs with `{COMMAND} --reuse`, which runs OpenSTA "
+             "again.", "",
              "## Stages", "",
-             "Measured delay of every stage against the Liberty delay of its own edge and of the swapped edge, both "
-             "at the measured input slew, with the own edge at the propagated slew for comparison:", ""]
+             "Measured delay of every stage against OpenSTA's delay of its own edge and of the swapped edge:", ""]
     lines += stage_lines(comparisons)
-    nearest = comparisons[closest]
-    lines += ["", f"The measured stage delays add up to {ps(measured_total)} ps, the dead time of the stage run. "
-              f"The smallest margin is at {nearest.timing.stage.instance}, whose measured delay lies "
-              f"{ps(abs(margins[closest]))} ps nearer {'its own' if margins[closest] > 0 else 'the swapped'} edge.", "",
+    lines += ["", f"The measured stage delays add up to {ps(sum(row.delay for row in comparisons))} ps, the dead time "
+              f"of the stage run. The smallest margin is at {nearest.timing.stage.instance}, whose measured delay "
+              f"lies {ps(abs(margins[closest]))} ps nearer "
+              f"{'its own' if margins[closest] > 0 else 'the swapped'} edge.", "",
               "The delay cells carry the PHI1 rise as well. The table below gives both of their edges, measured the "
-              "same way in the stage run from every PHI1 rise in normal operation, against the Liberty delays at "
-              "the measured input slews.", "",
-              "| stage | falling delay (ps) | ratio to own Liberty | rising delay (ps) | input slew (ps) | "
-              "Liberty rise (ps) | ratio to Liberty |", "|---|---|---|---|---|---|---|"]
+              "same way in the stage run from every PHI1 rise in normal operation, against OpenSTA's delays on the "
+              "path of both senses.", "",
+              "| stage | falling delay (ps) | ratio to OpenSTA fall | rising delay (ps) | OpenSTA rise (ps) | "
+              "ratio to OpenSTA rise |", "|---|---|---|---|---|---|"]
     lines += [f"| {row.timing.stage.instance} | {ps(row.delay)} | {row.delay / row.own.delay:.3f} | "
-              f"{ps(timing.delays.mean())} | {ps(timing.slews.mean())} | {ps(step.delay)} | "
-              f"{timing.delays.mean() / step.delay:.3f} |" for row, (timing, step) in zip(comparisons, rising_rows)]
-    lines += ["", "## Path", "", "PHI1 falling to PHI2 rising, on the Liberty tables of the edges that the path carries:", ""]
-    lines += table_lines(steps)
-    lines += ["", "The extracted capacitance of each net is split below into the part to VDD and VSS and the part to "
-              "other signals.", "", "| net | to supplies (fF) | to signals (fF) |", "|---|---|---|"]
-    lines += [f"| {net} | {ff(wires[net][0])} | {ff(wires[net][1])} |" for net in nets[1:]]
-    lines += ["", "The same cells with every edge swapped (PHI1 rising, driven by the measured PHI1 rise slew, to PHI2 "
-              "falling):", ""]
-    lines += table_lines(swapped_steps)
+              f"{ps(timing.delays.mean())} | {ps(step.delay)} | {timing.delays.mean() / step.delay:.3f} |"
+              for row, timing, step in zip(comparisons, rising, swapped)]
+    lines += ["", "## Wiring", "",
+              "OpenRCX's wire capacitance of each net on the path, with every coupling capacitor counted to ground, "
+              "against the capacitance of the same net in signoff's extracted netlist, split into the part to VDD "
+              "and VSS and the part to other signals. Note that the extracted net also holds the wiring inside the "
+              "cells on it, part of which the Liberty pin capacitance already contains.", "",
+              "| net | OpenRCX (fF) | extracted, to supplies (fF) | extracted, to signals (fF) |", "|---|---|---|---|"]
+    lines += [f"| {net} | {ff(timing['wires'][net])} | {ff(wires[net][0])} | {ff(wires[net][1])} |" for net in nets]
+    lighter = [net for net in nets if timing["wires"][net] < sum(wires[net])]
+    faster = [row for row in comparisons if row.own.slew < row.timing.slews.mean()]
+    lines += ["", f"OpenRCX gives less capacitance than the extracted netlist on {len(lighter)} of these {len(nets)} "
+              f"nets, and OpenSTA's input slew lies below the measured one at {len(faster)} of the "
+              f"{len(comparisons)} stages. Part of the shortfall of OpenSTA's path may therefore come from the load "
+              "and the slews rather than from the cells."]
     lines += ["", "## Result", "",
               "| figure | value (ps) | ratio to measured |", "|---|---|---|",
               f"| measured dead time, mean of {len(measured['dead'])} | {ps(dead)} | 1 |",
-              f"| Liberty sum | {ps(total)} | {total / dead:.3f} |",
-              f"| Liberty sum of own edges at measured slews | {ps(own_total)} | {own_total / dead:.3f} |",
-              f"| Liberty sum of swapped edges at measured slews | {ps(swapped_stage_total)} | "
-              f"{swapped_stage_total / dead:.3f} |",
-              f"| Liberty sum, whole path swapped | {ps(swapped)} | {swapped / dead:.3f} |"]
-    lines += [f"| Liberty sum, {name} | {ps(value)} | {value / dead:.3f} |" for name, value in sums.items()]
-    lines += ["", f"The measured dead times are {spread(measured['dead'])}. The PHI1 fall slews are "
-              f"{spread(measured['fall_slew'])}, and the PHI1 rise slews before them {spread(measured['rise_slew'])}.", "",
-              f"The band is {BAND * 100:.0f} % of the measured dead time. It covers the spread of the load model above and the "
-              f"{abs(temperature - library.temperature):g} C between the corner and the Liberty, and it leaves twice "
-              f"the sum ({2 * total / dead:.2f}) and half the sum ({total / 2 / dead:.2f}) far outside. "
-              "The study passes when the Liberty sum lies within the band, twice the sum and half the sum do not, and "
-              "every stage's measured delay lies nearer the Liberty delay of its own edge than that of the swapped edge. "
+              f"| OpenSTA path, own edges | {ps(total)} | {total / dead:.3f} |",
+              f"| OpenSTA path, swapped edges | {ps(swapped_total)} | {swapped_total / dead:.3f} |", "",
+              f"The measured dead times are {spread(measured['dead'])}. The slews at the ends of the path are "
+              f"{spread(measured['fall_slew'])} on PHI1 and {spread(measured['end_slew'])} on PHI2, against "
+              "OpenSTA's as follows.", "",
+              "| slew | measured (ps) | OpenSTA (ps) |", "|---|---|---|",
+              f"| PHI1 falling | {ps(measured['fall_slew'].mean())} | {ps(own[0].slew)} |",
+              f"| PHI2 rising | {ps(measured['end_slew'].mean())} | {ps(timing['end_slews']['fall'])} |", "",
+              f"The band is {BAND * 100:.0f} % of the measured dead time, and it leaves twice the sum "
+              f"({2 * total / dead:.2f}) and half the sum ({total / 2 / dead:.2f}) far outside. "
+              "The study passes when OpenSTA's path lies within the band, twice and half of it do not, and every "
+              "stage's measured delay lies nearer OpenSTA's delay of its own edge than that of the swapped edge. "
               "A single swapped edge anywhere on the path then shows at its own stage.", ""]
     if not problems:
-        lines += ["The study passes. The Liberty sum lies within the band, twice and half the sum lie outside it, and "
+        lines += ["The study passes. OpenSTA's path lies within the band, twice and half of it lie outside, and "
                   "every stage lies nearer its own edge.", ""]
     else:
         lines += ["The study fails. " + " ".join(f"{problem[0].upper()}{problem[1:]}." for problem in problems), ""]
-        for row in comparisons:
-            if row.problem:
-                split = abs(row.swapped.delay - row.own.delay) / row.own.delay
-                offset = row.delay / row.own.delay - 1
-                lines += [f"The edge of {row.timing.stage.instance} ({row.timing.stage.cell}) cannot be told apart "
-                          f"honestly. Its two Liberty edges differ by {split * 100:.1f} % of its own, so the rule "
-                          f"needs the measured delay within {split * 50:.1f} % of its own edge, and it measures "
-                          f"{abs(offset) * 100:.1f} % {'above' if offset > 0 else 'below'} it.", ""]
+        for row in misses:
+            split = abs(row.swapped.delay - row.own.delay) / row.own.delay
+            offset = row.delay / row.own.delay - 1
+            lines += [f"The edge of {row.timing.stage.instance} ({row.timing.stage.cell}) cannot be told apart. "
+                      f"Its two OpenSTA edges differ by {split * 100:.1f} % of its own, so the rule needs the measured "
+                      f"delay within {split * 50:.1f} % of its own edge, and it measures {abs(offset) * 100:.1f} % "
+                      f"{'above' if offset > 0 else 'below'} it.", ""]
         lines += ["Neither the rule nor the band was changed to make these stages pass.", ""]
-        ratios = [timing.delays.mean() / step.delay for timing, step in rising_rows]
+        ratios = [timing.delays.mean() / step.delay for timing, step in zip(rising, swapped)]
         lines += [f"Note that the delay cells also measure {(min(ratios) - 1) * 100:.1f} % to "
-                  f"{(max(ratios) - 1) * 100:.1f} % above their Liberty delay on the PHI1 rise, so the extracted "
-                  "cells are slower than their tables on both edges. A stage whose two edges differ by less than about "
+                  f"{(max(ratios) - 1) * 100:.1f} % above OpenSTA's delay on the PHI1 rise, so the extracted cells "
+                  "are slower than OpenSTA's figures on both edges. A stage whose two edges differ by less than about "
                   "twice that offset cannot show a swapped edge by this rule.", ""]
-    if abs(swapped / dead - 1) <= BAND:
-        lines += [f"The whole-path sum with every edge swapped also lies within the band, so the path sum alone "
-                  f"cannot show a swapped edge. With the edges swapped the delay cells take {ps(chain_gain)} ps longer "
-                  f"and the three gates {ps(-gate_gain)} ps less (nor3_1 falls much faster than it rises), so the two "
-                  f"senses differ by only {ps(abs(total - swapped))} ps, {abs(total - swapped) / dead * 100:.1f} % of "
-                  "the measured value. The stage comparison above does not rely on that sum.", ""]
-    lines += [f"The slew of the PHI2 rise measures {spread(measured['end_slew'])}. The output transition of "
-              "phi2_true is compared with it below for both senses.", "",
-              "| Liberty path | PHI2 edge | output transition (ps) | ratio to measured |", "|---|---|---|---|",
-              f"| this path | rising | {ps(steps[-1].output_transition)} | "
-              f"{steps[-1].output_transition * library.derate / end_slew:.2f} |",
-              f"| swapped edges | falling | {ps(swapped_steps[-1].output_transition)} | "
-              f"{swapped_steps[-1].output_transition * library.derate / end_slew:.2f} |", ""]
+    if abs(swapped_total / dead - 1) <= BAND:
+        gains = [other.delay - step.delay for step, other in zip(own, swapped)]
+        chain_gain, gate_gain = sum(gains[:record.dead_cells]), sum(gains[record.dead_cells:])
+        lines += [f"The path with every edge swapped also lies within the band, so the path sum alone cannot show a "
+                  f"swapped edge. With the edges swapped the delay cells take {ps(chain_gain)} ps longer and the "
+                  f"three gates {ps(-gate_gain)} ps less (nor3_1 falls much faster than it rises), so the two senses "
+                  f"differ by only {ps(abs(total - swapped_total))} ps, "
+                  f"{abs(total - swapped_total) / dead * 100:.1f} % of the measured value. The stage comparison above "
+                  "does not rely on that sum.", ""]
     write_report(OUT, lines)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"used {sum(use.ru_utime + use.ru_stime for use in usage):.0f} s of CPU, "
+          f"{usage[1].ru_utime + usage[1].ru_stime:.0f} s of it in the tools", flush=True)
     return 1 if problems else 0
+
 
 if __name__ == "__main__":
     run_script(main)

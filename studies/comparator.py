@@ -66,6 +66,8 @@ def command_line(benches: list[str], corners: tuple[str, ...], samples: int = 0)
     words = ["signoff sim", CONFIG, *benches] + ([] if EXTRACTED else ["--schematic"]) + ["--corner", ",".join(corners)]
     if samples:
         words += ["--samples", str(samples)]
+    if "comparator_threshold" in benches:
+        words += ["-D", "histories=all"]
     return " ".join(words + ["-j", str(CORES)])
 
 

@@ -11,8 +11,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bench_runs import ROOT, BenchError, read_log, run_script, run_sim, signoff_version, source_state, write_report
-from gossamer_charge.measure.comparator import (BIAS_CURRENT, COMMON_MODE, DECISION_SWING, EDGE, GAP, LOAD, PERIOD,
-                                                RAIL_FRACTION, RESET_END, clk1_rise, clk2_rise, read_time)
+from gossamer_charge.blocks.clock_generator import library_spice
+from gossamer_charge.measure.comparator import (BIAS_CURRENT, COMMON_MODE, DECISION_SWING, EDGE, GAP, LOAD,
+                                                RAIL_FRACTION, RESET_END, clk1_rise, clk2_rise, clock_drivers,
+                                                read_time)
 from gossamer_charge.measure.comparator import decision_time as clk1_fall
 from gossamer_charge.measure.ngspice import SimulationError
 from gossamer_charge.measure.ngspice import check as check_output
@@ -24,9 +26,8 @@ COMMAND = "python studies/comparator_check.py"
 RUNS = ROOT / "build" / "studies" / "comparator_check"
 DECKS = Path("/tmp/comparator-check")
 OUT = ROOT / "doc" / "results" / "comparator_check.md"
-FIGURES = ["offset_mv", "threshold_mv", "threshold_plus_1mv_mv", "threshold_minus_1mv_mv", "threshold_plus_10mv_mv",
-           "threshold_minus_10mv_mv", "memory_uv", "memory_10mv_uv", "decision_positive_ns",
-           "decision_negative_ns", "decision_ns"]
+FIGURES = ["offset_mv", "threshold_mv", "threshold_plus_1mv_mv", "threshold_minus_1mv_mv", "memory_uv",
+           "decision_positive_ns", "decision_negative_ns", "decision_ns"]
 JOBS = 3
 
 SWING = DECISION_SWING
@@ -174,10 +175,9 @@ def deck(run: Run, header: Path, netlist: Path) -> str:
         "einp inp vcm diff 0 0.5",
         "einn inn vcm diff 0 -0.5",
         "",
-        "* Clocks, and RST released in the first CLK1 half",
-        f"vclk1 clk1 0 pulse({{vdd}} 0 {PERIOD:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.12g} {PERIOD:.12g})",
-        f"vclk2 clk2 0 pulse(0 {{vdd}} {PERIOD + GAP:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - 2 * GAP - EDGE:.12g} "
-        f"{PERIOD:.12g})",
+        *clock_drivers(library_spice()),
+        "",
+        "* RST released in the first CLK1 half",
         f"vreset rst 0 pwl(0 {{vdd}} {RESET_END:g} {{vdd}} {RESET_END + EDGE:g} 0)",
         "",
         "xdut inp inn clk1 clk2 rst ibias y yb vdd 0 comparator",

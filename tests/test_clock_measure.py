@@ -20,8 +20,10 @@ class Drawing:
     """Edges of every port in ideal operation, with one parameter changed in one place if asked."""
 
     def __init__(self, dead=1.5, clock_dead=1.6, order=1.2, clk1_after=1.3, dacw_delay=4.0, skew=0.1, current=12.0,
-                 late_dead=None, late_period=None, first=1, reset_leak=0.0):
+                 late_dead=None, late_period=None, first=1, reset_leak=0.0, vdd=VDD, reset_drops=None):
         self.levels = {name: [] for name in clock.PORT_ORDER}
+        self.vdd = vdd
+        self.reset_drops = reset_drops or {}
         self.current = current
         periods = int(STOP / PERIOD) + 1
         starts = [PERIOD / 2 + n * PERIOD for n in range(periods)]
@@ -80,29 +82,36 @@ class Drawing:
             start = 1 if name in ("RST", "CLK2", "DACW") else 0
             if name == "CLK2":
                 start = 1
-            points_t, points_v, level = [0.0], [start * VDD], start
+            points_t, points_v, level = [0.0], [start * self.vdd], start
             for at, new in events:
                 if new == level:
                     continue
                 points_t += [at, at + RAMP]
-                points_v += [level * VDD, new * VDD]
+                points_v += [level * self.vdd, new * self.vdd]
                 level = new
             points_t.append(STOP)
-            points_v.append(level * VDD)
+            points_v.append(level * self.vdd)
             waves[name] = numpy.interp(time, points_t, points_v)
         for name in ("PHI1", "PHI2", "PHI3", "PHI4", "CLK1", "CLK2", "DACW"):
             shift = int(round(self.skew / STEP))
-            waves[f"{name}B"] = VDD - numpy.concatenate([numpy.full(shift, waves[name][0]), waves[name][: len(time) - shift]])
+            waves[f"{name}B"] = self.vdd - numpy.concatenate([numpy.full(shift, waves[name][0]), waves[name][: len(time) - shift]])
         if self.reset_leak:
-            held = waves["RST"] > VDD / 2
+            held = waves["RST"] > self.vdd / 2
             waves["PHI3"] = numpy.where(held, self.reset_leak, waves["PHI3"])
+
+        # Move complements off the supply while RST is high, once the phases have cleared
+        for (name, index), drop in self.reset_drops.items():
+            asserted, release = RESETS[index]
+            begin = asserted + clock.CLEAR_ALLOWANCE if asserted > 0 else 0.0
+            held = (time >= begin) & (time <= release + RAMP)
+            waves[name] = numpy.where(held, self.vdd - drop, waves[name])
         return time, waves, numpy.full(len(time), self.current * 1e-6)
 
 
 def measure(**changes):
     drawing = Drawing(**changes)
     time, waves, supply = drawing.waves()
-    return figures(time, waves, supply, VDD, 1.0 * NS)
+    return figures(time, waves, supply, drawing.vdd, 1.0 * NS)
 
 
 @pytest.fixture(scope="module")
@@ -122,6 +131,7 @@ def test_ideal_figures_are_read_back(nominal):
     assert nominal["complement_skew_ns"] == pytest.approx(0.1, abs=0.005)
     assert nominal["reset_phase_v"] == pytest.approx(0.0, abs=1e-9)
     assert nominal["reset_complement_v"] == pytest.approx(VDD, abs=1e-9)
+    assert nominal["reset_complement_drop_v"] == pytest.approx(0.0, abs=1e-9)
     assert nominal["reset_clear_ns"] == pytest.approx(0.5, abs=0.01)
     assert nominal["first_phase"] == 1
     assert nominal["first_clk1_ns"] == pytest.approx((FIRST_LEAD / NS) - 1.3, abs=0.005)
@@ -141,19 +151,26 @@ def test_figure_just_past_its_limit(name, changes, figure, expected):
     assert measure(**changes)[figure] == pytest.approx(expected, abs=0.006)
 
 
+def test_releases_fall_clear_of_clk_edges_in_either_half():
+    # CLK is low in the first half of each period and high in the second
+    places = [(release / PERIOD) % 1 for _, release in RESETS]
+    assert [place >= 0.5 for place in places] == [True, False]
+    assert all(0.1 < place % 0.5 < 0.4 for place in places)
+
+
 def test_phase_overlap_is_negative():
     assert measure(dead=-0.5)["phase_dead_ns"] == pytest.approx(-0.5, abs=0.006)
 
 
-@pytest.mark.parametrize("period", [7, 16], ids=["first_window", "second_window"])
+@pytest.mark.parametrize("period", [7, 12], ids=["first_window", "second_window"])
 def test_least_dead_time_is_found_in_either_window(period):
     assert measure(late_dead=1.1, late_period=period)["phase_dead_ns"] == pytest.approx(1.1, abs=0.006)
 
 
 def test_least_dead_time_is_the_smaller_of_two_unequal():
     # The nominal gaps against one shortened gap, then the shortened value raised above nominal
-    assert measure(dead=1.4, late_dead=1.2, late_period=8)["phase_dead_ns"] == pytest.approx(1.2, abs=0.006)
-    assert measure(dead=1.2, late_dead=1.4, late_period=8)["phase_dead_ns"] == pytest.approx(1.2, abs=0.006)
+    assert measure(dead=1.4, late_dead=1.2, late_period=5)["phase_dead_ns"] == pytest.approx(1.2, abs=0.006)
+    assert measure(dead=1.2, late_dead=1.4, late_period=5)["phase_dead_ns"] == pytest.approx(1.2, abs=0.006)
 
 
 def test_wrong_first_phase_is_reported():
@@ -162,6 +179,36 @@ def test_wrong_first_phase_is_reported():
 
 def test_phase_high_during_reset_is_reported():
     assert measure(reset_leak=0.3)["reset_phase_v"] == pytest.approx(0.3, abs=1e-6)
+
+
+def every_complement(drop):
+    return {(f"{phase}B", index): drop for phase in clock.PHASES for index in range(len(RESETS))}
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+@pytest.mark.parametrize("drop", [0.101, 0.099, -0.099, -0.101], ids=["past_max", "inside_max", "inside_min", "past_min"])
+def test_reset_complement_drop_is_taken_against_the_supply(vdd, drop):
+    # One complement sags in the second reset, or every complement sits above the supply
+    drops = {("PHI2B", 1): drop} if drop > 0 else every_complement(drop)
+    result = measure(vdd=vdd, reset_drops=drops)
+    assert result["reset_complement_drop_v"] == pytest.approx(drop, abs=1e-6)
+    assert result["reset_complement_v"] == pytest.approx(vdd - drop, abs=1e-6)
+
+
+def test_held_complements_read_a_small_drop_at_the_low_supply():
+    result = measure(vdd=1.62, reset_drops=every_complement(0.004))
+    assert result["reset_complement_v"] == pytest.approx(1.616, abs=1e-6)
+    assert result["reset_complement_drop_v"] == pytest.approx(0.004, abs=1e-6)
+
+
+@pytest.mark.parametrize("drops", [
+    {("PHI2B", 0): 0.05, ("PHI4B", 1): 0.08},
+    {("PHI2B", 0): 0.08, ("PHI4B", 1): 0.05},
+    {("PHI1B", 1): 0.03, ("PHI3B", 1): 0.08},
+    {("PHI1B", 1): 0.08, ("PHI3B", 1): 0.03},
+], ids=["second_reset_lower", "first_reset_lower", "later_phase_lower", "earlier_phase_lower"])
+def test_largest_complement_drop_is_taken(drops):
+    assert measure(reset_drops=drops)["reset_complement_drop_v"] == pytest.approx(0.08, abs=1e-6)
 
 
 def test_missing_dacw_edges_void_the_run():
@@ -188,21 +235,51 @@ def write_table(path, rows, columns):
     path.write_text("\n".join(" ".join(f"{value:g}" for value in numpy.arange(columns) + row) for row in range(rows)))
 
 
+def waves_table(supply=VDD, rows=200):
+    """Time, every port, the supply voltage and the supply source's current, as the deck writes them."""
+    supply = numpy.broadcast_to(numpy.asarray(supply, dtype=float), (rows,))
+    return numpy.column_stack([numpy.arange(rows) * 1e-9] + [numpy.ones(rows)] * 16 + [supply, numpy.full(rows, -2e-6)])
+
+
 def test_waves_file_reads_with_current_sign(tmp_path):
     path = tmp_path / "waves.txt"
-    table = numpy.column_stack([numpy.arange(200) * 1e-9] + [numpy.ones(200)] * 16 + [numpy.full(200, -2e-6)])
-    numpy.savetxt(path, table)
+    numpy.savetxt(path, waves_table())
     time, waves, supply = read_waves(path, VDD)
     assert set(waves) == set(clock.PORT_ORDER)
     assert supply[0] == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("run, given", [(1.8, 1.62), (1.62, 1.8), (1.98, 1.8), (1.8, 1.98), (1.8, 1.7985), (1.8, 1.8015)])
+def test_waves_run_at_another_supply_are_refused(tmp_path, run, given):
+    path = tmp_path / "waves.txt"
+    numpy.savetxt(path, waves_table(run))
+    with pytest.raises(clock.SimulationError, match="VDD"):
+        read_waves(path, given)
+
+
+@pytest.mark.parametrize("run, given", [(1.62, 1.62), (1.98, 1.98), (1.8, 1.7995), (1.8, 1.8005)])
+def test_waves_run_at_the_given_supply_are_read(tmp_path, run, given):
+    path = tmp_path / "waves.txt"
+    numpy.savetxt(path, waves_table(run))
+    read_waves(path, given)
+
+
+def test_supply_that_moves_in_one_row_is_refused(tmp_path):
+    path = tmp_path / "waves.txt"
+    supply = numpy.full(200, VDD)
+    supply[150] = VDD - 0.002
+    numpy.savetxt(path, waves_table(supply))
+    with pytest.raises(clock.SimulationError, match="VDD"):
+        read_waves(path, VDD)
 
 
 @pytest.mark.parametrize("name, text", [
     ("missing", None),
     ("garbled", "0 1 2 x\n"),
     ("short_columns", "\n".join("0 1 2 3" for _ in range(200))),
-    ("nan", "\n".join(" ".join(["nan"] * 18) for _ in range(200))),
-    ("few_rows", "\n".join(" ".join(["1"] * 18) for _ in range(5))),
+    ("nan", "\n".join(" ".join(["nan"] * 19) for _ in range(200))),
+    ("few_rows", "\n".join(" ".join(["1"] * 19) for _ in range(5))),
+    ("no_supply_column", "\n".join(" ".join(["1"] * 18) for _ in range(200))),
 ])
 def test_bad_waves_file_is_refused(tmp_path, name, text):
     path = tmp_path / "waves.txt"
@@ -214,10 +291,41 @@ def test_bad_waves_file_is_refused(tmp_path, name, text):
 
 def test_time_going_back_is_refused(tmp_path):
     path = tmp_path / "waves.txt"
-    table = numpy.column_stack([numpy.r_[numpy.arange(150), numpy.arange(50)] * 1e-9] + [numpy.ones(200)] * 17)
+    table = waves_table()
+    table[:, 0] = numpy.r_[numpy.arange(150), numpy.arange(50)] * 1e-9
     numpy.savetxt(path, table)
     with pytest.raises(clock.SimulationError, match="advance"):
         read_waves(path, VDD)
+
+
+# Bench inputs
+
+
+@pytest.fixture
+def inputs(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(variable, raising=False)
+    for name in ("cells.spice", "header.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return ["--decision", "tt=1.147", "--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "header.spice"),
+            "--folder", str(tmp_path / "run"), "--corner", "tt"]
+
+
+@pytest.mark.parametrize("vdd", ["nan", "inf", "0", "-1.8"])
+def test_supply_that_is_not_a_voltage_is_refused(inputs, capsys, vdd):
+    with pytest.raises(SystemExit) as stopped:
+        clock.main(inputs + [f"--vdd={vdd}"])
+    assert stopped.value.code == 2
+    assert "not a positive number of volts" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vdd, says", [("", "no vdd"), ("1,8", "not a positive number"), ("x", "not a positive number")])
+def test_missing_or_garbled_supply_is_refused(inputs, capsys, monkeypatch, vdd, says):
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(SystemExit) as stopped:
+        clock.main(inputs)
+    assert stopped.value.code == 2
+    assert says in capsys.readouterr().err
 
 
 # Decision times
@@ -261,3 +369,14 @@ def test_missing_and_extra_corners_are_stale():
 def test_garbled_values_table_is_refused(text):
     with pytest.raises(ValueError):
         stale_decisions(text, {"tt": 1.147e-9})
+
+
+# Deck loads
+
+
+def test_deck_loads_the_switches_and_the_comparator(tmp_path):
+    deck = clock.build_deck(tmp_path / "cell.spice", tmp_path / "header.spice", "clock_generator")
+    print("\n".join(line for line in deck.splitlines() if line.startswith("cload")))
+    assert "\ncload_clk1 clk1 0 4e-14\n" in deck and "\ncload_clk2 clk2 0 5e-14\n" in deck
+    assert "\ncload_comparator_clk1 clk1 0 5.6e-14\n" in deck and "\ncload_comparator_clk2 clk2 0 1.45e-14\n" in deck
+    assert deck.count("\ncload_comparator_") == 2

@@ -280,7 +280,7 @@ def test_command_line_runs_the_extracted_layout():
         line = comparator.command_line(["comparator_threshold"], ("tt",))
     finally:
         comparator.choose(False)
-    assert line == "signoff sim signoff/modulator_sky130.toml comparator_threshold --corner tt -j 3"
+    assert line == "signoff sim signoff/modulator_sky130.toml comparator_threshold --corner tt -D histories=all -j 3"
 
 
 def test_unmet_rows_of_signoff_sim_are_no_fault():
@@ -388,7 +388,7 @@ def test_history_stimulus_by_hand():
     levels = [level for _, level in points]
     assert levels == pytest.approx([1.2e-3, 1.2e-3, 0.7e-3, 0.7e-3, 1.2e-3, 1.2e-3, 0.7e-3, 0.7e-3, 0.45e-3])
     assert points[2][0] == pytest.approx(97.65625e-9 + 1.5e-9 + 0.1e-9)
-    assert points[-1][0] == pytest.approx(2.5 * 97.65625e-9 + 0.1e-9)
+    assert points[-1][0] == pytest.approx(3 * 97.65625e-9 - 44e-9 + 0.1e-9)
 
 
 def test_a_decision_whose_y_never_reaches_half_the_supply_has_no_time():
@@ -408,3 +408,8 @@ def test_check_runs_by_hand():
     assert runs["minus_1mv_high"].points[-1][1] == pytest.approx(0.455026e-3)
     assert [run.positive for run in runs.values()] == [True, False, True, False, True, False, True]
     assert [run.decision for run in runs.values()] == [1, 1, 1, 3, 3, 3, 3]
+
+
+def test_command_line_asks_the_threshold_bench_for_every_history():
+    line = comparator.command_line(["comparator_threshold"], ("tt",))
+    assert " -D histories=all " in line

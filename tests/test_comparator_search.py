@@ -21,12 +21,15 @@ from gossamer_charge.measure.comparator import (
     decision_figures,
     decision_time,
     find_threshold,
+    grid_step,
     main,
     measure,
+    near_bracket,
     read_decisions,
     read_time,
     read_trial,
     run_concurrently,
+    settled,
 )
 
 CASES = Path(__file__).parent / "cases" / "comparator_search"
@@ -167,7 +170,25 @@ def test_deck_instantiates_the_comparator():
     assert f'.include "{HEADER.resolve()}"' in deck and f'.include "{FAKE.resolve()}"' in deck
     assert "\nxdut inp inn clk1 clk2 rst ibias y yb vdd 0 comparator\n" in deck
     assert "\ncload y 0 1e-14\n" in deck and "\nibias vdd ibias 5e-06\n" in deck
-    assert "\nset num_threads=1\ntran 20p 3.41296875e-07\n" in deck and ".options reltol=1e-05" in deck
+    assert "\nset num_threads=1\ntran 20p 3.41296875e-07 0 50p\n" in deck and ".options reltol=1e-05" in deck
+    assert "\nvclk1 clk1 0 pulse({vdd} 0 9.765625e-08 1e-10 " in deck and "sky130_fd_sc_hd" not in deck
+
+
+def test_deck_drives_the_clocks_through_the_generator_stage(tmp_path):
+    library = tmp_path / "cells.spice"
+    deck = build_deck("Comparator trial", settled(0), read_time(1) + 1e-9, [], FAKE, HEADER, library=library, drive=4)
+    print("\n".join(line for line in deck.splitlines() if "clk1" in line))
+    assert f'.include "{library.resolve()}"' in deck and "\nvclk1 " not in deck
+    for clock, load, load_bar in (("clk1", "4e-14", "4e-14"), ("clk2", "5e-14", "5e-14")):
+        assert f"\nx{clock}_pre {clock}_in 0 0 vdd vdd {clock}_a sky130_fd_sc_hd__inv_1\n" in deck
+        assert f"\nx{clock}_gate {clock}_a vdd 0 0 vdd vdd {clock}_n sky130_fd_sc_hd__nand2_1\n" in deck
+        assert f"\nx{clock}_true {clock}_n 0 0 vdd vdd {clock} sky130_fd_sc_hd__inv_4\n" in deck
+        assert f"\nx{clock}_complement {clock}_n 0 0 vdd vdd {clock}b sky130_fd_sc_hd__buf_4\n" in deck
+        assert f"\ncload_{clock} {clock} 0 {load}\n" in deck and f"\ncload_{clock}b {clock}b 0 {load_bar}\n" in deck
+
+    # Three inversions, so each ideal source is the complement of its clock
+    assert "\nvclk1_in clk1_in 0 pulse(0 {vdd} 9.765625e-08 " in deck
+    assert "\nvclk2_in clk2_in 0 pulse({vdd} 0 9.915625e-08 " in deck
 
 
 # Memory either side of the limit
@@ -316,7 +337,8 @@ def test_command_needs_its_inputs(capsys, monkeypatch, tmp_path):
 
 
 def test_command_fails_when_ngspice_fails(capsys, tmp_path):
-    code, out = run_command(capsys, "--netlist", CASES / "misnamed_comparator.spice", "--header", HEADER, "--folder", tmp_path)
+    code, out = run_command(capsys, "--netlist", CASES / "misnamed_comparator.spice", "--header", HEADER, "--folder", tmp_path,
+                            "--clocks", "ideal")
     assert code == 1 and out == ""
     assert "unknown subckt" in (tmp_path / "offset_01" / "offset_01.log").read_text()
 
@@ -325,7 +347,7 @@ def test_command_measures_the_fake_comparator(capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(FAKE))
     monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code, out = run_command(capsys)
+    code, out = run_command(capsys, "--clocks", "ideal")
     print(out)
     values = figures(out)
 
@@ -347,3 +369,58 @@ def test_command_measures_the_fake_comparator(capsys, monkeypatch, tmp_path):
     # Keep each run's deck and log in its own folder
     for name in ("offset_01", "plus_10mv_03", "decision"):
         assert (tmp_path / name / f"{name}.sp").is_file() and (tmp_path / name / f"{name}.log").is_file()
+
+
+# Narrow brackets on the whole bracket's grid
+
+
+@pytest.mark.parametrize("first, other", [(0.2e-3, 0.21e-3), (0.21e-3, 0.2e-3), (0.2e-3, 0.35e-3), (0.35e-3, -0.1e-3)])
+def test_near_bracket_lands_in_the_whole_search_bin(first, other):
+    low, high = -0.3e-3, 0.7e-3
+    step = grid_step(low, high)
+    whole = find_threshold(lambda value: value > other, low, high)
+    found_first = find_threshold(lambda value: value > first, low, high)
+    narrow = find_threshold(lambda value: value > other, *near_bracket(found_first, step))
+    print(f"first {first * 1e6:.1f} uV, other {other * 1e6:.1f} uV: whole {whole * 1e6:.4f} uV, narrow {narrow * 1e6:.4f} uV")
+    assert step == pytest.approx(1e-3 / 512)
+    assert narrow == pytest.approx(whole, abs=1e-12)
+
+
+def test_near_bracket_is_on_the_grid():
+    step = 1e-3 / 512
+    low, high = near_bracket(0.2e-3 + step / 2, step, steps=8)
+    assert (low, high) == pytest.approx((0.2e-3 - 4 * step, 0.2e-3 + 4 * step))
+
+
+@pytest.mark.parametrize("low, high", [(1e-3, 1e-3), (1e-3, 0.0)])
+def test_grid_of_an_empty_bracket_fails(low, high):
+    with pytest.raises(ComparatorError, match="no grid"):
+        grid_step(low, high)
+
+
+# Near histories only
+
+
+def test_near_histories_leave_out_the_wide_ones():
+    fake = FakeComparator(0.4e-3, 4e-6)
+    result = measure(fake.trial, fake.time_decisions, jobs=1, histories=("plus_1mv", "minus_1mv"))
+    print(f"near histories only: {sorted(result)} in {fake.trials} trials")
+    assert "memory_uv" in result and "threshold_minus_1mv_mv" in result
+    assert not any("10mv" in name for name in result)
+
+
+@pytest.mark.parametrize("histories", [("plus_1mv",), ("plus_1mv", "minus_1mv", "plus_5mv"), ()])
+def test_histories_without_both_near_ones_fail(histories):
+    fake = FakeComparator(0.4e-3, 4e-6)
+    with pytest.raises(ComparatorError, match="must hold"):
+        measure(fake.trial, fake.time_decisions, jobs=1, histories=histories)
+
+
+def test_command_with_near_histories_prints_no_wide_figures(capsys, tmp_path):
+    code, out = run_command(capsys, "--netlist", FAKE, "--header", HEADER, "--folder", tmp_path, "--clocks", "ideal",
+                            "--histories", "near")
+    print(out)
+    assert code == 0
+    assert list(figures(out)) == ["offset_mv", "threshold_mv", "threshold_plus_1mv_mv", "threshold_minus_1mv_mv",
+                                  "memory_uv", "decision_positive_ns", "decision_negative_ns", "decision_ns"]
+    assert not list(tmp_path.glob("*10mv*"))

@@ -19,18 +19,24 @@ from .ngspice import SimulationError
 
 PERIOD = 97.65625e-9
 EDGE = 0.2e-9
-# The step bounds the output points; ngspice shortens it on every edge, so a longer largest step only saves the
-# quiet stretches between edges
+# ngspice writes every point that it takes, whatever STEP is. Every edge follows a corner of CLK or RST, where ngspice
+# shortens the step, so the step may grow to LARGEST_STEP in the quiet stretches between edges
 STEP = "20p"
-LARGEST_STEP = "100p"
+LARGEST_STEP = "2n"
 RELTOL = 1e-4
+# Bound the truncation error about five times tighter than ngspice's default of 7, because at the default the same
+# delay reads up to 16 ps apart from one period to the next, and most figures take the least or the most over them
+TRTOL = 1.5
 MINUTES = 25
 
-# Reset from the start, released while CLK is high; asserted again while PHI2 is high and released while CLK is low
-RESETS = ((0.0, 3.7 * PERIOD), (11.3 * PERIOD, 13.2 * PERIOD))
-STOP = 18 * PERIOD
+# Reset from the start, released while CLK is high; asserted again while PHI2 is high, after the periods of the
+# current, and released while CLK is low. The run stops once PHI2 has followed the first PHI1 after that release
+RESETS = ((0.0, 0.7 * PERIOD), (8.3 * PERIOD, 10.2 * PERIOD))
+STOP = 14 * PERIOD
 # The phases may take this long to clear after RST rises
 CLEAR_ALLOWANCE = 2e-9
+# The deck's supply may differ from the one given to the bench by this much
+SUPPLY_TOLERANCE = 1e-3
 # Whole periods averaged for the current, from the first CLK rise after the first phase
 CURRENT_PERIODS = 4
 
@@ -44,6 +50,10 @@ PORT_ORDER = ("CLK", "RST", "PHI1", "PHI2", "PHI3", "PHI4", "PHI1B", "PHI2B", "P
 LOADS = {"PHI1": 20e-15, "PHI2": 20e-15, "PHI3": 20e-15, "PHI4": 20e-15,
          "PHI1B": 20e-15, "PHI2B": 20e-15, "PHI3B": 20e-15, "PHI4B": 20e-15,
          "CLK1": 40e-15, "CLK1B": 40e-15, "CLK2": 50e-15, "CLK2B": 50e-15, "DACW": 40e-15, "DACWB": 40e-15}
+
+# The comparator's clock inputs as the charge per edge over VDD, at the bounds of its comparator_clk1_load and
+# comparator_clk2_load rows
+COMPARATOR_LOADS = {"CLK1": 56e-15, "CLK2": 14.5e-15}
 
 DECISION_GUARD = 2e-9
 DECISION_ROW = "comparator_decision"
@@ -204,6 +214,7 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
         leads.append(found[first] - clk1_rise)
     result["reset_phase_v"] = max(highest)
     result["reset_complement_v"] = min(lowest)
+    result["reset_complement_drop_v"] = vdd - min(lowest)
     result["reset_clear_ns"] = _most(clears, "reset asserted in normal operation")
     result["first_phase"] = next((first for first in firsts if first != 1), 1)
     result["first_clk1_ns"] = max(leads, key=abs)
@@ -248,7 +259,7 @@ def reset_source() -> str:
 def build_deck(netlist: Path, header: Path, cell: str, step: str = STEP, reltol: float = RELTOL) -> str:
     nets = [name.lower() for name in PORT_ORDER]
     lines = [f"{cell} timing", f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
-             f".options reltol={reltol:g}", "",
+             f".options reltol={reltol:g} trtol={TRTOL:g}", ".options klu bypass=1", "",
              "* Supply, clock and reset",
              "vpower vdd 0 {vdd}",
              f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.12g} {PERIOD:.12g})",
@@ -256,19 +267,21 @@ def build_deck(netlist: Path, header: Path, cell: str, step: str = STEP, reltol:
              f"xdut {' '.join(nets)} vdd 0 {cell}", "",
              "* Switch gate loads"]
     lines += [f"cload_{name.lower()} {name.lower()} 0 {value:g}" for name, value in LOADS.items()]
+    lines += ["", "* Clock inputs of the comparator"]
+    lines += [f"cload_comparator_{name.lower()} {name.lower()} 0 {value:g}" for name, value in COMPARATOR_LOADS.items()]
     columns = " ".join(f"v({name})" for name in nets)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", f"tran {step} {STOP:.12g} 0 {LARGEST_STEP}",
-              f"wrdata waves.txt {columns} i(vpower)", ".endc", ".end", ""]
+              f"wrdata waves.txt {columns} v(vdd) i(vpower)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def read_waves(path: Path, vdd: float) -> tuple[numpy.ndarray, dict[str, numpy.ndarray], numpy.ndarray]:
-    """Time, every port's voltage and the supply current from wrdata's single-scale table."""
+    """Time, every port's voltage and the supply current from wrdata's single-scale table, run at vdd."""
     try:
         table = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise SimulationError(f"waveforms {path} cannot be read: {error}") from None
-    width = len(PORT_ORDER) + 2
+    width = len(PORT_ORDER) + 3
     if table.shape[1] != width or table.shape[0] < 100:
         raise SimulationError(f"waveforms {path} hold {table.shape[1]} columns and {table.shape[0]} rows, "
                               f"not {width} columns and at least 100 rows")
@@ -277,6 +290,12 @@ def read_waves(path: Path, vdd: float) -> tuple[numpy.ndarray, dict[str, numpy.n
     time = table[:, 0]
     if numpy.any(numpy.diff(time) <= 0):
         raise SimulationError(f"waveforms {path} do not advance in time")
+
+    # Refuse a run at another supply than the given one, because the reset figures are taken against it
+    rail = table[:, -2]
+    if numpy.abs(rail - vdd).max() > SUPPLY_TOLERANCE:
+        raise SimulationError(f"waveforms {path} were run at VDD from {rail.min():.4f} to {rail.max():.4f} V, "
+                              f"not at the {vdd:g} V given to the bench")
     waves = {name: table[:, index + 1] for index, name in enumerate(PORT_ORDER)}
     return time, waves, -table[:, -1]
 
@@ -358,7 +377,9 @@ def main(argv: Sequence[str] | None = None) -> int:
     given = {}
     for what, variable in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"), ("folder", "SIGNOFF_DIR"),
                            ("corner", "SIGNOFF_CORNER"), ("vdd", "SIGNOFF_VDD")):
-        value = getattr(arguments, what) or os.environ.get(variable)
+        value = getattr(arguments, what)
+        if value is None:
+            value = os.environ.get(variable)
         if value in (None, ""):
             parser.error(f"no {what}: pass --{what} or set ${variable}")
         given[what] = value
@@ -367,6 +388,11 @@ def main(argv: Sequence[str] | None = None) -> int:
             parser.error(f"{what} {given[what]} does not exist")
     try:
         vdd = float(given["vdd"])
+    except ValueError:
+        vdd = math.nan
+    if not math.isfinite(vdd) or vdd <= 0:
+        parser.error(f"supply {given['vdd']!r} is not a positive number of volts")
+    try:
         table = decisions(arguments.decision)
     except ValueError as error:
         parser.error(str(error))

@@ -14,11 +14,17 @@ from collections.abc import Callable, Collection, Mapping, Sequence
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
+from ..blocks import clock_generator
+from ..errors import KitError
 from . import ngspice
+from .clock import LOADS
 from .ngspice import SimulationError, spice_number
 
 PERIOD = 97.65625e-9
 GAP = 1.5e-9
+# The clock generator holds CLK1 high for 44.0 ns at ss_cold and up to 45.4 ns at ff_hot, not half a period, and the
+# preamplifier integrates only while it is high, so every deck takes the shortest
+CLK1_HIGH = 44.0e-9
 EDGE = 0.1e-9
 RESET_END = 50e-9
 COMMON_MODE = 0.7
@@ -27,17 +33,27 @@ LOAD = 10e-15
 # A 50 ps step at reltol 1e-4 kept thresholds within 1 uV and decision times within 2 ps of a 10 ps step on an
 # extracted comparator; at ngspice's default reltol the thresholds moved by about 5 uV
 STEP = "50p"
+LARGEST_STEP = "50p"
 RELTOL = 1e-4
+# CLK1 and CLK2 come through the clock generator's own output stage with the switch gate loads, because the
+# comparator decides 6 % to 7 % later on those edges than on ideal ones
+CLOCK_DRIVE = clock_generator.ClockGenerator().clock_drive
 JOBS = 2
 
 RESOLUTION = 2e-6
 WIDENINGS = 5
 RAIL_FRACTION = 0.1
-OFFSET_HALF_WIDTH = 20e-3
+# The offset search starts on +-0.625 mV, a bracket on the grid that +-20 mV halves to, and widens from there
+OFFSET_HALF_WIDTH = 20e-3 / 32
 HISTORY_HALF_WIDTH = 0.5e-3
+# The other histories search this many grid steps about the first one's threshold, on the same grid, so each lands
+# in the same bin as a search over the whole history bracket would
+NEAR_STEPS = 16
 HISTORIES = {"plus_1mv": 1e-3, "minus_1mv": -1e-3, "plus_10mv": 10e-3, "minus_10mv": -10e-3}
 MEMORIES = {"memory_uv": ("plus_1mv", "minus_1mv"), "memory_10mv_uv": ("plus_10mv", "minus_10mv")}
+FIRST = "plus_1mv"
 NEAR = ("plus_1mv", "minus_1mv")
+HISTORY_SETS = {"near": NEAR, "all": tuple(HISTORIES)}
 DECISION_SIGNS = (1, -1, 1, -1)
 DECISION_SWING = 1e-3
 FORMATS = {"_mv": ".6f", "_uv": ".3f", "_ns": ".4f"}
@@ -55,7 +71,7 @@ def decision_time(k: int) -> float:
 
 
 def clk1_rise(k: int) -> float:
-    return k * PERIOD + PERIOD / 2
+    return (k + 1) * PERIOD - CLK1_HIGH
 
 
 def clk2_rise(k: int) -> float:
@@ -115,8 +131,33 @@ def alternating(threshold: float, signs: Sequence[int] = DECISION_SIGNS) -> Stim
 # Deck
 
 
+def ideal_clocks() -> list[str]:
+    return ["* Ideal clocks",
+            f"vclk1 clk1 0 pulse({{vdd}} 0 {PERIOD:.12g} {EDGE:g} {EDGE:g} {PERIOD - CLK1_HIGH - EDGE:.12g} {PERIOD:.12g})",
+            f"vclk2 clk2 0 pulse(0 {{vdd}} {PERIOD + GAP:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - 2 * GAP - EDGE:.12g} {PERIOD:.12g})"]
+
+
+def clock_drivers(library: Path, drive: int = CLOCK_DRIVE) -> list[str]:
+    """CLK1 and CLK2, each from an ideal edge through an inv_1 and the generator's nand2_1, inv and buf."""
+    cell = f"{clock_generator.LIBRARY}__"
+    lines = ["* Clocks through the clock generator's output stage", f'.include "{Path(library).resolve()}"']
+    ideal = {"clk1": f"pulse(0 {{vdd}} {PERIOD:.12g} {EDGE:g} {EDGE:g} {PERIOD - CLK1_HIGH - EDGE:.12g} {PERIOD:.12g})",
+             "clk2": f"pulse({{vdd}} 0 {PERIOD + GAP:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - 2 * GAP - EDGE:.12g} {PERIOD:.12g})"}
+    for clock, source in ideal.items():
+        true, complement = clock.upper(), f"{clock.upper()}B"
+        lines += [f"v{clock}_in {clock}_in 0 {source}",
+                  f"x{clock}_pre {clock}_in 0 0 vdd vdd {clock}_a {cell}inv_1",
+                  f"x{clock}_gate {clock}_a vdd 0 0 vdd vdd {clock}_n {cell}nand2_1",
+                  f"x{clock}_true {clock}_n 0 0 vdd vdd {clock} {cell}inv_{drive}",
+                  f"x{clock}_complement {clock}_n 0 0 vdd vdd {clock}b {cell}buf_{drive}",
+                  f"cload_{clock} {clock} 0 {LOADS[true]:g}",
+                  f"cload_{clock}b {clock}b 0 {LOADS[complement]:g}"]
+    return lines
+
+
 def build_deck(title: str, stimulus: Stimulus, stop: float, measures: Sequence[str], netlist: Path, header: Path,
-               step: str = STEP, reltol: float | None = RELTOL) -> str:
+               step: str = STEP, reltol: float | None = RELTOL, library: Path | None = None,
+               largest_step: str = LARGEST_STEP, drive: int = CLOCK_DRIVE) -> str:
     lines = [title, f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"']
     if reltol is not None:
         lines.append(f".options reltol={reltol:g}")
@@ -132,9 +173,9 @@ def build_deck(title: str, stimulus: Stimulus, stop: float, measures: Sequence[s
         "einp inp vcm diff 0 0.5",
         "einn inn vcm diff 0 -0.5",
         "",
-        "* Clocks and reset",
-        f"vclk1 clk1 0 pulse({{vdd}} 0 {PERIOD:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.12g} {PERIOD:.12g})",
-        f"vclk2 clk2 0 pulse(0 {{vdd}} {PERIOD + GAP:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - 2 * GAP - EDGE:.12g} {PERIOD:.12g})",
+        *(ideal_clocks() if library is None else clock_drivers(library, drive)),
+        "",
+        "* Reset",
         f"vreset rst 0 pwl(0 {{vdd}} {RESET_END:g} {{vdd}} {RESET_END + EDGE:g} 0)",
         "",
         "xdut inp inn clk1 clk2 rst ibias y yb vdd 0 comparator",
@@ -143,7 +184,7 @@ def build_deck(title: str, stimulus: Stimulus, stop: float, measures: Sequence[s
         "",
         ".control",
         "set num_threads=1",
-        f"tran {step} {stop:.12g}",
+        f"tran {step} {stop:.12g} 0 {largest_step}",
         *measures,
         ".endc",
         ".end",
@@ -274,9 +315,27 @@ def settled_threshold(trial: Trial) -> float:
     return search(trial, "offset", -OFFSET_HALF_WIDTH, OFFSET_HALF_WIDTH, settled, 1)
 
 
-def history_threshold(trial: Trial, name: str, offset: float, history: float) -> float:
+def grid_step(low: float, high: float, resolution: float = RESOLUTION) -> float:
+    """Width of the bracket that halving low to high ends on."""
+    width = high - low
+    if not (resolution > 0 and width > 0):
+        raise ComparatorError(f"no grid from {low:g} to {high:g} at a resolution of {resolution:g}")
+    while width > resolution:
+        width /= 2
+    return width
+
+
+def near_bracket(threshold: float, step: float, steps: int = NEAR_STEPS) -> tuple[float, float]:
+    """A bracket of steps grid steps centred on the bin whose middle is threshold, with its ends on the same grid."""
+    low = threshold - step / 2 - (steps // 2) * step
+    return low, low + steps * step
+
+
+def history_threshold(trial: Trial, name: str, offset: float, history: float,
+                      bracket: tuple[float, float] | None = None) -> float:
     stimulus = functools.partial(after_history, offset, history)
-    return search(trial, name, offset - HISTORY_HALF_WIDTH, offset + HISTORY_HALF_WIDTH, stimulus, 3)
+    low, high = bracket or (offset - HISTORY_HALF_WIDTH, offset + HISTORY_HALF_WIDTH)
+    return search(trial, name, low, high, stimulus, 3)
 
 
 # Figures
@@ -292,8 +351,9 @@ def decision_figures(times: Mapping[int, float], signs: Sequence[int] = DECISION
 
 def figures(offset: float, working: float, thresholds: Mapping[str, float], times: Mapping[int, float]) -> dict[str, float]:
     result = {"offset_mv": offset / 1e-3, "threshold_mv": working / 1e-3}
-    result |= {f"threshold_{name}_mv": thresholds[name] / 1e-3 for name in HISTORIES}
-    result |= {name: (thresholds[after] - thresholds[before]) / 1e-6 for name, (after, before) in MEMORIES.items()}
+    result |= {f"threshold_{name}_mv": thresholds[name] / 1e-3 for name in HISTORIES if name in thresholds}
+    result |= {name: (thresholds[after] - thresholds[before]) / 1e-6 for name, (after, before) in MEMORIES.items()
+               if after in thresholds and before in thresholds}
     return result | decision_figures(times)
 
 
@@ -321,23 +381,27 @@ def run_concurrently(tasks: Mapping[str, Callable[[], object]], jobs: int, cance
 
 
 def measure(trial: Trial, time_decisions: Callable[[float], Mapping[int, float]], jobs: int = JOBS,
-            cancelled: threading.Event | None = None) -> dict[str, float]:
-    """Every figure. The decisions alternate about the threshold of periodic operation, the middle of the thresholds
-    after +1 mV and after -1 mV, because the first decision after RST starts from a preamplifier that was never shorted."""
+            cancelled: threading.Event | None = None, histories: Collection[str] = tuple(HISTORIES)) -> dict[str, float]:
+    """Every figure of the histories asked for, which must hold the two near ones. The decisions alternate about the
+    threshold of periodic operation, the middle of the thresholds after +1 mV and after -1 mV, because the first
+    decision after RST starts from a preamplifier that was never shorted."""
+    unknown = sorted(set(histories) - set(HISTORIES))
+    if unknown or not set(NEAR) <= set(histories):
+        raise ComparatorError(f"histories {', '.join(sorted(histories))} must hold {' and '.join(NEAR)} and no other "
+                              f"than {', '.join(HISTORIES)}")
     cancelled = cancelled or threading.Event()
     offset = settled_threshold(trial)
-    near = {name: functools.partial(history_threshold, trial, name, offset, HISTORIES[name]) for name in NEAR}
-    thresholds = run_concurrently(near, jobs, cancelled)
+
+    # Search one history over its whole bracket, then the others about its threshold
+    first = history_threshold(trial, FIRST, offset, HISTORIES[FIRST])
+    step = grid_step(offset - HISTORY_HALF_WIDTH, offset + HISTORY_HALF_WIDTH)
+    bracket = near_bracket(first, step)
+    others = {name: functools.partial(history_threshold, trial, name, offset, history, bracket)
+              for name, history in HISTORIES.items() if name != FIRST and name in histories}
+    thresholds = {FIRST: first} | run_concurrently(others, jobs, cancelled)
     working = (thresholds[NEAR[0]] + thresholds[NEAR[1]]) / 2
     print(f"comparator: threshold in periodic operation {working * 1e3:+.6f} mV", file=sys.stderr)
-
-    # Start the decision run first, so that a void decision ends the command early
-    tasks: dict[str, Callable[[], object]] = {"decision": functools.partial(time_decisions, working)}
-    tasks |= {name: functools.partial(history_threshold, trial, name, offset, history)
-              for name, history in HISTORIES.items() if name not in NEAR}
-    results = run_concurrently(tasks, jobs, cancelled)
-    thresholds |= {name: results[name] for name in HISTORIES if name not in NEAR}
-    return figures(offset, working, thresholds, results["decision"])
+    return figures(offset, working, thresholds, time_decisions(working))
 
 
 # Simulation
@@ -350,6 +414,8 @@ class Bench:
     folder: Path
     step: str = STEP
     reltol: float | None = RELTOL
+    library: Path | None = None
+    largest_step: str = LARGEST_STEP
     cancelled: threading.Event = dataclasses.field(default_factory=threading.Event)
     runs: itertools.count = dataclasses.field(default_factory=itertools.count)
 
@@ -360,7 +426,8 @@ class Bench:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-        deck.write_text(build_deck(title, stimulus, stop, measures, self.netlist, self.header, self.step, self.reltol))
+        deck.write_text(build_deck(title, stimulus, stop, measures, self.netlist, self.header, self.step, self.reltol,
+                                   self.library, self.largest_step))
         next(self.runs)
         ngspice.run(deck, log, name, may_fail)
         return log
@@ -397,32 +464,47 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--header", help="model lines of the corner, setting vdd (default $SIGNOFF_HEADER)")
     parser.add_argument("--folder", help="run folder, one subfolder for each ngspice run (default $SIGNOFF_DIR)")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice processes at a time (default {JOBS})")
-    parser.add_argument("--step", default=STEP, help=f"transient step, also the largest step (default {STEP})")
+    parser.add_argument("--step", default=STEP, help=f"transient output step (default {STEP})")
+    parser.add_argument("--clocks", choices=("generator", "ideal"), default="generator",
+                        help="CLK1 and CLK2 through the clock generator's output stage, or ideal 0.1 ns edges")
+    parser.add_argument("--histories", choices=tuple(HISTORY_SETS), default="all",
+                        help="search after +-1 mV only (near), or after +-10 mV as well (all, the default)")
+    parser.add_argument("--largest-step", default=LARGEST_STEP, help=f"largest transient step (default {LARGEST_STEP})")
     parser.add_argument("--reltol", type=float, default=RELTOL, help=f"ngspice reltol (default {RELTOL:g})")
     arguments = parser.parse_args(argv)
 
     # Check the inputs
     netlist = _given(parser, arguments.netlist, "SIGNOFF_NETLIST", "netlist")
     header = _given(parser, arguments.header, "SIGNOFF_HEADER", "header")
-    folder = _given(parser, arguments.folder, "SIGNOFF_DIR", "folder")
+    folder = _given(parser, arguments.folder, "SIGNOFF_DIR", "folder").resolve()
     for what, path in (("netlist", netlist), ("header", header)):
         if not path.is_file():
             parser.error(f"{what} {path} does not exist")
-    step = spice_number(arguments.step)
-    if step is None or not 0 < step < PERIOD / 100:
-        parser.error(f"step {arguments.step} is not a time between 0 and {PERIOD / 100:g} s")
+    for what in ("step", "largest_step"):
+        given = getattr(arguments, what)
+        value = spice_number(given)
+        if value is None or not 0 < value < PERIOD / 100:
+            parser.error(f"{what.replace('_', ' ')} {given} is not a time between 0 and {PERIOD / 100:g} s")
+    library = None
+    if arguments.clocks == "generator":
+        try:
+            library = clock_generator.library_spice()
+        except KitError as error:
+            parser.error(str(error))
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     if arguments.reltol is not None and not 0 < arguments.reltol < 1:
         parser.error(f"reltol {arguments.reltol:g} is not between 0 and 1")
 
     # Measure
-    bench = Bench(netlist, header, folder, arguments.step, arguments.reltol)
+    bench = Bench(netlist, header, folder, arguments.step, arguments.reltol, library, arguments.largest_step)
     started = time.monotonic()
-    print(f"comparator: ngspice in {folder}, step {arguments.step}, {arguments.jobs} jobs", file=sys.stderr)
+    print(f"comparator: ngspice in {folder}, {arguments.clocks} clocks, step {arguments.step}, largest step "
+          f"{arguments.largest_step}, {arguments.jobs} jobs", file=sys.stderr)
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        result = measure(bench.trial, bench.time_decisions, arguments.jobs, bench.cancelled)
+        result = measure(bench.trial, bench.time_decisions, arguments.jobs, bench.cancelled,
+                         HISTORY_SETS[arguments.histories])
     except (SimulationError, OSError) as error:
         print(f"comparator: error: {error}", file=sys.stderr)
         return 1

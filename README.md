@@ -70,13 +70,13 @@ The scripts in studies/ reproduce the paper's loop studies and size the design. 
 
 The comparator's schematic is written by hand in cells/comparator.spice: a two-stage preamplifier whose outputs are shorted from each CLK2 half until the latch has reset in the next CLK1 half, a StrongARM latch with a pmos input pair, an inverter on each latch output and an SR latch. doc/results/comparator_design.md describes it. `make views` draws its layout from that netlist with `python -m gossamer_charge.blocks.comparator_layout`. The fingers of each device become one transistor cell, a pair named STEMp and STEMn with dummies STEMd becomes a differential pair, and a diode with the devices on its gate becomes a current mirror. Each subcircuit of the top cell gives an nmos row and a pmos row, and each device is placed opposite its mirror image (the device on the mirrored nets, such as FIRSTP and FIRSTN or Y and YB) about a vertical axis. Pins reach met3 tracks in the channels through met2 stubs, nets that span channels run on met4 trunks placed as mirror images, and a grounded met3 shield separates the preamplifier's tracks from the clock and latch tracks wherever a channel holds both. A p+ guard ring on VSS encloses the block, and the ports are labelled on their met4 trunks.
 
-signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_decision, comparator_memory, comparator_noise, comparator_supply, comparator_trnoise and comparator_kickback run on the extracted layout at every corner. The decision time and the memory come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold to 2 uV by bisection over ngspice transients, after a settled start and after periods at +-1 mV and +-10 mV, and times four alternating decisions 1 mV either side of the threshold. A decision that does not happen, or ends on the wrong side, voids its run.
+signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_decision, comparator_memory, comparator_noise, comparator_supply, comparator_trnoise, comparator_kickback, comparator_clk1_load and comparator_clk2_load run on the extracted layout at every corner. The last two bound the charge that one CLK1 or CLK2 edge delivers into the comparator, divided by VDD, because the clock testbench loads CLK1 and CLK2 with that much for the comparator. The decision time and the memory come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold to 2 uV by bisection over ngspice transients, after a settled start and after periods at +-1 mV and +-10 mV, and times four alternating decisions 1 mV either side of the threshold. A decision that does not happen, or ends on the wrong side, voids its run. Every deck of the command drives CLK1 and CLK2 through a copy of the clock generator's output stage (the kit's inv_1, nand2_1, inv_2 and buf_2, with the switch gate loads of the clock testbench), and holds CLK1 high for 44 ns, the generator's shortest at ss_cold, because the comparator decides 4 % to 7 % later on those edges than on ideal 0.1 ns ones. `--clocks ideal` gives the ideal edges instead, for comparison. In CI the command searches only after +-1 mV, as the configuration's `histories` entry says, because the thresholds after +-10 mV bound no row and cost a third of its time. `signoff sim signoff/modulator_sky130.toml comparator_threshold -D histories=all` adds them. The results page "Comparator decision time on the extracted clock generator" (from `python studies/decision_on_generator.py`) runs the extracted generator and comparator together and checks the row against it.
 
 ## Clock generator
 
 The clock generator makes PHI1 to PHI4 at fs/4, CLK1 and CLK2 at fs and the DAC window DACW, each with its complement, from CLK and RST, out of sky130_fd_sc_hd cells. A one-hot ring of four reset flops holds the phase, and each phase rises only after the other three have been low for a chain of delay cells. CLK1 and CLK2 form a cross-coupled pair with a delay chain on each side. DACW rises a chain after CLK1 falls and falls at once when CLK rises. The ring is clocked from a tap of the chain behind CLK2B, which starts only after DACW has fallen, so every period ends in the order DACW, PHIk, then PHI(k+1) with CLK1. RST clears the ring at once, and two flops on falling CLK edges release it, so PHI1 is the first phase after a release and comes with CLK1.
 
-Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract. The control_ rows of signoff/modulator_sky130.toml come from `python -m gossamer_charge.measure.clock` on the extracted cell, driven by CLK with the switch gate loads as capacitors. The results page "Clock generator on the extracted layout" gives every figure at each corner, and "Clock generator dead time against Liberty delays" compares one dead time with the sum of the kit's Liberty delays along its path. Both are in doc/results.
+Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract. The control_ rows of signoff/modulator_sky130.toml come from `python -m gossamer_charge.measure.clock` on the extracted cell, driven by CLK with the switch gate loads and the comparator's clock inputs as capacitors. The results page "Clock generator on the extracted layout" gives every figure at each corner, and "Clock generator dead time against Liberty delays" compares one dead time, stage by stage, with OpenSTA's delays of the same path on the routed block (the kit's tt Liberty and OpenRCX parasitics). Both are in doc/results.
 
 ## Layout of the repository
 
