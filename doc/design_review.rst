@@ -239,12 +239,13 @@ covers below are still missing.
        that does not happen voids the run.
      - comparator_decision, comparator_memory, comparator_noise,
        comparator_supply, comparator_trnoise and comparator_kickback rows
-     - Met. ``signoff run signoff/modulator_sky130.toml`` on commit d183b46
-       measures every row on the extracted layout at tt, ss_cold and ff_hot,
-       and all six pass. The worst corner's values are a decision within
-       1.42 ns, no memory after +-1 mV that the 2 uV search resolves (5.9 uV
-       after +-10 mV at tt, which no row bounds), 51.7 uVrms of noise,
-       30.4 uA and a differential kickback of 16.6 uV. The transient noise
+     - Met. The clean-clone CI run on commit c17dd1a measures every row on
+       the extracted layout at tt, ss_cold and ff_hot, and all pass. The
+       worst corner's values are a decision within 1.53 ns on the clock
+       generator's output stage, a memory of 7.8 uV after +-1 mV at tt,
+       51.7 uVrms of noise, 30.4 uA and a differential kickback of 16.6 uV.
+       The thresholds after +-10 mV are searched only outside CI now (5.9 uV
+       at tt on commit d183b46, with ideal clock edges). The transient noise
        source agrees with .noise within 0.07 dB in ``signoff sim
        signoff/modulator_sky130.toml comparator_trnoise``, with the seeded
        trrandom source that replaced trnoise in the bench. trnoise drew new
@@ -282,10 +283,11 @@ covers below are still missing.
      - comparator_memory row (threshold after a period at +1 mV minus that
        after one at -1 mV, input stepping at every CLK1 and CLK2 rise, at most
        20 uV)
-     - Met. The comparator_memory row of ``signoff run
-       signoff/modulator_sky130.toml`` on commit d183b46 reads 0 uV at every
-       corner, within one step of its 2 uV search. The bitstream comparison
-       waits for the modulator top.
+     - Met. The comparator_memory row of the clean-clone CI run on commit
+       c17dd1a reads 7.8 uV at tt, 0 uV at ss_cold and -2.0 uV at ff_hot, on
+       the clock generator's output stage with CLK1 high for 44 ns (0 uV at
+       every corner on d183b46 with ideal half-period clocks). The bitstream
+       comparison waits for the modulator top.
    * - R18
      - No bench printed the timing that the switch control must hold (edge
        order, gaps, the DAC window against the decision time, the sampling
@@ -300,7 +302,11 @@ covers below are still missing.
        comparator_decision row of the same run within 2 %.
      - control_ rows of clock_generator and clock_generator_long; the switch
        control's gap rows and the late-decision estimate
-     - Open. The clock generator's rows are run at every corner. The rate of
+     - Open. The clock generator's rows are run at every corner, with the
+       decision times of the comparator on the generator's own edges since
+       commit c17dd1a. control_current (20.36 uA at ff_hot, since the
+       comparator's clock inputs load the bench) and two rows of
+       clock_generator_long stand in signoff/pending. The rate of
        late decisions at ss_cold is estimated by ``python
        studies/late_decisions.py`` (results page "Late comparator decisions
        at ss_cold", on 8884a14): about 3e-6 per decision, or 33 per second, are unresolved
@@ -344,7 +350,12 @@ covers below are still missing.
        decision time on the extracted clock generator", which runs the
        extracted generator and comparator together and must agree with the
        row within 2 % at every corner
-     - STATUS_R20
+     - Met. In the clean-clone CI run on commit c17dd1a the comparator_decision
+       row reads 1.215 ns at tt, 1.526 ns at ss_cold and 0.973 ns at ff_hot.
+       The study, driving the extracted comparator from the extracted
+       generator, gives 1.215, 1.525 and 0.978 ns, within 0.5 % of the row at
+       every corner, where the ideal edges were 4.6 % to 6.9 % short. The
+       control_dacw_delay margins left are 0.89, 1.47 and 0.57 ns.
 
 Closing a row
 -------------

@@ -69,19 +69,20 @@ def table(before: dict, after: dict) -> list[str]:
     return lines
 
 
-def save(label: str, tree: Path, runs: dict) -> None:
+def save(label: str, tree: Path, runs: dict, jobs: int) -> None:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True, text=True,
                             check=True).stdout.strip()
     state = source_state() if tree == ROOT else commit
-    data = {"tree": state, "runs": [[bench, corner, cpu, wall] for (bench, corner), (cpu, wall) in runs.items()]}
+    data = {"tree": state, "jobs": jobs,
+            "runs": [[bench, corner, cpu, wall] for (bench, corner), (cpu, wall) in runs.items()]}
     (RUNS / f"{label}.json").write_text(json.dumps(data, indent=1))
 
 
-def load(label: str) -> tuple[str, dict]:
+def load(label: str) -> tuple[str, int, dict]:
     path = RUNS / f"{label}.json"
     try:
         data = json.loads(path.read_text())
-        return data["tree"], {(bench, corner): (cpu, wall) for bench, corner, cpu, wall in data["runs"]}
+        return data["tree"], data["jobs"], {(bench, corner): (cpu, wall) for bench, corner, cpu, wall in data["runs"]}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"no {label} sweep in {path}: {error}") from None
 
@@ -98,15 +99,18 @@ def main() -> int:
     for label, tree in (("before", arguments.before), ("after", ROOT if arguments.after else None)):
         if tree is not None:
             started = time.monotonic()
-            save(label, tree.resolve(), measure(tree.resolve(), label, arguments.jobs))
+            save(label, tree.resolve(), measure(tree.resolve(), label, arguments.jobs), arguments.jobs)
             print(f"{label}: swept in {time.monotonic() - started:.0f} s", flush=True)
-    (earlier, before), (later, after) = load("before"), load("after")
+    (earlier, before_jobs, before), (later, after_jobs, after) = load("before"), load("after")
     lines = [f"Made by `python studies/bench_cpu.py` (before: {earlier}; after: {later}).", "",
              "# CPU time of the bench runs", "",
              f"Each bench that a row of {CONFIG} reads was run alone at each corner with `signoff sim {CONFIG} BENCH "
              "--corner CORNER -j 1`, under `/usr/bin/time`, which counts the user and system time of signoff and of "
-             f"every ngspice run below it. Up to {arguments.jobs} runs shared the machine at a time. The views of each "
-             "tree were built by its own `make views`.", "",
+             f"every ngspice run below it. Up to {before_jobs} (before) and {after_jobs} (after) of these runs shared the "
+             "machine at a time, beside other work, so "
+             "a run alone takes somewhat less. The views of each tree were built by its own `make views`. Both trees "
+             "run the threshold command with its default jobs, and the later one searches after +-1 mV only "
+             "(`histories = \"near\"`).", "",
              *table(before, after), ""]
     write_report(OUT, lines)
     return 0

@@ -1,4 +1,4 @@
-Made by `python studies/clock_liberty.py` (working tree 44015d6 with local changes, signoff 1.6c).
+Made by `python studies/clock_liberty.py` (working tree c17dd1a with local changes, signoff 1.6c).
 
 # Clock generator dead time against Liberty delays
 
@@ -24,23 +24,23 @@ Measured delay of every stage against OpenSTA's delay of its own edge and of the
 
 | stage | cell | arc | input slew, measured (ps) | input slew, OpenSTA (ps) | load, OpenSTA (fF) | measured delay (ps) | own edge (ps) | swapped edge (ps) | nearer |
 |---|---|---|---|---|---|---|---|---|---|
-| phi1_delay_1 | clkdlybuf4s50_1 | A fall to X fall | 74.5 | 58.2 | 2.42 | 464.8 | 417.7 | 487.0 | swapped edge |
-| phi1_delay_2 | clkdlybuf4s50_1 | A fall to X fall | 54.0 | 45.8 | 2.52 | 453.4 | 413.3 | 466.1 | swapped edge |
-| phi1_delay_3 | clkdlybuf4s50_1 | A fall to X fall | 56.4 | 46.6 | 10.79 | 519.0 | 473.3 | 529.3 | swapped edge |
-| phi2_clear | nor3_1 | A fall to Y rise | 117.0 | 103.3 | 3.49 | 251.9 | 209.7 | 73.4 | own edge |
-| phi2_gate | nand2_1 | B rise to Y fall | 222.6 | 162.8 | 7.45 | 122.0 | 104.1 | 94.7 | own edge |
-| phi2_true | inv_2 | A fall to Y rise | 97.4 | 71.7 | 22.93 | 156.1 | 116.1 | 75.6 | own edge |
-| total | | | | | | 1967.2 | 1734.1 | 1726.1 | |
+| phi1_delay_1 | clkdlybuf4s50_1 | A fall to X fall | 73.2 | 58.2 | 2.42 | 464.8 | 417.7 | 487.0 | swapped edge |
+| phi1_delay_2 | clkdlybuf4s50_1 | A fall to X fall | 51.9 | 45.8 | 2.52 | 453.1 | 413.3 | 466.1 | swapped edge |
+| phi1_delay_3 | clkdlybuf4s50_1 | A fall to X fall | 52.2 | 46.6 | 10.79 | 517.9 | 473.3 | 529.3 | swapped edge |
+| phi2_clear | nor3_1 | A fall to Y rise | 112.3 | 103.3 | 3.49 | 252.8 | 209.7 | 73.4 | own edge |
+| phi2_gate | nand2_1 | B rise to Y fall | 222.2 | 162.8 | 7.45 | 122.1 | 104.1 | 94.7 | own edge |
+| phi2_true | inv_2 | A fall to Y rise | 96.6 | 71.7 | 22.93 | 155.9 | 116.1 | 75.6 | own edge |
+| total | | | | | | 1966.5 | 1734.1 | 1726.1 | |
 
-The measured stage delays add up to 1967.2 ps, the dead time of the stage run. The smallest margin is at phi1_delay_3, whose measured delay lies 35.3 ps nearer the swapped edge.
+The measured stage delays add up to 1966.5 ps, the dead time of the stage run. The smallest margin is at phi1_delay_3, whose measured delay lies 33.3 ps nearer the swapped edge.
 
 The delay cells carry the PHI1 rise as well. The table below gives both of their edges, measured the same way in the stage run from every PHI1 rise in normal operation, against OpenSTA's delays on the path of both senses.
 
 | stage | falling delay (ps) | ratio to OpenSTA fall | rising delay (ps) | OpenSTA rise (ps) | ratio to OpenSTA rise |
 |---|---|---|---|---|---|
-| phi1_delay_1 | 464.8 | 1.113 | 552.3 | 487.0 | 1.134 |
-| phi1_delay_2 | 453.4 | 1.097 | 521.6 | 466.1 | 1.119 |
-| phi1_delay_3 | 519.0 | 1.096 | 596.8 | 529.3 | 1.128 |
+| phi1_delay_1 | 464.8 | 1.113 | 550.6 | 487.0 | 1.131 |
+| phi1_delay_2 | 453.1 | 1.096 | 520.0 | 466.1 | 1.116 |
+| phi1_delay_3 | 517.9 | 1.094 | 595.9 | 529.3 | 1.126 |
 
 ## Wiring
 
@@ -62,29 +62,29 @@ OpenRCX gives less capacitance than the extracted netlist on 7 of these 7 nets, 
 
 | figure | value (ps) | ratio to measured |
 |---|---|---|
-| measured dead time, mean of 3 | 1967.2 | 1 |
-| OpenSTA path, own edges | 1734.1 | 0.881 |
-| OpenSTA path, swapped edges | 1726.1 | 0.877 |
+| measured dead time, mean of 3 | 1966.5 | 1 |
+| OpenSTA path, own edges | 1734.1 | 0.882 |
+| OpenSTA path, swapped edges | 1726.1 | 0.878 |
 
-The measured dead times are 1967.2 ps (from 1967.2 to 1967.2). The slews at the ends of the path are 74.5 ps (from 74.5 to 74.6) on PHI1 and 143.2 ps (from 143.1 to 143.2) on PHI2, against OpenSTA's as follows.
+The measured dead times are 1966.5 ps (from 1966.5 to 1966.5). The slews at the ends of the path are 73.2 ps (from 73.1 to 73.3) on PHI1 and 142.8 ps (from 142.8 to 142.8) on PHI2, against OpenSTA's as follows.
 
 | slew | measured (ps) | OpenSTA (ps) |
 |---|---|---|
-| PHI1 falling | 74.5 | 58.2 |
-| PHI2 rising | 143.2 | 109.4 |
+| PHI1 falling | 73.2 | 58.2 |
+| PHI2 rising | 142.8 | 109.4 |
 
 The band is 15 % of the measured dead time, and it leaves twice the sum (1.76) and half the sum (0.44) far outside. The study passes when OpenSTA's path lies within the band, twice and half of it do not, and every stage's measured delay lies nearer OpenSTA's delay of its own edge than that of the swapped edge. A single swapped edge anywhere on the path then shows at its own stage.
 
-The study fails. The measured delay of phi1_delay_1, 464.8 ps, is no nearer its own edge's 417.7 ps than the swapped edge's 487.0 ps. The measured delay of phi1_delay_2, 453.4 ps, is no nearer its own edge's 413.3 ps than the swapped edge's 466.1 ps. The measured delay of phi1_delay_3, 519.0 ps, is no nearer its own edge's 473.3 ps than the swapped edge's 529.3 ps.
+The study fails. The measured delay of phi1_delay_1, 464.8 ps, is no nearer its own edge's 417.7 ps than the swapped edge's 487.0 ps. The measured delay of phi1_delay_2, 453.1 ps, is no nearer its own edge's 413.3 ps than the swapped edge's 466.1 ps. The measured delay of phi1_delay_3, 517.9 ps, is no nearer its own edge's 473.3 ps than the swapped edge's 529.3 ps.
 
 The edge of phi1_delay_1 (clkdlybuf4s50_1) cannot be told apart. Its two OpenSTA edges differ by 16.6 % of its own, so the rule needs the measured delay within 8.3 % of its own edge, and it measures 11.3 % above it.
 
-The edge of phi1_delay_2 (clkdlybuf4s50_1) cannot be told apart. Its two OpenSTA edges differ by 12.8 % of its own, so the rule needs the measured delay within 6.4 % of its own edge, and it measures 9.7 % above it.
+The edge of phi1_delay_2 (clkdlybuf4s50_1) cannot be told apart. Its two OpenSTA edges differ by 12.8 % of its own, so the rule needs the measured delay within 6.4 % of its own edge, and it measures 9.6 % above it.
 
-The edge of phi1_delay_3 (clkdlybuf4s50_1) cannot be told apart. Its two OpenSTA edges differ by 11.8 % of its own, so the rule needs the measured delay within 5.9 % of its own edge, and it measures 9.6 % above it.
+The edge of phi1_delay_3 (clkdlybuf4s50_1) cannot be told apart. Its two OpenSTA edges differ by 11.8 % of its own, so the rule needs the measured delay within 5.9 % of its own edge, and it measures 9.4 % above it.
 
 Neither the rule nor the band was changed to make these stages pass.
 
-Note that the delay cells also measure 11.9 % to 13.4 % above OpenSTA's delay on the PHI1 rise, so the extracted cells are slower than OpenSTA's figures on both edges. A stage whose two edges differ by less than about twice that offset cannot show a swapped edge by this rule.
+Note that the delay cells also measure 11.6 % to 13.1 % above OpenSTA's delay on the PHI1 rise, so the extracted cells are slower than OpenSTA's figures on both edges. A stage whose two edges differ by less than about twice that offset cannot show a swapped edge by this rule.
 
 The path with every edge swapped also lies within the band, so the path sum alone cannot show a swapped edge. With the edges swapped the delay cells take 178.1 ps longer and the three gates 186.2 ps less (nor3_1 falls much faster than it rises), so the two senses differ by only 8.0 ps, 0.4 % of the measured value. The stage comparison above does not rely on that sum.

@@ -1,4 +1,4 @@
-Made by `python studies/decision_on_generator.py build/signoff/modulator_sky130/spec/values.csv` (working tree 44015d6 with local changes, signoff 1.6c).
+Made by `python studies/decision_on_generator.py --reuse build/studies/decision_on_generator/values_ci_c17dd1a.csv` (working tree c17dd1a with local changes, signoff 1.6c).
 
 # Comparator decision time on the extracted clock generator
 
@@ -8,7 +8,7 @@ The comparator_decision row times the comparator from the falling CLK1 edge to Y
 
 The netlists are those of `signoff extract signoff/modulator_sky130.toml comparator clock_generator`, written to build/studies/decision_on_generator/extracted. The model header of each corner is the one that `signoff sim signoff/modulator_sky130.toml comparator_noise --corner CORNER` writes (the kit's combined continuous set at the corner's temperature and supply), and ngspice starts from the start-up file of that run. One deck per corner contains:
 
-- CLK at 10.24 MHz with 0.2 ns edges, and RST released 3.7 periods in while CLK is high, as in the clock testbench
+- CLK at 10.24 MHz with 0.2 ns edges, and RST released 3.7 periods in while CLK is high
 - the extracted clock generator with the switch gate loads of the clock testbench on every output (40 fF on CLK1, 50 fF on CLK2)
 - the extracted comparator with its clk1 and clk2 on the generator's CLK1 and CLK2 and its rst on RST, IBIAS 5 uA from VDD, a 0.7 V common mode, the differential input through E sources, and 10 fF on Y and YB
 
@@ -28,19 +28,17 @@ CLK1 high is the time from CLK1 rising to the timed CLK1 edge, both through VDD/
 
 ## Comparison
 
-The row is read from build/signoff/modulator_sky130/spec/values.csv, written 2026-12-22 22:06 UTC. Its comparator command described its runs as 'step 50p, 2 jobs'. The ideal-edge figures are the comparator_decision row on ideal 0.1 ns CLK1 and CLK2 edges.
-
-The row of that run equals the ideal-edge figures at every corner, so it comes from the command on ideal edges, and the comparison must be repeated on a run of the changed command.
+The row is read from build/studies/decision_on_generator/values_ci_c17dd1a.csv, written 2026-12-23 00:40 UTC. The ideal-edge figures are the comparator_decision row on ideal 0.1 ns CLK1 and CLK2 edges.
 
 | corner | on the generator (ns) | row (ns) | row against generator | ideal edges (ns) | ideal edges against generator | row agrees |
 |---|---|---|---|---|---|---|
-| tt | 1.2154 | 1.1474 | -5.60 % | 1.1470 | -5.63 % | no |
-| ss_cold | 1.5247 | 1.4185 | -6.96 % | 1.4190 | -6.93 % | no |
-| ff_hot | 0.9775 | 0.9328 | -4.57 % | 0.9330 | -4.55 % | no |
+| tt | 1.2154 | 1.2148 | -0.05 % | 1.1470 | -5.63 % | yes |
+| ss_cold | 1.5247 | 1.5257 | +0.07 % | 1.4190 | -6.93 % | yes |
+| ff_hot | 0.9775 | 0.9731 | -0.45 % | 0.9330 | -4.55 % | yes |
 
 The ideal-edge figures lie 4.55 % to 6.93 % below the generator-driven ones, outside the 2 % band at every corner, so the band tells them apart.
 
-The row does not agree with the generator-driven figure within 2 % at tt, ss_cold, ff_hot, so the study fails.
+The row agrees with the generator-driven figure within 2 % at every corner.
 
 ## Run time
 
@@ -50,4 +48,4 @@ The row does not agree with the generator-driven figure within 2 % at tt, ss_col
 | ss_cold | 36 | 166 | 166 |
 | ff_hot | 34 | 172 | 172 |
 
-Two ngspice runs went at a time. You can compare the same runs with another values table by `python studies/decision_on_generator.py --reuse VALUES`, which runs nothing.
+The figures were read again from the runs kept in build/studies/decision_on_generator, and the times are those of the runs that made them.
