@@ -17,7 +17,7 @@ from bench_runs import BenchError, ROOT, run_script, run_sim, signoff_version, s
 from gossamer_charge.blocks import clock_generator, stdcell_layout
 from gossamer_charge.errors import KitError, ParameterError
 from gossamer_charge.measure import clock, ngspice
-from gossamer_charge.measure.ngspice import spice_number
+from gossamer_charge.measure.ngspice import SimulationError, spice_number
 from gossamer_charge.netlist import joined_lines
 
 COMMAND = "python studies/clock_liberty.py"
@@ -507,20 +507,13 @@ def stage_deck(netlist: Path, header: Path, nets: list[str]) -> str:
 def read_stage_waves(path: Path, nets: list[str]) -> tuple[numpy.ndarray, dict[str, numpy.ndarray]]:
     """Time and the voltage of every named net from a wrdata table whose first line names the columns."""
     try:
-        with open(path) as file:
-            names = file.readline().split()
-        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"stage waveforms {path} cannot be read: {error}") from None
+        names, table = ngspice.read_named_table(path, "stage waveforms")
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
     places = {name.lower(): index for index, name in enumerate(names)}
     missing = [net for net in nets if column(net) not in places]
-    if names[:1] != ["time"] or missing:
-        raise BenchError(f"stage waveforms {path} have no column {', '.join(column(net) for net in missing) or 'time'}")
-    if table.shape[1] != len(names) or table.shape[0] < 100:
-        raise BenchError(f"stage waveforms {path} hold {table.shape[1]} columns and {table.shape[0]} rows, "
-                         f"not {len(names)} columns and at least 100 rows")
-    if not numpy.isfinite(table).all() or numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise BenchError(f"stage waveforms {path} hold a value that is not a number or a time that does not advance")
+    if missing:
+        raise BenchError(f"stage waveforms {path} have no column {', '.join(column(net) for net in missing)}")
     return table[:, 0], {net: table[:, places[column(net)]] for net in nets}
 
 

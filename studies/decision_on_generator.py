@@ -20,6 +20,7 @@ import numpy
 
 from bench_runs import ROOT, BenchError, read_log, run_script, run_sim, signoff_version, source_state, write_report
 from gossamer_charge.measure import clock, comparator, ngspice
+from gossamer_charge.measure.ngspice import SimulationError
 
 COMMAND = "python studies/decision_on_generator.py"
 CONFIG = "signoff/modulator_sky130.toml"
@@ -180,19 +181,12 @@ def deck(setup: Setup, header: Path, title: str) -> str:
 def read_waves(path: Path) -> tuple[numpy.ndarray, dict[str, numpy.ndarray]]:
     """Time and every saved node from a wrdata table whose first line names the columns."""
     try:
-        with open(path) as file:
-            names = file.readline().split()
-        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise StudyError(f"waveforms {path} cannot be read: {error}") from None
+        names, table = ngspice.read_named_table(path)
+    except SimulationError as error:
+        raise StudyError(str(error)) from None
     wanted = ["time"] + [f"v({name})" for name in COLUMNS]
     if names != wanted:
         raise StudyError(f"waveforms {path} have the columns {' '.join(names) or 'none'}, not {' '.join(wanted)}")
-    if table.shape[1] != len(names) or table.shape[0] < 100:
-        raise StudyError(f"waveforms {path} hold {table.shape[1]} columns and {table.shape[0]} rows, "
-                         f"not {len(names)} columns and at least 100 rows")
-    if not numpy.isfinite(table).all() or numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise StudyError(f"waveforms {path} hold a value that is not a number or a time that does not advance")
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(COLUMNS)}
 
 

@@ -5,6 +5,7 @@ import pytest
 from gossamer_charge import ParameterError
 from gossamer_charge.kits import get_kit
 from gossamer_charge.layout import Canvas, lef_text
+from gossamer_charge.measure.ngspice import SimulationError, read_named_table
 from gossamer_charge.netlist import Device, Subcircuit, joined_lines
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -108,3 +109,34 @@ def test_joined_lines_leave_out_comments_and_join_continuations():
     assert [line.split() for line in joined_lines(text)] == [["X1", "a", "b", "c", "d"], ["C1", "a", "0", "1f"]]
     assert joined_lines("+ orphan\n") == ["+ orphan"]
     assert joined_lines("") == []
+
+
+# Named wrdata tables
+
+
+def _named_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:g}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def test_named_table_reads_names_and_values(tmp_path):
+    path = _named_table(tmp_path / "waves.txt", ["time", "v(a)"], [(index * 1e-9, index * 0.1) for index in range(5)])
+    names, table = read_named_table(path, least_rows=5)
+    assert names == ["time", "v(a)"] and table.shape == (5, 2)
+
+
+@pytest.mark.parametrize("names, rows, message", [
+    (["v(a)", "time"], [(index, index) for index in range(5)], "no time column"),
+    (["time", "v(a)"], [(index, index) for index in range(4)], "at least 5 rows"),
+    (["time", "v(a)", "v(b)"], [(index, index) for index in range(5)], "cannot be read|not 3 columns"),
+    (["time", "v(a)"], [(1, 0), (2, 0), (2, 0), (3, 0), (4, 0)], "does not advance"),
+])
+def test_named_table_refuses_a_bad_table(tmp_path, names, rows, message):
+    path = _named_table(tmp_path / "waves.txt", names, rows)
+    with pytest.raises(SimulationError, match=message):
+        read_named_table(path, least_rows=5)
+
+
+def test_named_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError, match="cannot be read"):
+        read_named_table(tmp_path / "absent.txt")

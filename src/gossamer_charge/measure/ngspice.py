@@ -9,6 +9,8 @@ import subprocess
 from collections.abc import Collection, Iterable
 from pathlib import Path
 
+import numpy
+
 NGSPICE_MINUTES = 10
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
@@ -93,3 +95,21 @@ def read_log(log: Path, names: Iterable[str], label: str, may_fail: Collection[s
         raise SimulationError(f"ngspice log {log} of {label} does not exist") from None
     check(output, label, log, may_fail)
     return values(output, names, label, log, may_fail)
+
+
+def read_named_table(path: Path, what: str = "waveforms", least_rows: int = 100) -> tuple[list[str], numpy.ndarray]:
+    """Column names and values of a wrdata table whose first line names the columns, the first of them time."""
+    try:
+        with open(path) as file:
+            names = file.readline().split()
+        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{what} {path} cannot be read: {error}") from None
+    if names[:1] != ["time"]:
+        raise SimulationError(f"{what} {path} have no time column first")
+    if table.shape[1] != len(names) or table.shape[0] < least_rows:
+        raise SimulationError(f"{what} {path} hold {table.shape[1]} columns and {table.shape[0]} rows, "
+                              f"not {len(names)} columns and at least {least_rows} rows")
+    if not numpy.isfinite(table).all() or numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise SimulationError(f"{what} {path} hold a value that is not a number or a time that does not advance")
+    return names, table

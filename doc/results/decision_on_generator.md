@@ -1,4 +1,4 @@
-Made by `python studies/decision_on_generator.py --reuse build/studies/decision_on_generator/values_ci_c17dd1a.csv` (working tree c17dd1a with local changes, signoff 1.6c).
+Made by `python studies/decision_on_generator.py --reuse build/studies/decision_on_generator/values_ci_c17dd1a.csv` (working tree 01480a3 with local changes, signoff 1.6c).
 
 # Comparator decision time on the extracted clock generator
 
