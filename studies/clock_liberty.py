@@ -7,7 +7,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
@@ -340,22 +339,14 @@ def run_timing(settings: dict[str, list]) -> Path:
     TIMING.mkdir(parents=True)
     settings_file = TIMING / "settings.tcl"
     settings_file.write_text(timing_settings(settings))
-    command = [openroad, "-exit", "-no_init", "-no_splash", "-threads", "1", str(TIMING_SCRIPT)]
-    log = TIMING / "openroad.log"
     print(f"running openroad on {TIMING_SCRIPT.relative_to(ROOT)} with {settings_file.relative_to(ROOT)}", flush=True)
     started = time.monotonic()
-    with log.open("w") as stream:
-        try:
-            done = subprocess.run(command, cwd=TIMING, env=dict(os.environ, CLOCK_STA_SETTINGS=str(settings_file)),
-                                  stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  timeout=TIMING_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"openroad ran out of its {TIMING_MINUTES} minutes; see {log}") from None
-    print(f"finished in {time.monotonic() - started:.1f} s with exit status {done.returncode}", flush=True)
-    if done.returncode != 0:
-        errors = [line for line in log.read_text(errors="replace").splitlines() if "error" in line.lower()]
-        raise BenchError(f"openroad failed on the timing script: {errors[-1].strip() if errors else done.returncode}; "
-                         f"see {log}")
+    try:
+        stdcell_layout.run_openroad(openroad, TIMING_SCRIPT, TIMING, settings_file, "CLOCK_STA_SETTINGS", TIMING_MINUTES,
+                                    "the timing script", TIMING / "openroad.log", ("-no_splash", "-threads", "1"))
+    except stdcell_layout.FlowError as error:
+        raise BenchError(str(error)) from None
+    print(f"finished in {time.monotonic() - started:.1f} s", flush=True)
     return TIMING
 
 
@@ -443,13 +434,10 @@ def normal_windows(time: numpy.ndarray, edges: dict[str, clock.Edges]) -> list[t
 def slew(time: numpy.ndarray, value: numpy.ndarray, moment: float, edge: str, vdd: float,
          thresholds: tuple[float, float]) -> float:
     """Time between the lower and upper slew thresholds around one edge."""
-    lower, upper = (clock.crossings(time, value, fraction * vdd) for fraction in thresholds)
-    pick = (lambda edges: edges.rises) if edge == "rise" else (lambda edges: edges.falls)
-    before = clock.last_before(pick(lower if edge == "rise" else upper), moment)
-    after = clock.first_after(pick(upper if edge == "rise" else lower), moment)
-    if before is None or after is None:
-        raise BenchError(f"no slew thresholds around the edge at {moment * 1e9:.3f} ns")
-    return after - before
+    try:
+        return clock.transition(time, value, moment, edge == "rise", vdd, thresholds)
+    except clock.ClockError as error:
+        raise BenchError(str(error)) from None
 
 
 def measure(time: numpy.ndarray, waves: dict[str, numpy.ndarray], vdd: float,

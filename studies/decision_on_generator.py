@@ -1,9 +1,7 @@
 """Comparator decision time on the extracted clock generator"""
 
 import argparse
-import csv
 import dataclasses
-import io
 import json
 import math
 import os
@@ -200,14 +198,10 @@ def edge_time(time: numpy.ndarray, value: numpy.ndarray, level: float, rising: b
 
 def transition(time: numpy.ndarray, value: numpy.ndarray, moment: float, rising: bool, vdd: float) -> float:
     """20 % to 80 % time of the edge through VDD/2 at moment."""
-    low, high = (fraction * vdd for fraction in SLEW)
-    found = {level: clock.crossings(time, value, level) for level in (low, high)}
-    pick = (lambda edges: edges.rises) if rising else (lambda edges: edges.falls)
-    start = clock.last_before(pick(found[low if rising else high]), moment)
-    end = clock.first_after(pick(found[high if rising else low]), moment)
-    if start is None or end is None:
-        raise StudyError(f"the edge at {moment * 1e9:.3f} ns does not pass both {SLEW[0]:.0%} and {SLEW[1]:.0%} of VDD")
-    return end - start
+    try:
+        return clock.transition(time, value, moment, rising, vdd, SLEW)
+    except clock.ClockError as error:
+        raise StudyError(str(error)) from None
 
 
 def clk1_delay(time: numpy.ndarray, waves: dict[str, numpy.ndarray], vdd: float) -> float:
@@ -313,27 +307,10 @@ def read_run(folder: Path) -> list[Decision]:
 
 def rows(text: str, row: str = ROW) -> dict[str, float]:
     """The row's figure at each corner of signoff's values table, in seconds."""
-    table = list(csv.DictReader(io.StringIO(text)))
-    if not table or not {"row", "where", "value", "unit"} <= set(table[0]):
-        raise StudyError("the values table has no row, where, value and unit columns")
-    found = {}
-    for number, entry in enumerate(table, start=2):
-        if None in entry or None in entry.values():
-            raise StudyError(f"line {number} of the values table does not have one field for each column")
-        if entry["row"] != row:
-            continue
-        if entry["unit"] != "ns":
-            raise StudyError(f"{row} at {entry['where']} is in {entry['unit']!r}, not ns")
-        try:
-            value = float(entry["value"])
-        except (TypeError, ValueError):
-            raise StudyError(f"{row} at {entry['where']} reads {entry['value']!r}, not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise StudyError(f"{row} at {entry['where']} reads {entry['value']!r}, not a time")
-        if entry["where"] in found:
-            raise StudyError(f"{row} appears twice at {entry['where']}")
-        found[entry["where"]] = value * 1e-9
-    return found
+    try:
+        return {corner: value * 1e-9 for corner, value in clock.row_values(text, row).items()}
+    except ValueError as error:
+        raise StudyError(str(error)) from None
 
 
 def deviation(figure: float, measured: float) -> float:

@@ -380,3 +380,38 @@ def test_deck_loads_the_switches_and_the_comparator(tmp_path):
     assert "\ncload_clk1 clk1 0 4e-14\n" in deck and "\ncload_clk2 clk2 0 5e-14\n" in deck
     assert "\ncload_comparator_clk1 clk1 0 5.6e-14\n" in deck and "\ncload_comparator_clk2 clk2 0 1.45e-14\n" in deck
     assert deck.count("\ncload_comparator_") == 2
+
+
+# Shared readers
+
+
+def test_transition_of_a_ramp():
+    time = numpy.linspace(0, 10e-9, 1001)
+    falling = numpy.clip(1.8 - (time - 4e-9) / 1e-9 * 1.8, 0, 1.8)
+    rising = 1.8 - falling
+    assert clock.transition(time, falling, 4.5e-9, False, 1.8) == pytest.approx(0.6e-9, rel=1e-6)
+    assert clock.transition(time, rising, 4.5e-9, True, 1.8) == pytest.approx(0.6e-9, rel=1e-6)
+    assert clock.transition(time, rising, 4.5e-9, True, 1.8, (0.1, 0.9)) == pytest.approx(0.8e-9, rel=1e-6)
+
+
+def test_transition_without_both_levels_fails():
+    time = numpy.linspace(0, 10e-9, 1001)
+    stalled = numpy.clip((time - 4e-9) / 1e-9 * 1.8, 0, 1.2)
+    with pytest.raises(ClockError, match="does not pass both"):
+        clock.transition(time, stalled, 4.4e-9, True, 1.8)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("row,where,value,unit\ncomparator_decision,tt,1.2,ns\ncomparator_decision,tt,1.3,ns\n", "twice"),
+    ("row,where,value,unit\ncomparator_decision,tt,0,ns\n", "above zero"),
+    ("row,where,value,unit\ncomparator_decision,tt,1.2\n", "line 2"),
+])
+def test_row_values_refuse_a_bad_entry(text, words):
+    with pytest.raises(ValueError, match=words):
+        clock.row_values(text)
+
+
+def test_row_values_keep_only_the_row_asked_for():
+    text = "row,where,value,unit\ncomparator_decision,tt,1.2,ns\nother,tt,5,uA\ncomparator_decision,ff_hot,0.9,ns\n"
+    assert clock.row_values(text) == {"tt": 1.2, "ff_hot": 0.9}
+    assert clock.row_values(text, "other", "uA") == {"tt": 5.0}

@@ -180,10 +180,10 @@ def test_deck_drives_the_clocks_through_the_generator_stage(tmp_path):
     print("\n".join(line for line in deck.splitlines() if "clk1" in line))
     assert f'.include "{library.resolve()}"' in deck and "\nvclk1 " not in deck
     for clock, load, load_bar in (("clk1", "4e-14", "4e-14"), ("clk2", "5e-14", "5e-14")):
-        assert f"\nx{clock}_pre {clock}_in 0 0 vdd vdd {clock}_a sky130_fd_sc_hd__inv_1\n" in deck
-        assert f"\nx{clock}_gate {clock}_a vdd 0 0 vdd vdd {clock}_n sky130_fd_sc_hd__nand2_1\n" in deck
-        assert f"\nx{clock}_true {clock}_n 0 0 vdd vdd {clock} sky130_fd_sc_hd__inv_4\n" in deck
-        assert f"\nx{clock}_complement {clock}_n 0 0 vdd vdd {clock}b sky130_fd_sc_hd__buf_4\n" in deck
+        assert f"\nX{clock}_pre {clock}_in 0 0 vdd vdd {clock}_a sky130_fd_sc_hd__inv_1\n" in deck
+        assert f"\nX{clock}_gate {clock}_a vdd 0 0 vdd vdd {clock}_n sky130_fd_sc_hd__nand2_1\n" in deck
+        assert f"\nX{clock}_true {clock}_n 0 0 vdd vdd {clock} sky130_fd_sc_hd__inv_4\n" in deck
+        assert f"\nX{clock}_complement {clock}_n 0 0 vdd vdd {clock}b sky130_fd_sc_hd__buf_4\n" in deck
         assert f"\ncload_{clock} {clock} 0 {load}\n" in deck and f"\ncload_{clock}b {clock}b 0 {load_bar}\n" in deck
 
     # Three inversions, so each ideal source is the complement of its clock

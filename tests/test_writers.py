@@ -129,7 +129,7 @@ def test_named_table_reads_names_and_values(tmp_path):
     (["v(a)", "time"], [(index, index) for index in range(5)], "no time column"),
     (["time", "v(a)"], [(index, index) for index in range(4)], "at least 5 rows"),
     (["time", "v(a)", "v(b)"], [(index, index) for index in range(5)], "cannot be read|not 3 columns"),
-    (["time", "v(a)"], [(1, 0), (2, 0), (2, 0), (3, 0), (4, 0)], "does not advance"),
+    (["time", "v(a)"], [(1, 0), (2, 0), (2, 0), (3, 0), (4, 0)], "not advance"),
 ])
 def test_named_table_refuses_a_bad_table(tmp_path, names, rows, message):
     path = _named_table(tmp_path / "waves.txt", names, rows)

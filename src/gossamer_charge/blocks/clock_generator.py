@@ -183,15 +183,18 @@ def library_spice() -> Path:
     return path
 
 
+def cell_line(name: str, cell: str, nets: list[str], vdd: str = "VDD", vss: str = "VSS") -> str:
+    """One kit cell instance, its signal pins in PINS order with the output last, on the kit's supply pins."""
+    signal, output = nets[:-1], nets[-1]
+    return f"X{name} {' '.join(signal)} {vss} {vss} {vdd} {vdd} {output} {LIBRARY}__{cell}"
+
+
 def spice(record: ClockGenerator) -> str:
     """The SPICE subcircuit of the same netlist, on the kit's own cell netlists."""
     lines = [f"* {record.name}: written by gossamer_charge.blocks.clock_generator from its record",
              f".include {library_spice()}",
              f".subckt {record.name} {' '.join(PORTS)}"]
-    for cell in instances(record):
-        nets = [net for _, net in cell.pins]
-        signal, output = nets[:-1], nets[-1]
-        lines.append(f"X{cell.name} {' '.join(signal)} VSS VSS VDD VDD {output} {LIBRARY}__{cell.cell}")
+    lines += [cell_line(cell.name, cell.cell, [net for _, net in cell.pins]) for cell in instances(record)]
     lines += [f".ends {record.name}", ""]
     return "\n".join(lines)
 

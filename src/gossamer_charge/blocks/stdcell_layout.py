@@ -268,6 +268,25 @@ def settings_text(top: str, verilog: Path, results: Path, settings: Settings, fi
     return "\n".join(lines) + "\n"
 
 
+def run_openroad(openroad: str, script: Path, run: Path, settings_file: Path, variable: str, minutes: float,
+                 what: str, log: Path, options: tuple[str, ...] = ()) -> None:
+    """Run one Tcl script in openroad in run, with its settings file named by an environment variable and its output
+    in log; a time-out or a non-zero exit raises."""
+    environment = dict(os.environ, **{variable: str(settings_file.resolve())})
+    command = [openroad, "-exit", "-no_init", *options, str(script.resolve())]
+    (run / "command.txt").write_text(" ".join(command) + "\n")
+    with log.open("w") as stream:
+        try:
+            result = subprocess.run(command, cwd=run, env=environment, stdout=stream, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"openroad ran out of its {minutes:g} minutes on {what}; see {log}") from None
+    if result.returncode != 0:
+        errors = [line for line in log.read_text(errors="replace").splitlines() if "ERROR" in line or "Error" in line]
+        reason = errors[-1].strip() if errors else f"exit {result.returncode}"
+        raise FlowError(f"openroad failed on {what}: {reason}; see {log}")
+
+
 def run_flow(openroad: str, verilog: Path, top: str, run: Path, settings: Settings, files: Library) -> Path:
     """Run the Tcl flow in its own folder and return the folder of its results."""
     results = run / "results"
@@ -276,19 +295,7 @@ def run_flow(openroad: str, verilog: Path, top: str, run: Path, settings: Settin
     settings_file = run / "settings.tcl"
     settings_file.write_text(settings_text(top, verilog, results, settings, files))
     log = run / "flow.log"
-    environment = dict(os.environ, STDCELL_SETTINGS=str(settings_file.resolve()))
-    command = [openroad, "-exit", "-no_init", str(FLOW.resolve())]
-    (run / "command.txt").write_text(" ".join(command) + "\n")
-    with log.open("w") as stream:
-        try:
-            result = subprocess.run(command, cwd=run, env=environment, stdout=stream, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=FLOW_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"openroad ran out of its {FLOW_MINUTES} minutes on {top}; see {log}") from None
-    if result.returncode != 0:
-        errors = [line for line in log.read_text(errors="replace").splitlines() if "ERROR" in line or "Error" in line]
-        reason = errors[-1].strip() if errors else f"exit {result.returncode}"
-        raise FlowError(f"openroad failed on {top}: {reason}; see {log}")
+    run_openroad(openroad, FLOW, run, settings_file, "STDCELL_SETTINGS", FLOW_MINUTES, top, log)
     for name in (f"{top}.def", f"{top}.lef", f"{top}.v"):
         if not (results / name).is_file():
             raise FlowError(f"openroad wrote no {name}; see {log}")

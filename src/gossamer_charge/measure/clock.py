@@ -230,6 +230,19 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
     return {name: value * (1e9 if name.endswith("_ns") else 1e6 if name.endswith("_ua") else 1) for name, value in result.items()}
 
 
+def transition(time: numpy.ndarray, value: numpy.ndarray, moment: float, rising: bool, vdd: float,
+               fractions: tuple[float, float] = (0.2, 0.8)) -> float:
+    """Time from the lower to the upper fraction of VDD, or back, across the edge through moment."""
+    lower, upper = (crossings(time, value, fraction * vdd) for fraction in fractions)
+    pick = (lambda edges: edges.rises) if rising else (lambda edges: edges.falls)
+    start = last_before(pick(lower if rising else upper), moment)
+    end = first_after(pick(upper if rising else lower), moment)
+    if start is None or end is None:
+        raise ClockError(f"the edge at {moment * 1e9:.3f} ns does not pass both {fractions[0]:.0%} and "
+                         f"{fractions[1]:.0%} of VDD")
+    return end - start
+
+
 def _least(values: Sequence[float], what: str) -> float:
     if not values:
         raise ClockError(f"no {what}")
@@ -277,19 +290,8 @@ def build_deck(netlist: Path, header: Path, cell: str, step: str = STEP, reltol:
 
 def read_waves(path: Path, vdd: float) -> tuple[numpy.ndarray, dict[str, numpy.ndarray], numpy.ndarray]:
     """Time, every port's voltage and the supply current from wrdata's single-scale table, run at vdd."""
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"waveforms {path} cannot be read: {error}") from None
-    width = len(PORT_ORDER) + 3
-    if table.shape[1] != width or table.shape[0] < 100:
-        raise SimulationError(f"waveforms {path} hold {table.shape[1]} columns and {table.shape[0]} rows, "
-                              f"not {width} columns and at least 100 rows")
-    if not numpy.isfinite(table).all():
-        raise SimulationError(f"waveforms {path} hold a value that is not a number")
+    table = ngspice.read_table(path, width=len(PORT_ORDER) + 3)
     time = table[:, 0]
-    if numpy.any(numpy.diff(time) <= 0):
-        raise SimulationError(f"waveforms {path} do not advance in time")
 
     # Refuse a run at another supply than the given one, because the reset figures are taken against it
     rail = table[:, -2]
@@ -312,24 +314,35 @@ def decisions(text: str) -> dict[str, float]:
     return found
 
 
-def stale_decisions(values: str, configured: Mapping[str, float], tolerance: float = DECISION_TOLERANCE) -> list[str]:
-    """Corners where the decision time given to the bench differs from the comparator row's last measured one."""
+def row_values(values: str, row: str = DECISION_ROW, unit: str = "ns") -> dict[str, float]:
+    """The figure of one row at each corner of signoff's values table, as printed, refused where it is not a
+    positive number in the unit or appears twice."""
     rows = list(csv.DictReader(io.StringIO(values)))
     if not rows or not {"row", "where", "value", "unit"} <= set(rows[0]):
         raise ValueError("the values table has no row, where, value and unit columns")
     measured = {}
-    for row in rows:
-        if row["row"] != DECISION_ROW:
+    for number, entry in enumerate(rows, start=2):
+        if None in entry or None in entry.values():
+            raise ValueError(f"line {number} of the values table does not have one field for each column")
+        if entry["row"] != row:
             continue
-        if row["unit"] != "ns":
-            raise ValueError(f"{DECISION_ROW} at {row['where']} is in {row['unit']!r}, not ns")
+        if entry["unit"] != unit:
+            raise ValueError(f"{row} at {entry['where']} is in {entry['unit']!r}, not {unit}")
         try:
-            value = float(row["value"])
+            value = float(entry["value"])
         except ValueError:
-            raise ValueError(f"{DECISION_ROW} at {row['where']} reads {row['value']!r}, not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{DECISION_ROW} at {row['where']} reads {row['value']!r}, not a number")
-        measured[row["where"]] = value * 1e-9
+            raise ValueError(f"{row} at {entry['where']} reads {entry['value']!r}, not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{row} at {entry['where']} reads {entry['value']!r}, not a number above zero")
+        if entry["where"] in measured:
+            raise ValueError(f"{row} appears twice at {entry['where']}")
+        measured[entry["where"]] = value
+    return measured
+
+
+def stale_decisions(values: str, configured: Mapping[str, float], tolerance: float = DECISION_TOLERANCE) -> list[str]:
+    """Corners where the decision time given to the bench differs from the comparator row's last measured one."""
+    measured = {corner: value * 1e-9 for corner, value in row_values(values).items()}
     problems = []
     for corner, given in configured.items():
         if corner not in measured:

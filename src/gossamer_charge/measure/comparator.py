@@ -36,7 +36,7 @@ STEP = "50p"
 LARGEST_STEP = "50p"
 RELTOL = 1e-4
 # CLK1 and CLK2 come through the clock generator's own output stage with the switch gate loads, because the
-# comparator decides 6 % to 7 % later on those edges than on ideal ones
+# comparator decides 4.6 % to 6.9 % later on those edges than on ideal ones
 CLOCK_DRIVE = clock_generator.ClockGenerator().clock_drive
 JOBS = 2
 
@@ -46,8 +46,8 @@ RAIL_FRACTION = 0.1
 # The offset search starts on +-0.625 mV, a bracket on the grid that +-20 mV halves to, and widens from there
 OFFSET_HALF_WIDTH = 20e-3 / 32
 HISTORY_HALF_WIDTH = 0.5e-3
-# The other histories search this many grid steps about the first one's threshold, on the same grid, so each lands
-# in the same bin as a search over the whole history bracket would
+# The other histories search this many grid steps about the first one's threshold, on the same grid and widening as
+# the whole search does, which finds the whole search's bin wherever the decision is monotonic in the input
 NEAR_STEPS = 16
 HISTORIES = {"plus_1mv": 1e-3, "minus_1mv": -1e-3, "plus_10mv": 10e-3, "minus_10mv": -10e-3}
 MEMORIES = {"memory_uv": ("plus_1mv", "minus_1mv"), "memory_10mv_uv": ("plus_10mv", "minus_10mv")}
@@ -131,25 +131,30 @@ def alternating(threshold: float, signs: Sequence[int] = DECISION_SIGNS) -> Stim
 # Deck
 
 
+def clock_pulses(inverted: bool = False) -> dict[str, str]:
+    """The pulse of CLK1 and of CLK2, or of their complements."""
+    timing = {"clk1": (True, PERIOD, PERIOD - CLK1_HIGH - EDGE), "clk2": (False, PERIOD + GAP, PERIOD / 2 - 2 * GAP - EDGE)}
+    pulses = {}
+    for clock, (starts_high, delay, width) in timing.items():
+        first, second = ("{vdd}", "0") if starts_high != inverted else ("0", "{vdd}")
+        pulses[clock] = f"pulse({first} {second} {delay:.12g} {EDGE:g} {EDGE:g} {width:.12g} {PERIOD:.12g})"
+    return pulses
+
+
 def ideal_clocks() -> list[str]:
-    return ["* Ideal clocks",
-            f"vclk1 clk1 0 pulse({{vdd}} 0 {PERIOD:.12g} {EDGE:g} {EDGE:g} {PERIOD - CLK1_HIGH - EDGE:.12g} {PERIOD:.12g})",
-            f"vclk2 clk2 0 pulse(0 {{vdd}} {PERIOD + GAP:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - 2 * GAP - EDGE:.12g} {PERIOD:.12g})"]
+    return ["* Ideal clocks", *(f"v{clock} {clock} 0 {source}" for clock, source in clock_pulses().items())]
 
 
 def clock_drivers(library: Path, drive: int = CLOCK_DRIVE) -> list[str]:
     """CLK1 and CLK2, each from an ideal edge through an inv_1 and the generator's nand2_1, inv and buf."""
-    cell = f"{clock_generator.LIBRARY}__"
     lines = ["* Clocks through the clock generator's output stage", f'.include "{Path(library).resolve()}"']
-    ideal = {"clk1": f"pulse(0 {{vdd}} {PERIOD:.12g} {EDGE:g} {EDGE:g} {PERIOD - CLK1_HIGH - EDGE:.12g} {PERIOD:.12g})",
-             "clk2": f"pulse({{vdd}} 0 {PERIOD + GAP:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - 2 * GAP - EDGE:.12g} {PERIOD:.12g})"}
-    for clock, source in ideal.items():
+    for clock, source in clock_pulses(inverted=True).items():
         true, complement = clock.upper(), f"{clock.upper()}B"
         lines += [f"v{clock}_in {clock}_in 0 {source}",
-                  f"x{clock}_pre {clock}_in 0 0 vdd vdd {clock}_a {cell}inv_1",
-                  f"x{clock}_gate {clock}_a vdd 0 0 vdd vdd {clock}_n {cell}nand2_1",
-                  f"x{clock}_true {clock}_n 0 0 vdd vdd {clock} {cell}inv_{drive}",
-                  f"x{clock}_complement {clock}_n 0 0 vdd vdd {clock}b {cell}buf_{drive}",
+                  clock_generator.cell_line(f"{clock}_pre", "inv_1", [f"{clock}_in", f"{clock}_a"], "vdd", "0"),
+                  clock_generator.cell_line(f"{clock}_gate", "nand2_1", [f"{clock}_a", "vdd", f"{clock}_n"], "vdd", "0"),
+                  clock_generator.cell_line(f"{clock}_true", f"inv_{drive}", [f"{clock}_n", clock], "vdd", "0"),
+                  clock_generator.cell_line(f"{clock}_complement", f"buf_{drive}", [f"{clock}_n", f"{clock}b"], "vdd", "0"),
                   f"cload_{clock} {clock} 0 {LOADS[true]:g}",
                   f"cload_{clock}b {clock}b 0 {LOADS[complement]:g}"]
     return lines

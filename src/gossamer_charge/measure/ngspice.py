@@ -97,19 +97,31 @@ def read_log(log: Path, names: Iterable[str], label: str, may_fail: Collection[s
     return values(output, names, label, log, may_fail)
 
 
+def read_table(path: Path, what: str = "waveforms", width: int | None = None, least_rows: int = 100,
+               skip: int = 0) -> numpy.ndarray:
+    """Values of a wrdata table with time in its first column, refused unless whole, finite and advancing in time."""
+    try:
+        table = numpy.loadtxt(path, skiprows=skip, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{what} {path} cannot be read: {error}") from None
+    if (width is not None and table.shape[1] != width) or table.shape[0] < least_rows:
+        raise SimulationError(f"{what} {path} hold {table.shape[1]} columns and {table.shape[0]} rows, "
+                              f"not {width if width is not None else 'any number of'} columns and at least "
+                              f"{least_rows} rows")
+    if not numpy.isfinite(table).all():
+        raise SimulationError(f"{what} {path} hold a value that is not a number")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise SimulationError(f"{what} {path} do not advance in time")
+    return table
+
+
 def read_named_table(path: Path, what: str = "waveforms", least_rows: int = 100) -> tuple[list[str], numpy.ndarray]:
     """Column names and values of a wrdata table whose first line names the columns, the first of them time."""
     try:
         with open(path) as file:
             names = file.readline().split()
-        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
+    except OSError as error:
         raise SimulationError(f"{what} {path} cannot be read: {error}") from None
     if names[:1] != ["time"]:
         raise SimulationError(f"{what} {path} have no time column first")
-    if table.shape[1] != len(names) or table.shape[0] < least_rows:
-        raise SimulationError(f"{what} {path} hold {table.shape[1]} columns and {table.shape[0]} rows, "
-                              f"not {len(names)} columns and at least {least_rows} rows")
-    if not numpy.isfinite(table).all() or numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise SimulationError(f"{what} {path} hold a value that is not a number or a time that does not advance")
-    return names, table
+    return names, read_table(path, what, len(names), least_rows, skip=1)
