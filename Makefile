@@ -40,7 +40,7 @@ check-rings: views
 # Compare the decision times given to the clock benches with the comparator row just measured
 check-decisions: signoff
 	$(PY) -m gossamer_charge.measure.clock --check-decisions build/signoff/modulator_sky130/spec/values.csv \
-		--decision $$(sed -n 's/.*--cell clock_generator --decision \([^ "]*\).*/\1/p' signoff/modulator_sky130.toml)
+		--decision $$(sed -n 's/^decisions = "\([^"]*\)"/\1/p' signoff/modulator_sky130.toml)
 
 check: views test check-rings signoff check-decisions
 	@echo "Open items (signoff/pending):"

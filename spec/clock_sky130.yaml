@@ -1,7 +1,9 @@
-# Clock generator records on sky130A, with every delay counted in kit delay cells
+# Clock generator records on sky130A, with every delay counted in kit delay cells; the first also holds the switch
+# control of the modulator
 kit: sky130A
 records:
   - name: clock_generator
+    decode: true
   - name: clock_generator_long
     dead_cells: 5
     clk1_cells: 6

@@ -22,7 +22,9 @@ KIT = "sky130A"
 PINS = {
     "inv_1": ("A", "Y"), "inv_2": ("A", "Y"), "inv_4": ("A", "Y"), "inv_8": ("A", "Y"),
     "buf_1": ("A", "X"), "buf_2": ("A", "X"), "buf_4": ("A", "X"), "buf_8": ("A", "X"),
-    "nand2_1": ("A", "B", "Y"), "nor3_1": ("A", "B", "C", "Y"),
+    "nand2_1": ("A", "B", "Y"), "nand3_1": ("A", "B", "C", "Y"), "nor2_1": ("A", "B", "Y"),
+    "nor3_1": ("A", "B", "C", "Y"), "and2_1": ("A", "B", "X"), "a21oi_1": ("A1", "A2", "B1", "Y"), "a22oi_1": ("A1", "A2", "B1", "B2", "Y"),
+    "a31oi_1": ("A1", "A2", "A3", "B1", "Y"),
     "dfrtp_1": ("CLK", "D", "RESET_B", "Q"),
     "clkdlybuf4s50_1": ("A", "X"), "clkdlybuf4s25_1": ("A", "X"), "dlygate4sd1_1": ("A", "X"),
 }
@@ -30,6 +32,16 @@ SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 OUTPUTS = ("PHI1", "PHI2", "PHI3", "PHI4", "PHI1B", "PHI2B", "PHI3B", "PHI4B",
            "CLK1", "CLK1B", "CLK2", "CLK2B", "DACW", "DACWB")
 PORTS = ("CLK", "RST") + OUTPUTS + ("VDD", "VSS")
+
+# Switch controls of the decode, each with its complement: per stage k the input (PHIk), the DAC switch that Y high
+# and Y low select, the first and second share and the bottom plate to VCM; then the shared switches
+STAGES = (1, 2, 3, 4)
+STAGE_CONTROLS = ("PHI", "DACH", "DACL", "FIRST", "SECOND", "BOTTOM")
+SHARED_CONTROLS = ("ZERO", "FBSHARE", "FBH", "FBL", "HOLDRST")
+CONTROLS = tuple(f"{kind}{stage}" for stage in STAGES for kind in STAGE_CONTROLS) + SHARED_CONTROLS
+# The comparator's clocks and its reset, which holds Y low until the loop runs
+CONTROL_OUTPUTS = tuple(name for control in CONTROLS for name in (control, f"{control}B")) + ("CLK1", "CLK2", "YRST")
+CONTROL_PORTS = ("CLK", "RST", "Y", "YB") + CONTROL_OUTPUTS + ("VDD", "VSS")
 # dlygate4sd3_1 is left out because its 0.42/0.5 um pfet_01v8_hvt stops ngspice at ss with negative Dsub and Pclm
 DELAY_CELLS = ("clkdlybuf4s50_1", "clkdlybuf4s25_1", "dlygate4sd1_1")
 DRIVES = (1, 2, 4, 8)
@@ -49,6 +61,19 @@ class ClockGenerator:
     clock_drive: int = 2
     dacw_drive: int = 2
     utilization: float = 0.55
+    decode: bool = False
+    reset_cells: int = 6
+    move_cells: int = 2
+    control_drive: int = 1
+    zero_drive: int = 4
+
+
+def ports(record: ClockGenerator) -> tuple[str, ...]:
+    return CONTROL_PORTS if record.decode else PORTS
+
+
+def outputs(record: ClockGenerator) -> tuple[str, ...]:
+    return CONTROL_OUTPUTS if record.decode else OUTPUTS
 
 
 @dataclasses.dataclass(frozen=True)
@@ -88,7 +113,15 @@ def _check(record: ClockGenerator) -> None:
                              "because DACW and CLK2 tap one chain behind CLK1B")
     if record.delay_cell not in DELAY_CELLS:
         raise ParameterError(f"delay_cell {record.delay_cell!r} is none of {', '.join(DELAY_CELLS)}")
-    for field in ("phase_drive", "clock_drive", "dacw_drive"):
+    for field in ("reset_cells", "move_cells"):
+        value = getattr(record, field)
+        if not 1 <= value <= 32:
+            raise ParameterError(f"{field} {value} must be from 1 to 32 delay cells")
+    if record.decode and record.reset_cells < record.move_cells + 2:
+        raise ParameterError(f"reset_cells {record.reset_cells} must be at least move_cells {record.move_cells} and 2 "
+                             "more, because a first-share switch that RST reopens must stay open longer than the "
+                             "bottom plate's delay")
+    for field in ("phase_drive", "clock_drive", "dacw_drive", "control_drive", "zero_drive"):
         value = getattr(record, field)
         if value not in DRIVES:
             raise ParameterError(f"{field} {value} is none of the drives {', '.join(map(str, DRIVES))}")
@@ -133,8 +166,13 @@ def instances(record: ClockGenerator) -> tuple[Instance, ...]:
     clk2b = chain("clk2b_delay", "CLK2B", record.clk1_cells, (record.order_cells,))
     add("clk2_gate", "nand2_1", "clk_b2", clk1b[record.dead_cells], "clk2_n")
     driver("clk2", "clk2_n", "CLK2", "CLK2B", record.clock_drive)
-    add("dacw_gate", "nand2_1", "clk_b", clk1b[record.dacw_cells], "dacw_n")
-    driver("dacw", "dacw_n", "DACW", "DACWB", record.dacw_drive)
+    if record.decode:
+        # The DAC window opens only while the loop runs, so RST closes it before the comparator's Y is reset
+        add("dacw_gate", "nand3_1", "clk_b", clk1b[record.dacw_cells], "run", "dacw_n")
+        add("dacw_true", f"inv_{record.dacw_drive}", "dacw_n", "DACW")
+    else:
+        add("dacw_gate", "nand2_1", "clk_b", clk1b[record.dacw_cells], "dacw_n")
+        driver("dacw", "dacw_n", "DACW", "DACWB", record.dacw_drive)
 
     # CLK1 rises late enough for the ring, which is clocked from the same chain once CLK2 and DACW have fallen
     add("clk1_gate", "nand2_1", "clk_i", clk2b[record.clk1_cells], "clk1_n")
@@ -155,16 +193,63 @@ def instances(record: ClockGenerator) -> tuple[Instance, ...]:
         add(f"phi{phase}_clear", "nor3_1", *others, f"phi{phase}_ok")
         add(f"phi{phase}_gate", "nand2_1", f"ring_{phase}", f"phi{phase}_ok", f"phi{phase}_n")
         driver(f"phi{phase}", f"phi{phase}_n", f"PHI{phase}", f"PHI{phase}B", record.phase_drive)
+    if not record.decode:
+        return tuple(cells)
+
+    # Reset of the hold plates, released with the ring; its switches close only after reset_cells, once every
+    # PHIk-gated switch has opened
+    add("hold_in", "inv_1", "rst_s2", "hold")
+    hold_late = chain("hold_delay", "hold", record.reset_cells)[record.reset_cells]
+    add("hold_gate", "nand2_1", "hold", hold_late, "holdrst_n")
+    driver("holdrst", "holdrst_n", "HOLDRST", "HOLDRSTB", record.control_drive)
+
+    # The loop runs from the first ring clock; until then C_FB is held at the reference that Y low selects, and the
+    # comparator holds Y low
+    add("run_flop", "dfrtp_1", ring_clock, "rst_s2", "rst_b", "run")
+    add("precharge_in", "inv_1", "run", "precharge_reset")
+    precharge_late = chain("precharge_delay", "precharge_reset", record.reset_cells)[record.reset_cells]
+    add("precharge_hold", "and2_1", "precharge_reset", precharge_late, "precharge_held")
+    add("comparator_reset", "buf_1", "precharge_held", "YRST")
+
+    # Feedback capacitor: share on CLK1, precharge in the DAC window, zeroing on CLK2
+    add("fbshare_gate", "nand2_1", "CLK1", "run", "fbshare_n")
+    driver("fbshare", "fbshare_n", "FBSHARE", "FBSHAREB", record.control_drive)
+    add("fbh_gate", "nand2_1", "DACW", "Y", "fbh_n")
+    driver("fbh", "fbh_n", "FBH", "FBHB", record.control_drive)
+    add("fbl_gate", "a21oi_1", "DACW", "YB", "precharge_held", "fbl_n")
+    driver("fbl", "fbl_n", "FBL", "FBLB", record.control_drive)
+    add("zero_in", "inv_1", "CLK2", "zero_n")
+    driver("zero", "zero_n", "ZERO", "ZEROB", record.zero_drive)
+
+    # Stage k samples in PHIk, shares with C_H1 in PHI(k+1) and with C_H2 in PHI(k+2) and CLK1; RST holds its first
+    # share closed. Each bottom-plate switch closes move_cells after the top plate's share switch and opens with it
+    for stage in STAGES:
+        next_phase, later_phase = f"PHI{stage % 4 + 1}", f"PHI{(stage + 1) % 4 + 1}"
+        add(f"dach{stage}_gate", "nand3_1", f"PHI{stage}", "DACW", "Y", f"dach{stage}_n")
+        driver(f"dach{stage}", f"dach{stage}_n", f"DACH{stage}", f"DACH{stage}B", record.control_drive)
+        add(f"dacl{stage}_gate", "nand3_1", f"PHI{stage}", "DACW", "YB", f"dacl{stage}_n")
+        driver(f"dacl{stage}", f"dacl{stage}_n", f"DACL{stage}", f"DACL{stage}B", record.control_drive)
+        add(f"first{stage}_gate", "nor2_1", next_phase, "HOLDRST", f"first{stage}_n")
+        driver(f"first{stage}", f"first{stage}_n", f"FIRST{stage}", f"FIRST{stage}B", record.control_drive)
+        add(f"second{stage}_gate", "nand2_1", later_phase, "CLK1", f"second{stage}_n")
+        driver(f"second{stage}", f"second{stage}_n", f"SECOND{stage}", f"SECOND{stage}B", record.control_drive)
+        first_late = chain(f"first{stage}_delay", f"FIRST{stage}", record.move_cells)[record.move_cells]
+        second_late = chain(f"second{stage}_delay", f"SECOND{stage}", record.move_cells)[record.move_cells]
+        add(f"bottom{stage}_gate", "a22oi_1", f"FIRST{stage}", first_late, f"SECOND{stage}", second_late,
+            f"bottom{stage}_n")
+        driver(f"bottom{stage}", f"bottom{stage}_n", f"BOTTOM{stage}", f"BOTTOM{stage}B", record.control_drive)
     return tuple(cells)
 
 
 def verilog(record: ClockGenerator) -> str:
     """Structural Verilog of the block, for placement and routing."""
-    nets = sorted({net for cell in instances(record) for _, net in cell.pins} - set(PORTS))
+    names = ports(record)
+    nets = sorted({net for cell in instances(record) for _, net in cell.pins} - set(names))
+    inputs = ", ".join(names[:4] if record.decode else names[:2])
     lines = [f"// {record.name}: written by gossamer_charge.blocks.clock_generator from its record",
-             f"module {record.name} ({', '.join(PORTS[:-2])});",
-             "  input CLK, RST;",
-             f"  output {', '.join(OUTPUTS)};"]
+             f"module {record.name} ({', '.join(names[:-2])});",
+             f"  input {inputs};",
+             f"  output {', '.join(outputs(record))};"]
     lines += [f"  wire {net};" for net in nets]
     for cell in instances(record):
         pins = ", ".join(f".{pin}({net})" for pin, net in cell.pins)
@@ -193,7 +278,7 @@ def spice(record: ClockGenerator) -> str:
     """The SPICE subcircuit of the same netlist, on the kit's own cell netlists."""
     lines = [f"* {record.name}: written by gossamer_charge.blocks.clock_generator from its record",
              f".include {library_spice()}",
-             f".subckt {record.name} {' '.join(PORTS)}"]
+             f".subckt {record.name} {' '.join(ports(record))}"]
     lines += [cell_line(cell.name, cell.cell, [net for _, net in cell.pins]) for cell in instances(record)]
     lines += [f".ends {record.name}", ""]
     return "\n".join(lines)

@@ -9,7 +9,7 @@ import io
 import math
 import os
 import sys
-from collections.abc import Mapping, Sequence
+from collections.abc import Callable, Mapping, Sequence
 from pathlib import Path
 
 import numpy
@@ -97,35 +97,29 @@ def _need(value: float | None, what: str) -> float:
     return value
 
 
-def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: numpy.ndarray, vdd: float,
-            decision: float, resets: Sequence[tuple[float, float]] = RESETS) -> dict[str, float]:
-    """Every timing figure of one run; a missing edge raises, so the run is void."""
-    level = vdd / 2
-    edges = {name: crossings(time, waves[name], level) for name in SIGNALS}
-    clk_rises = edges["CLK"].rises
-    stop = float(time[-1])
-
-    # Periods of normal operation, from the first phase after a release to the next reset or the end
+def normal_windows(edges: Mapping[str, Edges], resets: Sequence[tuple[float, float | None]], stop: float,
+                   phases: Sequence[str] = PHASES) -> list[tuple[float, float]]:
+    """Periods of normal operation, from the first phase after each release to the next reset or the end."""
     windows = []
+    risings = numpy.sort(numpy.concatenate([edges[p].rises for p in phases]))
     for index, (_, release) in enumerate(resets):
-        start = _need(first_after(numpy.sort(numpy.concatenate([edges[p].rises for p in PHASES])), release),
-                      f"phase rising after the release at {release * 1e9:.1f} ns")
+        if release is None:
+            continue
+        start = _need(first_after(risings, release), f"phase rising after the release at {release * 1e9:.1f} ns")
         end = resets[index + 1][0] if index + 1 < len(resets) else stop
         windows.append((start, end))
+    return windows
 
-    def inside(moment: float) -> bool:
-        return any(start <= moment < end for start, end in windows)
 
-    result: dict[str, float] = {}
-
-    # Dead time from any phase falling to the next rising
+def phase_dead(edges: Mapping[str, Edges], inside: Callable[[float], bool], phases: Sequence[str] = PHASES) -> float:
+    """Smallest time from any phase falling to the next one rising."""
     phase_gaps = []
-    for name in PHASES:
+    for name in phases:
         for rise in edges[name].rises:
             if not inside(rise):
                 continue
             falls = []
-            for other in PHASES:
+            for other in phases:
                 if other == name:
                     continue
                 fall = last_before(edges[other].falls, rise)
@@ -136,9 +130,11 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
                     falls.append(fall)
             if falls:
                 phase_gaps.append(rise - max(falls))
-    result["phase_dead_ns"] = _least(phase_gaps, "phase rising in normal operation")
+    return _least(phase_gaps, "phase rising in normal operation")
 
-    # Dead time between CLK1 and CLK2, both ways
+
+def clock_dead(edges: Mapping[str, Edges], inside: Callable[[float], bool]) -> float:
+    """Smallest dead time between CLK1 and CLK2, both ways."""
     clock_gaps = []
     for rising, other in (("CLK1", "CLK2"), ("CLK2", "CLK1")):
         for rise in edges[rising].rises:
@@ -149,7 +145,68 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
             if high is not None and high > fall:
                 fall = _need(first_after(edges[other].falls, rise), f"{other} falling after {rising} rose")
             clock_gaps.append(rise - fall)
-    result["clock_dead_ns"] = _least(clock_gaps, "CLK1 or CLK2 rising in normal operation")
+    return _least(clock_gaps, "CLK1 or CLK2 rising in normal operation")
+
+
+def clk1_after_phase(edges: Mapping[str, Edges], fall: float) -> float:
+    """Time from a phase falling to CLK1 rising for the next period, negative while CLK1 is still high."""
+    clk1_rise = _need(first_after(edges["CLK1"].rises, fall), "CLK1 rising after a phase fell")
+    clk1_high = last_before(edges["CLK1"].rises, fall)
+    clk1_low = last_before(edges["CLK1"].falls, fall)
+    if clk1_high is not None and (clk1_low is None or clk1_high > clk1_low):
+        clk1_rise = clk1_high
+    return clk1_rise - fall
+
+
+def skew(edges: Mapping[str, Edges], pairs: Mapping[str, str], inside: Callable[[float], bool]) -> float:
+    """Largest time between an output edge and its complement's."""
+    skews = []
+    for name, complement in pairs.items():
+        for ours, theirs in ((edges[name].rises, edges[complement].falls), (edges[name].falls, edges[complement].rises)):
+            for moment in ours:
+                if inside(moment):
+                    nearest = theirs[numpy.argmin(numpy.abs(theirs - moment))] if theirs.size else None
+                    skews.append(abs(moment - _need(nearest, f"{complement} edge near {name}")))
+    return _most(skews, "output edge in normal operation")
+
+
+def first_phase(edges: Mapping[str, Edges], release: float, phases: Sequence[str] = PHASES) -> tuple[int, float]:
+    """Number of the first phase after a release, and its lead over the CLK1 rise of that period."""
+    found = {p: t for p in phases if (t := first_after(edges[p].rises, release)) is not None}
+    if not found:
+        raise ClockError(f"no phase rises after the release at {release * 1e9:.1f} ns")
+    first = min(found, key=found.get)
+    clk1_rise = _need(first_after(edges["CLK1"].rises, found[first] - PERIOD / 4), "CLK1 rising with the first phase")
+    return phases.index(first) + 1, found[first] - clk1_rise
+
+
+def average_current(time: numpy.ndarray, supply: numpy.ndarray, edges: Mapping[str, Edges],
+                    window: tuple[float, float], periods: int = CURRENT_PERIODS) -> float:
+    """Average supply current over whole periods from the first CLK rise of a window of normal operation."""
+    start = _need(first_after(edges["CLK"].rises, window[0]), "CLK rising in normal operation")
+    end = start + periods * PERIOD
+    if end > window[1]:
+        raise ClockError("the first window of normal operation is too short for the current")
+    span = (time >= start) & (time <= end)
+    return float(numpy.trapezoid(supply[span], time[span]) / (time[span][-1] - time[span][0]))
+
+
+def in_units(result: Mapping[str, float]) -> dict[str, float]:
+    return {name: value * (1e9 if name.endswith("_ns") else 1e6 if name.endswith("_ua") else 1)
+            for name, value in result.items()}
+
+
+def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: numpy.ndarray, vdd: float,
+            decision: float, resets: Sequence[tuple[float, float]] = RESETS) -> dict[str, float]:
+    """Every timing figure of one run; a missing edge raises, so the run is void."""
+    level = vdd / 2
+    edges = {name: crossings(time, waves[name], level) for name in SIGNALS}
+    windows = normal_windows(edges, resets, float(time[-1]))
+
+    def inside(moment: float) -> bool:
+        return any(start <= moment < end for start, end in windows)
+
+    result: dict[str, float] = {"phase_dead_ns": phase_dead(edges, inside), "clock_dead_ns": clock_dead(edges, inside)}
 
     # DACW falls before the phase, and CLK1 rises after it
     dacw_orders, clk1_orders = [], []
@@ -159,12 +216,7 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
                 continue
             dacw_fall = _need(last_before(edges["DACW"].falls, fall), f"DACW falling before {name} fell")
             dacw_orders.append(fall - dacw_fall)
-            clk1_rise = _need(first_after(edges["CLK1"].rises, fall), f"CLK1 rising after {name} fell")
-            clk1_high = last_before(edges["CLK1"].rises, fall)
-            clk1_low = last_before(edges["CLK1"].falls, fall)
-            if clk1_high is not None and (clk1_low is None or clk1_high > clk1_low):
-                clk1_rise = clk1_high
-            clk1_orders.append(clk1_rise - fall)
+            clk1_orders.append(clk1_after_phase(edges, fall))
     result["dacw_phase_ns"] = _least(dacw_orders, "phase falling in normal operation")
     result["clk1_phase_ns"] = _least(clk1_orders, "phase falling in normal operation")
 
@@ -180,15 +232,7 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
     result["dacw_margin_ns"] = result["dacw_delay_ns"] - (decision + DECISION_GUARD)
     result["window_ns"] = _least(windows_left, "DACW rising in normal operation")
 
-    # Every complement against its output
-    skews = []
-    for name, complement in COMPLEMENTS.items():
-        for ours, theirs in ((edges[name].rises, edges[complement].falls), (edges[name].falls, edges[complement].rises)):
-            for moment in ours:
-                if inside(moment):
-                    nearest = theirs[numpy.argmin(numpy.abs(theirs - moment))] if theirs.size else None
-                    skews.append(abs(moment - _need(nearest, f"{complement} edge near {name}")))
-    result["complement_skew_ns"] = _most(skews, "output edge in normal operation")
+    result["complement_skew_ns"] = skew(edges, COMPLEMENTS, inside)
 
     # Outputs while RST is high, the clearing time, and the first phase after each release
     highest, lowest, clears, firsts, leads = [], [], [], [], []
@@ -204,14 +248,9 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
         if asserted > time[0]:
             last_fall = max((last_before(edges[p].falls, rst_up + CLEAR_ALLOWANCE) or rst_up) for p in PHASES)
             clears.append(max(last_fall - rst_up, 0.0))
-        first_times = {p: first_after(edges[p].rises, rst_down) for p in PHASES}
-        found = {p: t for p, t in first_times.items() if t is not None}
-        if not found:
-            raise ClockError(f"no phase rises after the release at {rst_down * 1e9:.1f} ns")
-        first = min(found, key=found.get)
-        firsts.append(PHASES.index(first) + 1)
-        clk1_rise = _need(first_after(edges["CLK1"].rises, found[first] - PERIOD / 4), "CLK1 rising with the first phase")
-        leads.append(found[first] - clk1_rise)
+        number, lead = first_phase(edges, rst_down)
+        firsts.append(number)
+        leads.append(lead)
     result["reset_phase_v"] = max(highest)
     result["reset_complement_v"] = min(lowest)
     result["reset_complement_drop_v"] = vdd - min(lowest)
@@ -219,15 +258,8 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
     result["first_phase"] = next((first for first in firsts if first != 1), 1)
     result["first_clk1_ns"] = max(leads, key=abs)
 
-    # Average current over whole periods of normal operation
-    start = _need(first_after(clk_rises, windows[0][0]), "CLK rising in normal operation")
-    end = start + CURRENT_PERIODS * PERIOD
-    if end > windows[0][1]:
-        raise ClockError("the first window of normal operation is too short for the current")
-    span = (time >= start) & (time <= end)
-    result["supply_ua"] = float(numpy.trapezoid(supply[span], time[span]) / (time[span][-1] - time[span][0]))
-
-    return {name: value * (1e9 if name.endswith("_ns") else 1e6 if name.endswith("_ua") else 1) for name, value in result.items()}
+    result["supply_ua"] = average_current(time, supply, edges, windows[0])
+    return in_units(result)
 
 
 def transition(time: numpy.ndarray, value: numpy.ndarray, moment: float, rising: bool, vdd: float,
@@ -355,9 +387,8 @@ def stale_decisions(values: str, configured: Mapping[str, float], tolerance: flo
     return problems
 
 
-def main(argv: Sequence[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m gossamer_charge.measure.clock",
-                                     description="Dead times, edge order, DAC window, reset state and current of the clock generator")
+def add_bench_arguments(parser: argparse.ArgumentParser, minutes: float = MINUTES) -> None:
+    """Options of a testbench command that signoff runs, each with its signoff environment variable."""
     parser.add_argument("--cell", default="clock_generator")
     parser.add_argument("--decision", required=True,
                         help="the comparator's decision time at each corner in ns, as tt=1.147,ss_cold=1.419,ff_hot=0.933")
@@ -368,25 +399,12 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--step", default=STEP)
     parser.add_argument("--reltol", type=float, default=RELTOL)
-    parser.add_argument("--minutes", type=float, default=MINUTES, help=f"longest ngspice run (default {MINUTES:g})")
-    parser.add_argument("--check-decisions", type=Path, metavar="VALUES",
-                        help="only compare --decision with the comparator row in signoff's values.csv, and simulate nothing")
-    arguments = parser.parse_args(argv)
+    parser.add_argument("--minutes", type=float, default=minutes, help=f"longest ngspice run (default {minutes:g})")
 
-    # Compare the given decision times with the comparator's measured ones
-    if arguments.check_decisions:
-        try:
-            problems = stale_decisions(arguments.check_decisions.read_text(), decisions(arguments.decision))
-        except (OSError, ValueError) as error:
-            print(f"clock: error: {error}", file=sys.stderr)
-            return 1
-        for problem in problems:
-            print(f"clock: stale decision time at {problem}", file=sys.stderr)
-        if not problems:
-            print(f"clock: the decision times agree with {arguments.check_decisions} within {DECISION_TOLERANCE:.0%}")
-        return 1 if problems else 0
 
-    # Check the inputs
+def bench_inputs(parser: argparse.ArgumentParser, arguments: argparse.Namespace) -> tuple[dict[str, str], float, float]:
+    """The run's files, corner and supply, from the options or signoff's environment, and the decision time at the
+    corner; anything missing or garbled stops the command through the parser."""
     given = {}
     for what, variable in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"), ("folder", "SIGNOFF_DIR"),
                            ("corner", "SIGNOFF_CORNER"), ("vdd", "SIGNOFF_VDD")):
@@ -411,6 +429,37 @@ def main(argv: Sequence[str] | None = None) -> int:
         parser.error(str(error))
     if given["corner"] not in table:
         parser.error(f"no decision time for corner {given['corner']} in --decision")
+    return given, vdd, table[given["corner"]]
+
+
+def print_figures(result: Mapping[str, float]) -> None:
+    for name, value in result.items():
+        suffix = next((end for end in FORMATS if end and name.endswith(end)), "")
+        print(f"{name} = {int(value) if not suffix else format(value, FORMATS[suffix])}")
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m gossamer_charge.measure.clock",
+                                     description="Dead times, edge order, DAC window, reset state and current of the clock generator")
+    add_bench_arguments(parser)
+    parser.add_argument("--check-decisions", type=Path, metavar="VALUES",
+                        help="only compare --decision with the comparator row in signoff's values.csv, and simulate nothing")
+    arguments = parser.parse_args(argv)
+
+    # Compare the given decision times with the comparator's measured ones
+    if arguments.check_decisions:
+        try:
+            problems = stale_decisions(arguments.check_decisions.read_text(), decisions(arguments.decision))
+        except (OSError, ValueError) as error:
+            print(f"clock: error: {error}", file=sys.stderr)
+            return 1
+        for problem in problems:
+            print(f"clock: stale decision time at {problem}", file=sys.stderr)
+        if not problems:
+            print(f"clock: the decision times agree with {arguments.check_decisions} within {DECISION_TOLERANCE:.0%}")
+        return 1 if problems else 0
+
+    given, vdd, decision = bench_inputs(parser, arguments)
 
     # Simulate and measure
     folder = Path(given["folder"]).resolve()
@@ -422,13 +471,11 @@ def main(argv: Sequence[str] | None = None) -> int:
     try:
         ngspice.run(deck, log, f"{arguments.cell} at {given['corner']}", minutes=arguments.minutes)
         time, waves, supply = read_waves(folder / "waves.txt", vdd)
-        result = figures(time, waves, supply, vdd, table[given["corner"]])
+        result = figures(time, waves, supply, vdd, decision)
     except SimulationError as error:
         print(f"clock: error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        suffix = next((end for end in FORMATS if end and name.endswith(end)), "")
-        print(f"{name} = {int(value) if not suffix else format(value, FORMATS[suffix])}")
+    print_figures(result)
     return 0
 
 

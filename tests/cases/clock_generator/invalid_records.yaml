@@ -71,3 +71,58 @@
   reason: a cell name is a letter and then letters, digits or underscores
   fields: {name: clock-generator}
   words: [clock-generator, letter]
+
+- id: reset_cells_zero
+  reason: the hold-plate switches must close at least one delay cell after the phases clear
+  fields: {name: cg_no_reset_wait, decode: true, reset_cells: 0}
+  words: [cg_no_reset_wait, reset_cells, "0", "1 to 32"]
+
+- id: reset_cells_above_most
+  reason: 33 delay cells is past the most of 32
+  fields: {name: cg_long_reset_wait, decode: true, reset_cells: 33}
+  words: [cg_long_reset_wait, reset_cells, "33", "1 to 32"]
+
+- id: move_cells_zero
+  reason: a bottom-plate switch must close at least one delay cell after its share switch
+  fields: {name: cg_no_move, decode: true, move_cells: 0}
+  words: [cg_no_move, move_cells, "0", "1 to 32"]
+
+- id: move_cells_above_most
+  reason: 33 delay cells is past the most of 32
+  fields: {name: cg_long_move, decode: true, move_cells: 33, reset_cells: 32}
+  words: [cg_long_move, move_cells, "33", "1 to 32"]
+
+- id: reset_cells_one_past_move
+  reason: a first-share switch that RST reopens would close again before the bottom plate's delay has passed
+  fields: {name: cg_short_reset, decode: true, reset_cells: 3, move_cells: 2}
+  words: [cg_short_reset, reset_cells, "3", move_cells, "2"]
+
+- id: control_drive_zero
+  reason: the least drive is 1
+  fields: {name: cg_control_zero, decode: true, control_drive: 0}
+  words: [cg_control_zero, control_drive, "0"]
+
+- id: control_drive_sixteen
+  reason: the most drive is 8
+  fields: {name: cg_control_sixteen, decode: true, control_drive: 16}
+  words: [cg_control_sixteen, control_drive, "16"]
+
+- id: zero_drive_zero
+  reason: the least drive is 1
+  fields: {name: cg_zero_none, decode: true, zero_drive: 0}
+  words: [cg_zero_none, zero_drive, "0"]
+
+- id: zero_drive_sixteen
+  reason: the most drive is 8
+  fields: {name: cg_zero_sixteen, decode: true, zero_drive: 16}
+  words: [cg_zero_sixteen, zero_drive, "16"]
+
+- id: reset_cells_float
+  reason: a count of cells is an integer
+  fields: {name: cg_float_reset, decode: true, reset_cells: 6.0}
+  words: [cg_float_reset, reset_cells, int, float]
+
+- id: decode_int
+  reason: decode is a bool, and 1 is an int
+  fields: {name: cg_int_decode, decode: 1}
+  words: [cg_int_decode, decode, bool, int]

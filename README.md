@@ -1,6 +1,6 @@
 # gossamer-charge
 
-gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model, the design study, the comparator and the clock generator of the modulator exist, and its other circuits are not built yet.
+gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model, the design study, the comparator and the clock generator with the switch control of the modulator exist, and its other circuits are not built yet.
 
 ## Getting started
 
@@ -72,11 +72,30 @@ The comparator's schematic is written by hand in cells/comparator.spice: a two-s
 
 signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_decision, comparator_memory, comparator_noise, comparator_supply, comparator_trnoise, comparator_kickback, comparator_clk1_load and comparator_clk2_load run on the extracted layout at every corner. The last two bound the charge that one CLK1 or CLK2 edge delivers into the comparator, divided by VDD, because the clock testbench loads CLK1 and CLK2 with that much for the comparator. The decision time and the memory come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold to 2 uV by bisection over ngspice transients, after a settled start and after periods at +-1 mV and +-10 mV, and times four alternating decisions 1 mV either side of the threshold. A decision that does not happen, or ends on the wrong side, voids its run. Every deck of the command drives CLK1 and CLK2 through a copy of the clock generator's output stage (the kit's inv_1, nand2_1, inv_2 and buf_2, with the switch gate loads of the clock testbench), and holds CLK1 high for 44 ns, the generator's shortest at ss_cold, because the comparator decides 4 % to 7 % later on those edges than on ideal 0.1 ns ones. `--clocks ideal` gives the ideal edges instead, for comparison. In CI the command searches only after +-1 mV, as the configuration's `histories` entry says, because the thresholds after +-10 mV bound no row and cost a third of its time. `signoff sim signoff/modulator_sky130.toml comparator_threshold -D histories=all` adds them. The results page "Comparator decision time on the extracted clock generator" (from `python studies/decision_on_generator.py`) runs the extracted generator and comparator together and checks the row against it.
 
-## Clock generator
+## Clock generator and switch control
 
-The clock generator makes PHI1 to PHI4 at fs/4, CLK1 and CLK2 at fs and the DAC window DACW, each with its complement, from CLK and RST, out of sky130_fd_sc_hd cells. A one-hot ring of four reset flops holds the phase, and each phase rises only after the other three have been low for a chain of delay cells. CLK1 and CLK2 form a cross-coupled pair with a delay chain on each side. DACW rises a chain after CLK1 falls and falls at once when CLK rises. The ring is clocked from a tap of the chain behind CLK2B, which starts only after DACW has fallen, so every period ends in the order DACW, PHIk, then PHI(k+1) with CLK1. RST clears the ring at once, and two flops on falling CLK edges release it, so PHI1 is the first phase after a release and comes with CLK1.
+The clock generator makes PHI1 to PHI4 at fs/4, CLK1 and CLK2 at fs and the DAC window DACW from CLK and RST, out of sky130_fd_sc_hd cells. A one-hot ring of four reset flops holds the phase, and each phase rises only after the other three have been low for a chain of delay cells. CLK1 and CLK2 form a cross-coupled pair with a delay chain on each side. DACW rises a chain after CLK1 falls and falls at once when CLK rises. The ring is clocked from a tap of the chain behind CLK2B, which starts only after DACW has fallen, so every period ends in the order DACW, PHIk, then PHI(k+1) with CLK1. RST clears the ring at once, and two flops on falling CLK edges release it, so PHI1 is the first phase after a release and comes with CLK1.
 
-Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract. The control_ rows of signoff/modulator_sky130.toml come from `python -m gossamer_charge.measure.clock` on the extracted cell, driven by CLK with the switch gate loads and the comparator's clock inputs as capacitors. The results page "Clock generator on the extracted layout" gives every figure at each corner, and "Clock generator dead time against Liberty delays" compares one dead time, stage by stage, with OpenSTA's delays of the same path on the routed block (the kit's tt Liberty and OpenRCX parasitics). Both are in doc/results.
+The block clock_generator also holds the switch control, which decodes these clocks with the comparator's Y and YB into the control of every switch of the sampling stages and feedback cells, each with its complement. The two sides of the modulator share every control, and each side's cells wire it to their own reference.
+
+| output | closes | during |
+|---|---|---|
+| PHIk | input switch of stage k | PHIk |
+| DACHk, DACLk | DAC switch of stage k that Y high or Y low selects | PHIk and DACW |
+| FIRSTk | first share of stage k (C_S top plate to C_H1) | PHI(k+1), and RST |
+| SECONDk | second share of stage k (C_S top plate to C_H2) | PHI(k+2) and CLK1 |
+| BOTTOMk | C_S bottom plate of stage k to VCM | FIRSTk or SECONDk, closing two delay cells after it |
+| ZERO | C_H2 to C_H2Z | CLK2 |
+| FBSHARE | C_FB top plate to C_H2 | CLK1 |
+| FBH, FBL | C_FB precharge to the reference that Y high or Y low selects | DACW; FBL also through RST |
+| HOLDRST | C_H1, C_H2 and C_H2Z top plates to VCM | RST |
+| CLK1, CLK2, YRST | the comparator's clocks and its reset, which holds Y low | |
+
+Stage indices run modulo 4. RST opens every input, DAC, second-share and feedback-share switch at once, since it clears the phase ring and a flop (run) that gates DACW and FBSHARE. The first-share, bottom-plate, hold-plate reset, FBL and YRST outputs close six delay cells later, so no conflicting pair meets while the phases clear. The hold plates and the first shares are released with the ring's release, half a period before PHI1. FBL and YRST are released only by the first ring clock, so C_FB holds the reference that Y low selects, and Y stays low, through the half period in which the comparator would already decide.
+
+Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells, and `decode: true` adds the switch control. clock_generator_long is the generator alone, with a longer dead time. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract.
+
+The control_ rows of clock_generator come from `python -m gossamer_charge.measure.control` on the extracted block. Its testbench drives CLK and RST, and drives Y and YB through XSPICE bridges from a fixed decision pattern, each decision a decision time after the block's own CLK1 falls. The decision times are the comparator_decision row's figures, held in the configuration's `decisions` entry, which `make check-decisions` compares with the row of the same run. Every output carries the gate load of its switches on both sides (results page "Gate loads of the switch control", `python studies/switch_gate_loads.py`), the comparator's inputs, and 20 fF of routing as an estimate until the modulator is extracted (`--wire` changes it). RST is released once while CLK is high and once while it is low, and asserted in normal operation once in a DAC window with Y high and once while CLK1 is high. `python studies/control_crossings.py` runs the comparator and the control testbench at the corner crossings outside CI (results page "Switch control at the corner crossings"). The control_long_ rows of clock_generator_long come from `python -m gossamer_charge.measure.clock`, which loads the generator's outputs with fixed switch gate loads. The results pages "Clock generator on the extracted layout" and "Clock generator dead time against Liberty delays" describe the generator alone.
 
 ## Layout of the repository
 
@@ -85,9 +104,9 @@ Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the de
 | src/gossamer_charge/kits | layer map, rule values, devices and corners of each kit |
 | src/gossamer_charge/layout | drawing on klayout.db and the LEF writer |
 | src/gossamer_charge/primitives | one module per primitive |
-| src/gossamer_charge/blocks | generators of the modulator's blocks (the comparator's layout, the clock generator and its OpenROAD flow) |
+| src/gossamer_charge/blocks | generators of the modulator's blocks (the comparator's layout, the clock generator and switch control, and their OpenROAD flow) |
 | src/gossamer_charge/modulator | behavioural model, closed forms, the conventional loop and the specification records |
-| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check, comparator threshold and decision time, clock timing, ngspice runs |
+| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check, comparator threshold and decision time, clock and switch control timing, ngspice runs |
 | spec | parameter sweeps and the modulator's operating point and design values |
 | cells | hand-written schematics of blocks (the comparator) |
 | benches | ngspice testbenches run through `signoff sim` |
