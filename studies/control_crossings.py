@@ -76,11 +76,11 @@ def limit(row: dict) -> str:
     return " and ".join(parts)
 
 
-def run_crossing(key: str, corner: str, change: str, reuse: bool) -> tuple[float, dict[str, float]]:
+def run_crossing(key: str, corner: str, change: str, reuse: bool, reuse_comparator: bool) -> tuple[float, dict[str, float]]:
     """Decision time of the comparator and every control row at one crossing."""
     control_rows = [name for name in rows() if name != DECISION_ROW]
     comparator_out, control_out = FOLDER / key / "comparator", FOLDER / key / "control"
-    if not reuse:
+    if not (reuse or reuse_comparator):
         run_sim(f"signoff sim {CONFIG} comparator_threshold --corner {corner} --at {change} -j 1", comparator_out)
     decision = read_values(comparator_out / "spec" / "values.csv", [DECISION_ROW])[DECISION_ROW]
     if not reuse:
@@ -92,12 +92,15 @@ def run_crossing(key: str, corner: str, change: str, reuse: bool) -> tuple[float
 def main() -> int:
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("--reuse", action="store_true", help="read the last runs' values again, and simulate nothing")
+    parser.add_argument("--reuse-comparator", action="store_true",
+                        help="read the last comparator runs again, and run only the control testbench")
     arguments = parser.parse_args()
+    command = COMMAND + (" --reuse-comparator" if arguments.reuse_comparator else "")
 
     # Run the four crossings side by side, each comparator run on two cores
     specification = rows()
     with ThreadPoolExecutor(max_workers=4) as pool:
-        futures = {key: pool.submit(run_crossing, key, corner, change, arguments.reuse)
+        futures = {key: pool.submit(run_crossing, key, corner, change, arguments.reuse, arguments.reuse_comparator)
                    for key, _, corner, change in CROSSINGS}
         results = {key: future.result() for key, future in futures.items()}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -113,12 +116,14 @@ def main() -> int:
         print(f"{label}: decision {decision:.4f} ns, {sum(verdict(specification[n], v) == 'missed' for n, v in values.items())} "
               "rows missed")
 
-    lines = [f"Made by `{COMMAND}` ({source_state()}, {signoff_version()}).", "",
+    lines = [f"Made by `{command}` ({source_state()}, {signoff_version()}).", "",
              "# Switch control at the corner crossings", "",
              "The crossings that the three corners leave out are run once per release outside CI. At each one the "
              "comparator's threshold command is run first, and the control testbench then gives Y that crossing's own "
              "decision time, as CI does at the corners. The process, resistors and capacitors of each crossing are "
-             "those of the named corner, with the temperature or supply changed by `--at`.", "",
+             "those of the named corner, with the temperature or supply changed by `--at`. With `--reuse-comparator` "
+             "the comparator runs of the study's previous run are read again, since only the switch control changed.",
+             "",
              "| crossing | commands |", "|---|---|"]
     for key, label, corner, change in CROSSINGS:
         decision, _ = results[key]

@@ -145,8 +145,8 @@ def test_decode_delay_counts_follow_the_record():
     for record in (ClockGenerator(decode=True), ClockGenerator(decode=True, reset_cells=3, move_cells=5)):
         count = sum(cell.cell == record.delay_cell for cell in instances(record))
         print(f"reset_cells {record.reset_cells}, move_cells {record.move_cells}: {count} delay cells")
-        # Add the hold and precharge chains and one chain behind each share switch
-        assert count == 4 * 3 + 7 + 6 + 2 * record.reset_cells + 8 * record.move_cells
+        # Add the hold and precharge chains, the run flop's dead-time chain and one chain behind each share switch
+        assert count == 4 * 3 + 7 + 6 + 2 * record.reset_cells + record.dead_cells + 8 * record.move_cells
 
 
 def test_verilog_and_spice_hold_the_same_instances(netlist_record):

@@ -121,6 +121,9 @@ def _check(record: ClockGenerator) -> None:
         raise ParameterError(f"reset_cells {record.reset_cells} must be at least move_cells {record.move_cells} and 2 "
                              "more, because a first-share switch that RST reopens must stay open longer than the "
                              "bottom plate's delay")
+    if record.control_drive not in DRIVES[:-1]:
+        raise ParameterError(f"control_drive {record.control_drive} is none of {', '.join(map(str, DRIVES[:-1]))}, "
+                             "because each complement takes a buffer of twice the drive")
     for field in ("phase_drive", "clock_drive", "dacw_drive", "control_drive", "zero_drive"):
         value = getattr(record, field)
         if value not in DRIVES:
@@ -147,9 +150,13 @@ def instances(record: ClockGenerator) -> tuple[Instance, ...]:
                 outputs[index] = net
         return outputs
 
-    def driver(name: str, nand: str, true: str, complement: str, drive: int) -> None:
+    def driver(name: str, nand: str, true: str, complement: str, drive: int, complement_drive: int = 0) -> None:
         add(f"{name}_true", f"inv_{drive}", nand, true)
-        add(f"{name}_complement", f"buf_{drive}", nand, complement)
+        add(f"{name}_complement", f"buf_{complement_drive or drive}", nand, complement)
+
+    def control(name: str, nand: str, true: str, complement: str) -> None:
+        """A switch control and its complement, the buffer twice as strong to make up for its extra stage."""
+        driver(name, nand, true, complement, record.control_drive, 2 * record.control_drive)
 
     # Input clock, and a later copy for CLK2 so that it falls after DACW
     add("clock_in", "inv_2", "CLK", "clk_b")
@@ -186,12 +193,17 @@ def instances(record: ClockGenerator) -> tuple[Instance, ...]:
         add(f"ring_flop{phase}", "dfrtp_1", ring_clock, data, "rst_s2", f"ring_{phase}")
 
     # Phases, each held off until the other three have been low for the dead time
+    run_late = chain("run_delay", "run", record.dead_cells)[record.dead_cells] if record.decode else None
     late = {phase: chain(f"phi{phase}_delay", f"PHI{phase}", record.dead_cells)[record.dead_cells]
             for phase in range(1, 5)}
     for phase in range(1, 5):
         others = [late[other] for other in range(1, 5) if other != phase]
         add(f"phi{phase}_clear", "nor3_1", *others, f"phi{phase}_ok")
-        add(f"phi{phase}_gate", "nand2_1", f"ring_{phase}", f"phi{phase}_ok", f"phi{phase}_n")
+        if record.decode:
+            # The first phase after a release waits as long as the next phase waits for the last one
+            add(f"phi{phase}_gate", "nand3_1", f"ring_{phase}", f"phi{phase}_ok", run_late, f"phi{phase}_n")
+        else:
+            add(f"phi{phase}_gate", "nand2_1", f"ring_{phase}", f"phi{phase}_ok", f"phi{phase}_n")
         driver(f"phi{phase}", f"phi{phase}_n", f"PHI{phase}", f"PHI{phase}B", record.phase_drive)
     if not record.decode:
         return tuple(cells)
@@ -201,7 +213,7 @@ def instances(record: ClockGenerator) -> tuple[Instance, ...]:
     add("hold_in", "inv_1", "rst_s2", "hold")
     hold_late = chain("hold_delay", "hold", record.reset_cells)[record.reset_cells]
     add("hold_gate", "nand2_1", "hold", hold_late, "holdrst_n")
-    driver("holdrst", "holdrst_n", "HOLDRST", "HOLDRSTB", record.control_drive)
+    control("holdrst", "holdrst_n", "HOLDRST", "HOLDRSTB")
 
     # The loop runs from the first ring clock; until then C_FB is held at the reference that Y low selects, and the
     # comparator holds Y low
@@ -213,11 +225,11 @@ def instances(record: ClockGenerator) -> tuple[Instance, ...]:
 
     # Feedback capacitor: share on CLK1, precharge in the DAC window, zeroing on CLK2
     add("fbshare_gate", "nand2_1", "CLK1", "run", "fbshare_n")
-    driver("fbshare", "fbshare_n", "FBSHARE", "FBSHAREB", record.control_drive)
+    control("fbshare", "fbshare_n", "FBSHARE", "FBSHAREB")
     add("fbh_gate", "nand2_1", "DACW", "Y", "fbh_n")
-    driver("fbh", "fbh_n", "FBH", "FBHB", record.control_drive)
+    control("fbh", "fbh_n", "FBH", "FBHB")
     add("fbl_gate", "a21oi_1", "DACW", "YB", "precharge_held", "fbl_n")
-    driver("fbl", "fbl_n", "FBL", "FBLB", record.control_drive)
+    control("fbl", "fbl_n", "FBL", "FBLB")
     add("zero_in", "inv_1", "CLK2", "zero_n")
     driver("zero", "zero_n", "ZERO", "ZEROB", record.zero_drive)
 
@@ -226,18 +238,18 @@ def instances(record: ClockGenerator) -> tuple[Instance, ...]:
     for stage in STAGES:
         next_phase, later_phase = f"PHI{stage % 4 + 1}", f"PHI{(stage + 1) % 4 + 1}"
         add(f"dach{stage}_gate", "nand3_1", f"PHI{stage}", "DACW", "Y", f"dach{stage}_n")
-        driver(f"dach{stage}", f"dach{stage}_n", f"DACH{stage}", f"DACH{stage}B", record.control_drive)
+        control(f"dach{stage}", f"dach{stage}_n", f"DACH{stage}", f"DACH{stage}B")
         add(f"dacl{stage}_gate", "nand3_1", f"PHI{stage}", "DACW", "YB", f"dacl{stage}_n")
-        driver(f"dacl{stage}", f"dacl{stage}_n", f"DACL{stage}", f"DACL{stage}B", record.control_drive)
+        control(f"dacl{stage}", f"dacl{stage}_n", f"DACL{stage}", f"DACL{stage}B")
         add(f"first{stage}_gate", "nor2_1", next_phase, "HOLDRST", f"first{stage}_n")
-        driver(f"first{stage}", f"first{stage}_n", f"FIRST{stage}", f"FIRST{stage}B", record.control_drive)
-        add(f"second{stage}_gate", "nand2_1", later_phase, "CLK1", f"second{stage}_n")
-        driver(f"second{stage}", f"second{stage}_n", f"SECOND{stage}", f"SECOND{stage}B", record.control_drive)
+        control(f"first{stage}", f"first{stage}_n", f"FIRST{stage}", f"FIRST{stage}B")
+        add(f"second{stage}_gate", "nand3_1", later_phase, "CLK1", "run", f"second{stage}_n")
+        control(f"second{stage}", f"second{stage}_n", f"SECOND{stage}", f"SECOND{stage}B")
         first_late = chain(f"first{stage}_delay", f"FIRST{stage}", record.move_cells)[record.move_cells]
         second_late = chain(f"second{stage}_delay", f"SECOND{stage}", record.move_cells)[record.move_cells]
         add(f"bottom{stage}_gate", "a22oi_1", f"FIRST{stage}", first_late, f"SECOND{stage}", second_late,
             f"bottom{stage}_n")
-        driver(f"bottom{stage}", f"bottom{stage}_n", f"BOTTOM{stage}", f"BOTTOM{stage}B", record.control_drive)
+        control(f"bottom{stage}", f"bottom{stage}_n", f"BOTTOM{stage}", f"BOTTOM{stage}B")
     return tuple(cells)
 
 

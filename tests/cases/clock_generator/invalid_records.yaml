@@ -97,13 +97,18 @@
   fields: {name: cg_short_reset, decode: true, reset_cells: 3, move_cells: 2}
   words: [cg_short_reset, reset_cells, "3", move_cells, "2"]
 
+- id: control_drive_eight
+  reason: a complement buffer of twice 8 is not among the kit cells that the generator places
+  fields: {name: cg_control_eight, decode: true, control_drive: 8}
+  words: [cg_control_eight, control_drive, "8", "twice the drive"]
+
 - id: control_drive_zero
   reason: the least drive is 1
   fields: {name: cg_control_zero, decode: true, control_drive: 0}
   words: [cg_control_zero, control_drive, "0"]
 
 - id: control_drive_sixteen
-  reason: the most drive is 8
+  reason: the most control drive is 4
   fields: {name: cg_control_sixteen, decode: true, control_drive: 16}
   words: [cg_control_sixteen, control_drive, "16"]
 
