@@ -8,7 +8,8 @@ simulated. R14 and R17 come from the review of the switch control and the
 extracted comparator, R14 from measurements on the comparator's extracted netlist
 and R17 from transients of its schematic. R19 and R20 come from the review after
 the comparator and the clock generator, which ran checks on their extracted
-netlists and on the behavioural model. Each row gives the case, its severity, the fix that was made
+netlists and on the behavioural model, and R16 and R21 to R24 from the same reviews,
+as the plan's design review gives them. Each row gives the case, its severity, the fix that was made
 in the plan or the reason for making none, the test or run that covers it, and
 whether that cover exists today.
 
@@ -20,10 +21,11 @@ pair and current mirror, unit tests, the behavioural model, the design study,
 the comparator (schematic, mirror-symmetric layout drawn from it, signed off
 for DRC, LVS and extraction, and eight specification rows on its extracted
 layout), and the four-phase clock generator (placed and routed from kit cells by
-OpenROAD, signed off for DRC, LVS, extraction and LEF, and its control_ rows on
-the extracted layout). The switch control, the sampling stages, the modulator
-top, its benches and three of the four planted faults are not built yet, so most
-covers below are still missing.
+OpenROAD, signed off for DRC, LVS, extraction and LEF), and the switch control,
+placed and routed in the same block as the clock generator, with its ``control_``
+rows on the extracted layout. The sampling stages, the modulator top, its
+benches and three of the four planted faults are not built yet, so most covers
+below are still missing.
 
 .. list-table::
    :header-rows: 1
@@ -260,15 +262,38 @@ covers below are still missing.
      - high
      - The clock generator clears its one-hot phase ring at once when RST
        rises and releases it through two flops on falling CLK edges, so PHI1
-       is the first phase after a release and rises with CLK1. The precharge
-       of C_FB to the value that Y low selects belongs to the switch control.
-     - control_reset_phases, control_reset_complements, control_reset_clear,
-       control_first_phase and control_first_clk1 rows on the extracted clock
-       generator; the switch control's reset rows and the bitstream bench
-     - Open. The clock generator's reset rows are run by ``signoff run
-       signoff/modulator_sky130.toml``, with one release while CLK is high and
-       one while it is low. The switch control and the bitstream bench are not
-       built yet.
+       is the first phase after a release and rises with CLK1. In the switch
+       control, a run flop that the ring clock sets clears with RST. It closes
+       the DAC window and the feedback share at once, holds the Y-low
+       precharge (FBL) and the comparator's reset (YRST) from six delay cells
+       after RST rises until the first ring clock after the release, and so
+       C_FB holds the Y-low reference through the half period in which the
+       comparator already decides. C_FB has no reset switch, and the hold-plate
+       reset meets the precharge only through the feedback share, which is
+       open whenever either is closed.
+     - control_reset_open, control_reset_closed, control_reset_clear,
+       control_release_gap, control_feedback_gap, control_reset_precharge_gap,
+       control_first_phase and control_first_clk1 rows on the extracted
+       clock_generator, with the decisions of both release periods high; the
+       bitstream bench
+     - Open. The switch control's rows are met at every corner and at the
+       four crossings (results pages "Switch control on the extracted layout"
+       and "Switch control at the corner crossings"). The bitstream bench is
+       not built yet.
+   * - R16
+     - Releasing the bottom plate first does not keep the input switch's
+       charge out of the loop when the input switch drives the top plate,
+       because the top plate is the one that joins C_H1 and receives all of
+       that charge (1.34 mV on C_S in a worked case, against 0.13 mV allowed).
+     - high
+     - The summing (top) plate is sampled on the DAC reference and released
+       first, and the input switch drives the bottom plate, which is driven to
+       VCM in the next phase. The switch control opens each DAC switch at
+       least 0.5 ns before its stage's input switch.
+     - control_dacw_phase row on the decoded DAC and input controls; the stage
+       bench's injection curve with and without the release order
+     - Open. control_dacw_phase is met at every corner and crossing. The
+       sampling stage and its bench are not built yet.
    * - R17
      - The comparator's input steps at every edge of CLK1 and CLK2, and a
        continuous preamplifier carries part of the previous half into the
@@ -294,24 +319,25 @@ covers below are still missing.
        window, late decisions), so a block with PHIk falling before DACW at
        ff_hot would have signed off.
      - medium
-     - A bench on the extracted clock generator prints the dead times, the
-       order of DACW, PHIk and CLK1, the DACW delay against the comparator's
-       decision time at the same corner plus 2 ns, the DAC window, the complement
-       skew and the current, each as a control_ row at every corner. CI checks
-       that the decision times given to the bench agree with the
-       comparator_decision row of the same run within 2 %.
-     - control_ rows of clock_generator and clock_generator_long; the switch
-       control's gap rows and the late-decision estimate
-     - Open. The clock generator's rows are run at every corner, with the
-       decision times of the comparator on the generator's own edges since
-       commit c17dd1a. control_current (20.36 uA at ff_hot, since the
-       comparator's clock inputs load the bench) and two rows of
-       clock_generator_long stand in signoff/pending. The rate of
-       late decisions at ss_cold is estimated by ``python
+     - The control bench on the extracted clock generator and switch control
+       prints, at every corner, the smallest gap of every conflicting pair of
+       decoded controls over the whole run with its resets, the make-before-move
+       lead of every bottom-plate switch, the dead times, the order of the DAC
+       and input switches and of CLK1, the DAC switch's delay against the
+       comparator's decision time at the same corner plus 2 ns, the sampling
+       window, the complement skew and the current, each as a ``control_`` row. Y
+       follows the block's own CLK1 edge by that decision time. CI checks that
+       the decision times given to the bench agree with the comparator_decision
+       row of the same run within 2 %.
+     - ``control_`` rows of clock_generator and clock_generator_long
+     - Open. Every timing row of clock_generator is met at every corner and at
+       the four crossings. control_current and two rows of
+       clock_generator_long stand in signoff/pending. The rate of late
+       decisions at ss_cold is estimated by ``python
        studies/late_decisions.py`` (results page "Late comparator decisions
-       at ss_cold", on 8884a14): about 3e-6 per decision, or 33 per second, are unresolved
-       when DACW rises, and none in practice 15 ns later. The gaps of the
-       decoded switch controls wait for the switch control.
+       at ss_cold", on 8884a14): about 3e-6 per decision, or 33 per second, are
+       unresolved when DACW rises, and none in practice 15 ns later. That study
+       was not rerun on the switch control's DAC timing.
    * - R19
      - The mismatch budget rests on one of the kit's two model sets. The
        combined continuous models, which signoff simulates, give
@@ -356,6 +382,56 @@ covers below are still missing.
        generator, gives 1.215, 1.525 and 0.978 ns, within 0.5 % of the row at
        every corner, where the ideal edges were 4.6 % to 6.9 % short. The
        control_dacw_delay margins left are 0.89, 1.47 and 0.57 ns.
+   * - R21
+     - The four C_S were never reset. During RST every PHIk-gated switch is
+       open, so each C_S floats at whatever the operating point leaves on it,
+       while the model starts them empty. With 5 mV left on the C_S, 0 to 26
+       of 64 bits differ from the model on a correct circuit.
+     - high
+     - RST closes each stage's first-share and bottom-to-VCM switches (FIRSTk
+       and BOTTOMk), so every C_S sits at VCM on both plates through C_H1's
+       reset. They close six delay cells after RST rises, once every input,
+       DAC and second-share switch has opened, and they open with the ring's
+       release, half a period before PHI1.
+     - control_reset_closed, control_release_gap, control_input_share_gap,
+       control_input_bottom_gap and control_share_gap rows; the bitstream
+       bench
+     - Open. The switch control's rows are met at every corner and crossing.
+       The bitstream bench is not built yet.
+   * - R22
+     - The bitstream model would take the comparator's offset from a DC sweep,
+       while its clocked threshold is +412 uV in periodic operation and +195 uV
+       after reset at tt, and 5 of 16 candidate stimuli have a smallest model
+       decision input below 1 uV.
+     - high
+     - The model takes the clocked thresholds measured on the clock
+       generator's edges, the one after reset for the first decision and the
+       periodic one after, and the stimulus keeps its smallest decision input
+       at 5 uV or more. The comparator's reset now comes from the switch
+       control (YRST) and is released by the first ring clock, so the
+       threshold after reset must be measured with that release.
+     - bitstream bench
+     - Open. The bitstream bench is not built yet.
+   * - R23
+     - The dr bench would void on a correct loop, because the SNDR estimator
+       refuses records at 15 dB to 21 dB of SNDR, where the dr fit lies.
+     - medium
+     - The model's tone sits on a known prime bin, coherence is judged once
+       per sweep on the largest amplitude, and every amplitude is read on that
+       bin.
+     - dr bench test
+     - Open. The dr bench is not built yet.
+   * - R24
+     - CI's budget did not close: the planned benches add up to about 345
+       CPU-minutes at the project's tolerances.
+     - medium
+     - The budget is 100 CPU-minutes for the whole CI, and every closing note
+       gives its CPU time. The first bench of the whole extracted modulator
+       measures its cost per period.
+     - closing notes
+     - Open. The control bench costs about 280 to 320 CPU-s per corner (the
+       extracted block of 171 cells over 16.2 periods). No bench of the whole
+       modulator exists yet.
 
 Closing a row
 -------------
