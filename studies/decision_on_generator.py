@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy
 
 from bench_runs import ROOT, BenchError, read_log, run_script, run_sim, signoff_version, source_state, write_report
-from gossamer_charge.measure import clock, comparator, ngspice
+from gossamer_charge.blocks.clock_generator import CONTROL_PORTS
+from gossamer_charge.measure import clock, comparator, control, ngspice
 from gossamer_charge.measure.ngspice import SimulationError
 
 COMMAND = "python studies/decision_on_generator.py"
@@ -42,13 +43,15 @@ IDEAL_EDGES = {"tt": 1.147e-9, "ss_cold": 1.419e-9, "ff_hot": 0.933e-9}
 PERIOD = clock.PERIOD
 GAP = comparator.GAP
 SWING = comparator.DECISION_SWING
-# RST falls while CLK is high, 3.7 periods in
-RELEASE = 3.7 * PERIOD
-# Input of every decision after the release; the first one is not timed
+# RST falls while CLK is high, 1.7 periods in. Two flops retime it on the next two CLK falls, and the ring clock after
+# the following CLK rise releases YRST, so the comparator's Y is held low until just after 3.5 periods
+RELEASE = 1.7 * PERIOD
+RING_CLOCK = (math.ceil(RELEASE / PERIOD) + 1.5) * PERIOD
+# Input of every decision after YRST's release; the first one is not timed
 SIGNS = (-1, 1, -1, 1, -1)
 SKIPPED = 1
 # CLK falls at whole periods, and CLK1 follows it by about 0.5 ns
-FIRST_FALL = math.ceil(RELEASE / PERIOD)
+FIRST_FALL = math.ceil(RING_CLOCK / PERIOD)
 STOP = (FIRST_FALL + len(SIGNS) - 1) * PERIOD + PERIOD / 2 + 1e-9
 PROBE_RISE = 1
 PROBE_STOP = (PROBE_RISE + 0.5) * PERIOD + 10e-9
@@ -60,7 +63,9 @@ SUPPLY_TOLERANCE = 1e-3
 SLEW = (0.2, 0.8)
 TRAN_STEP = "50p"
 RELTOL = 1e-4
-COLUMNS = ("clk", "rst", "clk1", "clk2", "y", "yb", "diff", "vdd")
+COLUMNS = ("clk", "rst", "yrst", "clk1", "clk2", "y", "yb", "diff", "vdd")
+# CLK1, CLK2 and YRST drive the comparator itself, so they carry only the routing
+COMPARATOR_OUTPUTS = ("CLK1", "CLK2", "YRST")
 
 
 class StudyError(BenchError):
@@ -119,6 +124,11 @@ class Setup:
     signs: tuple[int, ...] = SIGNS
     release: float = RELEASE
 
+    @property
+    def ring_clock(self) -> float:
+        """The CLK rise whose ring clock releases YRST."""
+        return (math.ceil(self.release / PERIOD) + 1.5) * PERIOD
+
     def level(self, index: int) -> float:
         return self.threshold + self.signs[index] * SWING
 
@@ -144,8 +154,16 @@ class Setup:
         return setup
 
 
+def output_loads() -> dict[str, float]:
+    found = control.loads()
+    for name in COMPARATOR_OUTPUTS:
+        found[name] = control.WIRE
+    return found
+
+
 def deck(setup: Setup, header: Path, title: str) -> str:
-    nets = [name.lower() for name in clock.PORT_ORDER]
+    nets = [name.lower() for name in CONTROL_PORTS[:-2]]
+    columns = " ".join(f"v({name})" for name in COLUMNS)
     lines = [title, f'.include "{Path(header).resolve()}"']
     lines += [f'.include "{(EXTRACTED / f"{cell}.spice").resolve()}"' for cell in CELLS]
     lines += [f".options reltol={RELTOL:g}", "",
@@ -153,22 +171,23 @@ def deck(setup: Setup, header: Path, title: str) -> str:
               "vpower vdd 0 {vdd}",
               f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2:.12g} {clock.EDGE:g} {clock.EDGE:g} {PERIOD / 2 - clock.EDGE:.12g} {PERIOD:.12g})",
               f"vreset rst 0 pwl(0 {{vdd}} {setup.release:.12g} {{vdd}} {setup.release + clock.EDGE:.12g} 0)", "",
-              "* Clock generator on the switch gate loads",
-              f"xclock {' '.join(nets)} vdd 0 clock_generator"]
-    lines += [f"cload_{name.lower()} {name.lower()} 0 {value:g}" for name, value in clock.LOADS.items()]
+              "* Clock generator and switch control, with the comparator's Y and YB",
+              f"xclock {' '.join(nets)} vdd 0 clock_generator", "",
+              "* Switch gate loads and routing"]
+    lines += [f"cload_{name.lower()} {name.lower()} 0 {value:.4g}" for name, value in output_loads().items()]
     lines += ["", "* Comparator bias and input",
               f"vcommon vcm 0 {comparator.COMMON_MODE:g}",
               f"ibias vdd ibias {comparator.BIAS_CURRENT:g}",
               f"vdiff diff 0 {setup.stimulus().pwl()}",
               "einp inp vcm diff 0 0.5",
               "einn inn vcm diff 0 -0.5", "",
-              "* Comparator on the generator's CLK1 and CLK2",
-              "xcomparator inp inn clk1 clk2 rst ibias y yb vdd 0 comparator",
+              "* Comparator on the block's CLK1, CLK2 and YRST",
+              "xcomparator inp inn clk1 clk2 yrst ibias y yb vdd 0 comparator",
               f"cload_y y 0 {comparator.LOAD:g}",
               f"cload_yb yb 0 {comparator.LOAD:g}", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {columns}",
               f"tran {TRAN_STEP} {setup.stop:.12g} 0 {TRAN_STEP}",
-              "wrdata waves.txt " + " ".join(f"v({name})" for name in COLUMNS),
+              f"wrdata waves.txt {columns}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -227,15 +246,44 @@ class Decision:
         return self.cross - self.edge
 
 
-def decisions(time: numpy.ndarray, waves: dict[str, numpy.ndarray], setup: Setup) -> list[Decision]:
-    """Every timed decision, from CLK1 falling through VDD/2 to Y (input above the threshold) or YB rising through
-    VDD/2. A missing edge, a decision on the wrong side or an input that is not where the deck put it voids the run."""
+def comparator_release(time: numpy.ndarray, waves: dict[str, numpy.ndarray], setup: Setup) -> float:
+    """YRST falling through VDD/2. It must hold the comparator in its reset state from the start, fall within a
+    quarter period after the CLK rise of the ring clock, and stay low to the end."""
     vdd, half = setup.vdd, setup.vdd / 2
     if numpy.abs(waves["vdd"] - vdd).max() > SUPPLY_TOLERANCE:
         raise StudyError(f"VDD runs from {waves['vdd'].min():.4f} to {waves['vdd'].max():.4f} V, not at {vdd:g} V")
     release = edge_time(time, waves["rst"], half, False, 0.0)
     if release is None or abs(release - setup.release) > PERIOD / 4:
         raise StudyError(f"RST is not released near {setup.release * 1e9:.1f} ns")
+
+    # YRST from the start to the ring clock
+    if waves["yrst"][0] < half:
+        raise StudyError("YRST is low at the start, while RST is high")
+    fall = edge_time(time, waves["yrst"], half, False, 0.0)
+    start = setup.ring_clock
+    if fall is None or not start < fall <= start + PERIOD / 4:
+        found = "never" if fall is None else f"at {fall * 1e9:.3f} ns"
+        raise StudyError(f"YRST falls {found}, not within a quarter period after the CLK rise at {start * 1e9:.3f} ns")
+    again = edge_time(time, waves["yrst"], half, True, fall)
+    if again is not None:
+        raise StudyError(f"YRST rises again at {again * 1e9:.3f} ns")
+
+    # Reset state of the comparator as YRST falls
+    y, yb = (float(numpy.interp(fall, time, waves[name])) for name in ("y", "yb"))
+    try:
+        high = comparator.decided(y, yb, vdd, "the comparator in reset")
+    except comparator.ComparatorError as error:
+        raise StudyError(str(error)) from None
+    if high:
+        raise StudyError(f"Y is high at {fall * 1e9:.3f} ns, when YRST falls")
+    return fall
+
+
+def decisions(time: numpy.ndarray, waves: dict[str, numpy.ndarray], setup: Setup) -> list[Decision]:
+    """Every timed decision, from CLK1 falling through VDD/2 to Y (input above the threshold) or YB rising through
+    VDD/2. A missing edge, a decision on the wrong side or an input that is not where the deck put it voids the run."""
+    vdd, half = setup.vdd, setup.vdd / 2
+    release = comparator_release(time, waves, setup)
 
     # Each input step must come just after CLK1 rises
     clk1 = clock.crossings(time, waves["clk1"], half)
@@ -247,10 +295,10 @@ def decisions(time: numpy.ndarray, waves: dict[str, numpy.ndarray], setup: Setup
 
     falls = clk1.falls[clk1.falls > release]
     if len(falls) < len(setup.signs):
-        raise StudyError(f"CLK1 falls {len(falls)} times after the release, and the run needs {len(setup.signs)}")
+        raise StudyError(f"CLK1 falls {len(falls)} times after YRST falls, and the run needs {len(setup.signs)}")
     timed = []
     for index, (sign, edge) in enumerate(zip(setup.signs, falls)):
-        label = f"decision {index - SKIPPED + 1}" if index >= SKIPPED else "the first decision after the release"
+        label = f"decision {index - SKIPPED + 1}" if index >= SKIPPED else "the first decision after YRST falls"
         read = edge + PERIOD / 2 - GAP
         if read > time[-1]:
             raise StudyError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {label} is read at {read * 1e9:.3f} ns")
@@ -463,6 +511,7 @@ class Result:
     setup: Setup
     timing: dict
     decisions: list[Decision]
+    comparator_release: float
 
     @property
     def slowest(self) -> Decision:
@@ -484,7 +533,9 @@ def reread(corner: str) -> Result:
             timing[name]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise StudyError(f"{folder.relative_to(ROOT)}/timing.json cannot be read: {error!r}") from None
-    return Result(corner, setup, timing, read_run(run))
+    time_axis, waves = read_waves(run / "waves.txt")
+    found = decisions(time_axis, waves, setup)
+    return Result(corner, setup, timing, found, comparator_release(time_axis, waves, setup))
 
 
 # Page
@@ -498,6 +549,10 @@ def ps(value: float) -> str:
     return f"{value * 1e12:.0f}"
 
 
+def listed(names: list[str]) -> str:
+    return " and ".join(filter(None, [", ".join(names[:-1]), names[-1]]))
+
+
 def mean(found: list[Decision], name: str) -> float:
     return float(numpy.mean([getattr(item, name) for item in found]))
 
@@ -506,7 +561,7 @@ def page(results: dict[str, Result], measured: dict[str, float], invocation: str
     figures = {corner: result.slowest.time for corner, result in results.items()}
     problems = misses(figures, measured)
     sources = sorted({result.timing["threshold_source"] for result in results.values()})
-    loads = ", ".join(f"{clock.LOADS[name] * 1e15:g} fF on {name}" for name in ("CLK1", "CLK2"))
+    wire = f"{control.WIRE * 1e15:g} fF"
     band = f"{TOLERANCE * 100:g} %"
     step = ngspice.spice_number(TRAN_STEP)
     lines = [f"Made by `{invocation}` (working tree {source_state()}, {signoff_version()}).", "",
@@ -522,16 +577,25 @@ def page(results: dict[str, Result], measured: dict[str, float], invocation: str
              "and supply), and ngspice starts from the start-up file of that run. One deck per corner contains:", "",
              f"- CLK at {1 / PERIOD / 1e6:g} MHz with {clock.EDGE * 1e9:g} ns edges, and RST released "
              f"{RELEASE / PERIOD:g} periods in while CLK is high",
-             "- the extracted clock generator with the switch gate loads of the clock testbench on every output "
-             f"({loads})",
-             "- the extracted comparator with its clk1 and clk2 on the generator's CLK1 and CLK2 and its rst on RST, "
-             f"IBIAS {comparator.BIAS_CURRENT * 1e6:g} uA from VDD, a {comparator.COMMON_MODE:g} V common mode, the "
-             f"differential input through E sources, and {comparator.LOAD * 1e15:g} fF on Y and YB", "",
+             "- the extracted clock_generator block (clock generator and switch control) with every switch control "
+             f"and complement loaded as in the control testbench (the switches' gate loads on both sides and {wire} of "
+             "routing), and CLK1, CLK2 and YRST, which drive the comparator itself in place of the control "
+             f"testbench's estimate of its inputs, with only the {wire} of routing",
+             "- the extracted comparator with its CLK1, CLK2 and RST pins on the block's CLK1, CLK2 and YRST, and its "
+             f"Y and YB on the block's Y and YB inputs, IBIAS {comparator.BIAS_CURRENT * 1e6:g} uA from VDD, a "
+             f"{comparator.COMMON_MODE:g} V common mode and the differential input through E sources",
+             f"- {comparator.LOAD * 1e15:g} fF on Y and YB as in the comparator command, kept in addition to the "
+             "block's inputs to stand for the wiring between the two blocks", "",
+             "The block retimes the release of RST with two flops on the next two falling CLK edges, and the ring "
+             f"clock after the following CLK rise, {RING_CLOCK / PERIOD:g} periods in, releases YRST. Until then YRST "
+             "holds the comparator's Y low and YB high. The run is void unless YRST is high from the start, falls "
+             "within a quarter period after that CLK rise with Y low and YB high, and stays low to the end. CLK1 and "
+             "CLK2 run throughout the reset, so the preamplifier and the latch work periodically from the start.", "",
              f"The input alternates {SWING * 1e3:g} mV either side of the comparator's periodic threshold "
              f"({' and '.join(sources)}). It steps {STEP_AFTER_RISE * 1e9:g} ns after CLK1 rises through VDD/2. "
              "A short run of the same deck up to the second CLK1 rise gives that time at each corner, and the "
              f"decision run must show every step within {LATEST_STEP * 1e9:g} ns after a CLK1 rise. The first "
-             "decision after the release is below the threshold, so Y and YB stay where RST put them. It is checked "
+             "decision after YRST falls is below the threshold, so Y and YB stay in the reset state. It is checked "
              "for its side but not timed. The four decisions after it are timed, above, below, above and below the "
              f"threshold. Each decision is read {(PERIOD / 2 - GAP) * 1e9:.2f} ns after its CLK1 edge, near the end "
              "of the CLK2 half as in the comparator command, and Y and YB must then be on the rails on the side of "
@@ -550,12 +614,16 @@ def page(results: dict[str, Result], measured: dict[str, float], invocation: str
                      + f" | {ns(result.slowest.time)} | {ps(mean(result.decisions, 'clk1_fall'))} | "
                        f"{ps(mean(result.decisions, 'clk2_rise'))} | {mean(result.decisions, 'clk1_high') * 1e9:.2f} |")
     ideal_slew = (SLEW[1] - SLEW[0]) * comparator.EDGE
-    lines += ["", "CLK1 high is the time from CLK1 rising to the timed CLK1 edge, both through VDD/2. With ideal "
+    released = ", ".join(f"{(result.comparator_release - result.setup.ring_clock) * 1e9:.2f} ns at {corner}"
+                         for corner, result in results.items())
+    lines += ["", f"YRST fell through VDD/2 {released} after the CLK rise of its ring clock.", "",
+              "CLK1 high is the time from CLK1 rising to the timed CLK1 edge, both through VDD/2. With ideal "
               f"{comparator.EDGE * 1e9:g} ns edges CLK1 falls in {ps(ideal_slew)} ps over the same thresholds and is "
               f"high for {PERIOD / 2 * 1e9:.2f} ns.", "",
               "## Comparison", "",
               f"The row is read from {source}. The ideal-edge figures are the comparator_decision row on ideal "
-              f"{comparator.EDGE * 1e9:g} ns CLK1 and CLK2 edges.", ""]
+              f"{comparator.EDGE * 1e9:g} ns CLK1 and CLK2 edges. Note that the comparator command loads Y and YB with "
+              f"{comparator.LOAD * 1e15:g} fF alone, while here they also drive the block's Y and YB inputs.", ""]
     if measured and all(corner in measured and abs(measured[corner] - IDEAL_EDGES[corner]) <= 0.5e-12
                         for corner in results):
         lines += ["The row of that run equals the ideal-edge figures at every corner, so it comes from the command "
@@ -572,11 +640,18 @@ def page(results: dict[str, Result], measured: dict[str, float], invocation: str
         lines.append(f"| {corner} | {ns(figure)} | {row_text} | {ns(ideal)} | {deviation(figure, ideal) * 100:+.2f} % | "
                      f"{verdict} |")
     ideal_deviations = [deviation(figures[corner], IDEAL_EDGES[corner]) * 100 for corner in figures]
+    inside = [corner for corner in figures if agrees(figures[corner], IDEAL_EDGES[corner])]
     lines += ["", f"The ideal-edge figures lie {-max(ideal_deviations):.2f} % to {-min(ideal_deviations):.2f} % below the "
-              f"generator-driven ones, outside the {band} band at every corner, so the band tells them apart.", ""]
+              "generator-driven ones."]
+    if inside:
+        lines[-1] += (f" They fall inside the {band} band at {listed(inside)}, so there the band cannot tell them "
+                      "from the generator-driven figure.")
+    else:
+        lines[-1] += f" They fall outside the {band} band at every corner, so the band tells them apart."
+    lines.append("")
     if problems:
         lines += [f"The row does not agree with the generator-driven figure within {band} at "
-                  f"{', '.join(problem.split(':')[0] for problem in problems)}, so the study fails.", ""]
+                  f"{listed([problem.split(':')[0] for problem in problems])}, so the study fails.", ""]
     else:
         lines += [f"The row agrees with the generator-driven figure within {band} at every corner.", ""]
     lines += ["## Run time", "",

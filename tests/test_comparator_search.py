@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gossamer_charge.measure import ngspice
+from gossamer_charge.measure import comparator, ngspice
 from gossamer_charge.measure.comparator import (
     EDGE,
     RESET_END,
@@ -41,8 +41,8 @@ DECISION_LIMIT_NS = 4
 # Known values of the ideal comparator in the fake netlist
 FAKE_OFFSET_MV = -2.5
 FAKE_MEMORY_GAIN = 0.1
-FAKE_POSITIVE_NS = 150e3 * 10e-15 * 0.693147 / 1e-9
-FAKE_NEGATIVE_NS = 250e3 * 10e-15 * 0.693147 / 1e-9
+FAKE_POSITIVE_NS = 150e3 * comparator.LOAD * 0.693147 / 1e-9
+FAKE_NEGATIVE_NS = 250e3 * comparator.LOAD * 0.693147 / 1e-9
 
 
 def figures(text):
@@ -169,7 +169,7 @@ def test_deck_instantiates_the_comparator():
     assert deck.startswith("Comparator trial\n")
     assert f'.include "{HEADER.resolve()}"' in deck and f'.include "{FAKE.resolve()}"' in deck
     assert "\nxdut inp inn clk1 clk2 rst ibias y yb vdd 0 comparator\n" in deck
-    assert "\ncload y 0 1e-14\n" in deck and "\nibias vdd ibias 5e-06\n" in deck
+    assert f"\ncload y 0 {comparator.LOAD:g}\n" in deck and "\nibias vdd ibias 5e-06\n" in deck
     assert "\nset num_threads=1\ntran 20p 3.41296875e-07 0 50p\n" in deck and ".options reltol=1e-05" in deck
     assert "\nvclk1 clk1 0 pulse({vdd} 0 9.765625e-08 1e-10 " in deck and "sky130_fd_sc_hd" not in deck
 

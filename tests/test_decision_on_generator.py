@@ -5,6 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 # Import the study scripts, which import each other by name
@@ -14,6 +15,8 @@ if str(STUDIES) not in sys.path:
 
 import decision_on_generator as study  # noqa: E402
 from decision_on_generator import Corner, Decision, StudyError  # noqa: E402
+from gossamer_charge.blocks.clock_generator import CONTROL_OUTPUTS, CONTROL_PORTS  # noqa: E402
+from gossamer_charge.measure import comparator, control  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "decision_on_generator"
 DRAWN = (1.20e-9, 1.25e-9, 1.22e-9, 1.18e-9)
@@ -29,6 +32,25 @@ def drawn(tmp_path):
 
 def decision(time: float) -> Decision:
     return Decision(1, 0.0, time, 0.1e-9, 0.2e-9, 45e-9)
+
+
+def redraw(folder: Path, edges: dict[str, list[tuple[float, float]]]) -> None:
+    """Replace nodes of a run's waveforms with straight lines through the given points, keeping every other node."""
+    path = folder / "waves.txt"
+    names = path.read_text().splitlines()[0].split()
+    table = numpy.loadtxt(path, skiprows=1)
+    moments = [at for points in edges.values() for at, _ in points]
+    # Round the grid to what the table keeps, so that no two rows share a time
+    grid = numpy.unique(numpy.round(numpy.concatenate([table[:, 0], moments]), 16))
+    columns = [grid] + [numpy.interp(grid, table[:, 0], table[:, index]) for index in range(1, len(names))]
+    for name, points in edges.items():
+        at, value = zip(*points)
+        columns[names.index(f"v({name})")] = numpy.interp(grid, at, value)
+    numpy.savetxt(path, numpy.column_stack(columns), fmt="%.10e", header=" ".join(names), comments="")
+
+
+def yrst_falling(fall: float, vdd: float = 1.8) -> list[tuple[float, float]]:
+    return [(0.0, vdd), (fall - 1e-12, vdd), (fall + 1e-12, 0.0), (study.STOP, 0.0)]
 
 
 # Reading decisions
@@ -72,6 +94,52 @@ def test_missing_or_wrong_decision_voids_the_run(case, words):
     print(f"reading {case}, which must fail")
     with pytest.raises(StudyError, match=words):
         study.read_run(CASES / case)
+
+
+def test_comparator_is_released_after_the_ring_clock():
+    setup = study.Setup.read(CASES / "drawn" / "setup.json")
+    time, waves = study.read_waves(CASES / "drawn" / "waves.txt")
+    assert setup.ring_clock == pytest.approx(3.5 * study.PERIOD, rel=1e-12)
+    assert study.comparator_release(time, waves, setup) == pytest.approx(3.5 * study.PERIOD + 3e-9, rel=1e-9)
+    assert study.FIRST_FALL == 4
+
+
+@pytest.mark.parametrize("after, released", [
+    (0.01e-9, True), (-0.01e-9, False),
+    (study.PERIOD / 4 - 0.01e-9, True), (study.PERIOD / 4 + 0.01e-9, False),
+])
+def test_yrst_just_inside_and_just_past_its_window(drawn, after, released):
+    fall = study.RING_CLOCK + after
+    print(f"YRST falling {after * 1e9:+.3f} ns after the ring clock's CLK rise")
+    redraw(drawn, {"yrst": yrst_falling(fall)})
+    if released:
+        study.read_run(drawn)
+        time, waves = study.read_waves(drawn / "waves.txt")
+        setup = study.Setup.read(drawn / "setup.json")
+        assert study.comparator_release(time, waves, setup) == pytest.approx(fall, abs=1e-15)
+    else:
+        with pytest.raises(StudyError, match="not within a quarter period"):
+            study.read_run(drawn)
+
+
+@pytest.mark.parametrize("points, words", [
+    ([(0.0, 1.8), (study.STOP, 1.8)], "YRST falls never"),
+    ([(0.0, 0.0), (study.STOP, 0.0)], "YRST is low at the start"),
+    (yrst_falling(study.RING_CLOCK + 3e-9)[:-1] + [(6 * study.PERIOD, 0.0), (6 * study.PERIOD + 0.2e-9, 1.8),
+                                                   (study.STOP, 1.8)], "YRST rises again"),
+])
+def test_yrst_that_does_not_release_the_comparator_once_fails(drawn, points, words):
+    redraw(drawn, {"yrst": points})
+    with pytest.raises(StudyError, match=words):
+        study.read_run(drawn)
+
+
+def test_comparator_out_of_reset_when_yrst_falls_fails(drawn):
+    swap = study.RING_CLOCK + 5e-9
+    redraw(drawn, {"y": [(0.0, 1.8), (swap, 1.8), (swap + 0.1e-9, 0.0), (study.STOP, 0.0)],
+                   "yb": [(0.0, 0.0), (swap, 0.0), (swap + 0.1e-9, 1.8), (study.STOP, 1.8)]})
+    with pytest.raises(StudyError, match="Y is high"):
+        study.read_run(drawn)
 
 
 def test_run_that_ends_before_the_last_decision_fails(drawn):
@@ -212,8 +280,31 @@ def test_header_without_the_continuous_set_fails():
 def test_deck_steps_the_input_and_saves_the_columns():
     setup = study.Setup.read(CASES / "drawn" / "setup.json")
     text = study.deck(setup, CASES / "bench_tt.sp", "Decision time on the clock generator at tt")
-    assert "xcomparator inp inn clk1 clk2 rst ibias y yb vdd 0 comparator" in text
-    assert "cload_clk1 clk1 0 4e-14" in text
-    assert f"tran {study.TRAN_STEP} {study.STOP:.12g} 0 {study.TRAN_STEP}" in text
-    assert "wrdata waves.txt v(clk) v(rst) v(clk1) v(clk2) v(y) v(yb) v(diff) v(vdd)" in text
+    lines = text.splitlines()
+    assert "xcomparator inp inn clk1 clk2 yrst ibias y yb vdd 0 comparator" in lines
+    assert f"tran {study.TRAN_STEP} {study.STOP:.12g} 0 {study.TRAN_STEP}" in lines
+    assert "wrdata waves.txt v(clk) v(rst) v(yrst) v(clk1) v(clk2) v(y) v(yb) v(diff) v(vdd)" in lines
     assert setup.stimulus().pwl() in text
+
+
+def test_deck_instantiates_the_block_with_its_control_ports():
+    setup = study.Setup.read(CASES / "drawn" / "setup.json")
+    text = study.deck(setup, CASES / "bench_tt.sp", "Decision time on the clock generator at tt")
+    block = [line for line in text.splitlines() if line.startswith("xclock ")]
+    assert len(block) == 1
+    nets = block[0].split()[1:]
+    assert nets[:4] == ["clk", "rst", "y", "yb"] and nets[-3:] == ["vdd", "0", "clock_generator"]
+    assert nets[4:-3] == [name.lower() for name in CONTROL_OUTPUTS]
+    assert len(nets) - 1 == len(CONTROL_PORTS)
+
+
+def test_every_output_is_loaded_once():
+    setup = study.Setup.read(CASES / "drawn" / "setup.json")
+    text = study.deck(setup, CASES / "bench_tt.sp", "Decision time on the clock generator at tt")
+    loads = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("cload_")}
+    assert set(loads) == {name.lower() for name in CONTROL_OUTPUTS} | {"y", "yb"}
+    for name, value in control.loads().items():
+        wanted = control.WIRE if name in ("CLK1", "CLK2", "YRST") else value
+        assert loads[name.lower()] == pytest.approx(wanted, rel=1e-3), name
+    assert loads["y"] == loads["yb"] == comparator.LOAD
+    assert loads["phi1"] == pytest.approx(7.5e-15 + 20e-15, rel=1e-3)

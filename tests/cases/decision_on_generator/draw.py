@@ -18,6 +18,8 @@ THRESHOLD = 0.4e-3
 CLK1_FALL, CLK1_RISE, CLK1_RAMP = 0.5e-9, 4.5e-9, 0.2e-9
 CLK2_RISE, CLK2_FALL, CLK2_RAMP = 2.5e-9, 0.5e-9, 0.3e-9
 OUTPUT_RAMP = 0.1e-9
+# YRST falls this long after the CLK rise of the ring clock
+YRST_FALL = 3e-9
 TIMES = {"drawn": (1.20e-9, 1.25e-9, 1.22e-9, 1.18e-9),
          "slowest_first": (1.30e-9, 1.20e-9, 1.22e-9, 1.18e-9),
          "slowest_last": (1.18e-9, 1.22e-9, 1.20e-9, 1.30e-9)}
@@ -30,7 +32,7 @@ def ramp(points: list, start: float, value: float, width: float) -> None:
 
 def draw(times, fault: str | None = None) -> tuple[study.Setup, dict]:
     periods = range(0, study.FIRST_FALL + len(study.SIGNS))
-    waves = {name: [(0.0, value)] for name, value in (("clk", 0.0), ("clk1", 0.0), ("clk2", VDD), ("rst", VDD),
+    waves = {name: [(0.0, value)] for name, value in (("clk", 0.0), ("clk1", 0.0), ("clk2", VDD), ("rst", VDD), ("yrst", VDD),
                                                        ("y", 0.0), ("yb", VDD), ("vdd", VDD))}
 
     # Clocks and reset
@@ -43,6 +45,7 @@ def draw(times, fault: str | None = None) -> tuple[study.Setup, dict]:
         ramp(waves["clk2"], n * PERIOD + PERIOD / 2 + CLK2_FALL - CLK2_RAMP / 2, 0.0, CLK2_RAMP)
         ramp(waves["clk1"], n * PERIOD + PERIOD / 2 + CLK1_RISE - CLK1_RAMP / 2, VDD, CLK1_RAMP)
     ramp(waves["rst"], study.RELEASE, 0.0, 0.2e-9)
+    ramp(waves["yrst"], study.RING_CLOCK + YRST_FALL - 0.1e-9, 0.0, 0.2e-9)
 
     # Input steps just after the CLK1 rises before the timed decisions
     steps = tuple((study.FIRST_FALL + index) * PERIOD + PERIOD / 2 + CLK1_RISE + study.STEP_AFTER_RISE
@@ -53,7 +56,7 @@ def draw(times, fault: str | None = None) -> tuple[study.Setup, dict]:
     for at, value in stimulus.steps:
         ramp(waves["diff"], at, value, 0.1e-9)
 
-    # Outputs, with the first decision after the release leaving them where RST put them
+    # Outputs, with the first decision after YRST falls leaving them in the reset state
     for index, (sign, time) in enumerate(zip(study.SIGNS[1:], times), start=1):
         edge = (study.FIRST_FALL + index) * PERIOD + CLK1_FALL
         rising, falling = ("y", "yb") if sign > 0 else ("yb", "y")
