@@ -27,9 +27,9 @@ DECISION_ROW = "comparator_decision"
 
 
 def rows(config: Path = ROOT / CONFIG) -> dict[str, dict]:
-    """The [[spec]] rows of the switch control and the comparator's decision row, by name."""
+    """The [[spec]] rows of the control testbench and the comparator's decision row, by name."""
     data = tomllib.loads(config.read_text())
-    found = {row["name"]: row for row in data.get("spec", []) if row.get("cell") == "clock_generator"
+    found = {row["name"]: row for row in data.get("spec", []) if row.get("figure", "").startswith("control.")
              or row["name"] == DECISION_ROW}
     if DECISION_ROW not in found or len(found) < 2:
         raise BenchError(f"{config} has no {DECISION_ROW} row or no row of clock_generator")
@@ -95,7 +95,7 @@ def main() -> int:
     parser.add_argument("--reuse-comparator", action="store_true",
                         help="read the last comparator runs again, and run only the control testbench")
     arguments = parser.parse_args()
-    command = COMMAND + (" --reuse-comparator" if arguments.reuse_comparator else "")
+    command = COMMAND + (" --reuse" if arguments.reuse else " --reuse-comparator" if arguments.reuse_comparator else "")
 
     # Run the four crossings side by side, each comparator run on two cores
     specification = rows()
@@ -145,12 +145,13 @@ def main() -> int:
         lines.append(f"| {name}{unit} | {limit(row)} | " + " | ".join(cells) + " |")
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["No row is missed at any crossing."]
-    lines += ["", f"The runs took {cpu:.0f} CPU-s in all (user plus system of every signoff and ngspice process), "
-              f"and their folders are under {FOLDER.relative_to(ROOT)}.", ""]
-    if not arguments.reuse:
-        write_report(OUT, lines)
+    if arguments.reuse:
+        lines += ["", f"The figures were read again from the runs under {FOLDER.relative_to(ROOT)}, so their CPU time "
+                  "is not known here.", ""]
     else:
-        print("\n".join(lines))
+        lines += ["", f"The runs took {cpu:.0f} CPU-s in all (user plus system of every signoff and ngspice process), "
+                  f"and their folders are under {FOLDER.relative_to(ROOT)}.", ""]
+    write_report(OUT, lines)
     return 1 if misses else 0
 
 

@@ -183,8 +183,8 @@ def deck(setup: Setup, header: Path, title: str) -> str:
               "einn inn vcm diff 0 -0.5", "",
               "* Comparator on the block's CLK1, CLK2 and YRST",
               "xcomparator inp inn clk1 clk2 yrst ibias y yb vdd 0 comparator",
-              f"cload_y y 0 {comparator.LOAD:g}",
-              f"cload_yb yb 0 {comparator.LOAD:g}", "",
+              f"cload_y y 0 {comparator.WIRING:g}",
+              f"cload_yb yb 0 {comparator.WIRING:g}", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {columns}",
               f"tran {TRAN_STEP} {setup.stop:.12g} 0 {TRAN_STEP}",
               f"wrdata waves.txt {columns}",
@@ -584,8 +584,8 @@ def page(results: dict[str, Result], measured: dict[str, float], invocation: str
              "- the extracted comparator with its CLK1, CLK2 and RST pins on the block's CLK1, CLK2 and YRST, and its "
              f"Y and YB on the block's Y and YB inputs, IBIAS {comparator.BIAS_CURRENT * 1e6:g} uA from VDD, a "
              f"{comparator.COMMON_MODE:g} V common mode and the differential input through E sources",
-             f"- {comparator.LOAD * 1e15:g} fF on Y and YB as in the comparator command, kept in addition to the "
-             "block's inputs to stand for the wiring between the two blocks", "",
+             f"- {comparator.WIRING * 1e15:g} fF on Y and YB for the wiring between the two blocks, the part of the "
+             f"comparator command's {comparator.LOAD * 1e15:g} fF that is not the block's inputs", "",
              "The block retimes the release of RST with two flops on the next two falling CLK edges, and the ring "
              f"clock after the following CLK rise, {RING_CLOCK / PERIOD:g} periods in, releases YRST. Until then YRST "
              "holds the comparator's Y low and YB high. The run is void unless YRST is high from the start, falls "
@@ -622,8 +622,10 @@ def page(results: dict[str, Result], measured: dict[str, float], invocation: str
               f"high for {PERIOD / 2 * 1e9:.2f} ns.", "",
               "## Comparison", "",
               f"The row is read from {source}. The ideal-edge figures are the comparator_decision row on ideal "
-              f"{comparator.EDGE * 1e9:g} ns CLK1 and CLK2 edges. Note that the comparator command loads Y and YB with "
-              f"{comparator.LOAD * 1e15:g} fF alone, while here they also drive the block's Y and YB inputs.", ""]
+              f"{comparator.EDGE * 1e9:g} ns CLK1 and CLK2 edges. The comparator command loads Y and YB with "
+              f"{comparator.LOAD * 1e15:g} fF, which stands for the block's inputs (at most "
+              f"{comparator.DECISION_INPUTS * 1e15:g} fF, the control_decision_load row) and the "
+              f"{comparator.WIRING * 1e15:g} fF of wiring, while here they drive the block's inputs themselves.", ""]
     if measured and all(corner in measured and abs(measured[corner] - IDEAL_EDGES[corner]) <= 0.5e-12
                         for corner in results):
         lines += ["The row of that run equals the ideal-edge figures at every corner, so it comes from the command "

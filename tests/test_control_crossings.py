@@ -28,12 +28,14 @@ def test_rows_of_the_configuration_hold_every_control_row_and_the_decision():
     assert study.DECISION_ROW in rows
     assert "control_share_gap" in rows and "control_current" in rows
     assert not [name for name in rows if name.startswith("control_long_")]
+    assert "control_decision_load" not in rows
 
 
 def test_configuration_without_the_decision_row_is_refused(tmp_path):
     path = tmp_path / "config.toml"
     path.write_text('[[spec]]\nname = "control_share_gap"\nfigure = "control.share_gap_ns"\nmin = 1\n'
                     'cell = "clock_generator"\n')
+    print(path.read_text())
     with pytest.raises(BenchError, match="comparator_decision"):
         study.rows(path)
 

@@ -306,5 +306,5 @@ def test_every_output_is_loaded_once():
     for name, value in control.loads().items():
         wanted = control.WIRE if name in ("CLK1", "CLK2", "YRST") else value
         assert loads[name.lower()] == pytest.approx(wanted, rel=1e-3), name
-    assert loads["y"] == loads["yb"] == comparator.LOAD
+    assert loads["y"] == loads["yb"] == comparator.WIRING
     assert loads["phi1"] == pytest.approx(7.5e-15 + 20e-15, rel=1e-3)

@@ -31,7 +31,9 @@ COMMON_MODE = 0.7
 BIAS_CURRENT = 5e-6
 # Y and YB drive the switch control's decode gates, at most the control_decision_load row's 17 fF, and 10 fF of wiring
 # between the blocks; the comparator decides about 9 % later on that load than on the wiring alone
-LOAD = 27e-15
+WIRING = 10e-15
+DECISION_INPUTS = 17e-15
+LOAD = WIRING + DECISION_INPUTS
 # A 50 ps step at reltol 1e-4 kept thresholds within 1 uV and decision times within 2 ps of a 10 ps step on an
 # extracted comparator; at ngspice's default reltol the thresholds moved by about 5 uV
 STEP = "50p"

@@ -70,7 +70,7 @@ The scripts in studies/ reproduce the paper's loop studies and size the design. 
 
 The comparator's schematic is written by hand in cells/comparator.spice: a two-stage preamplifier whose outputs are shorted from each CLK2 half until the latch has reset in the next CLK1 half, a StrongARM latch with a pmos input pair, an inverter on each latch output and an SR latch. doc/results/comparator_design.md describes it. `make views` draws its layout from that netlist with `python -m gossamer_charge.blocks.comparator_layout`. The fingers of each device become one transistor cell, a pair named STEMp and STEMn with dummies STEMd becomes a differential pair, and a diode with the devices on its gate becomes a current mirror. Each subcircuit of the top cell gives an nmos row and a pmos row, and each device is placed opposite its mirror image (the device on the mirrored nets, such as FIRSTP and FIRSTN or Y and YB) about a vertical axis. Pins reach met3 tracks in the channels through met2 stubs, nets that span channels run on met4 trunks placed as mirror images, and a grounded met3 shield separates the preamplifier's tracks from the clock and latch tracks wherever a channel holds both. A p+ guard ring on VSS encloses the block, and the ports are labelled on their met4 trunks.
 
-signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_decision, comparator_memory, comparator_noise, comparator_supply, comparator_trnoise, comparator_kickback, comparator_clk1_load and comparator_clk2_load run on the extracted layout at every corner. The last two bound the charge that one CLK1 or CLK2 edge delivers into the comparator, divided by VDD, because the clock testbench loads CLK1 and CLK2 with that much for the comparator. The decision time and the memory come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold to 2 uV by bisection over ngspice transients, after a settled start and after periods at +-1 mV and +-10 mV, and times four alternating decisions 1 mV either side of the threshold. A decision that does not happen, or ends on the wrong side, voids its run. Every deck of the command drives CLK1 and CLK2 through a copy of the clock generator's output stage (the kit's inv_1, nand2_1, inv_2 and buf_2, with the switch gate loads of the clock testbench), and holds CLK1 high for 44 ns, the generator's shortest at ss_cold, because the comparator decides 4 % to 7 % later on those edges than on ideal 0.1 ns ones. `--clocks ideal` gives the ideal edges instead, for comparison. In CI the command searches only after +-1 mV, as the configuration's `histories` entry says, because the thresholds after +-10 mV bound no row and cost a third of its time. `signoff sim signoff/modulator_sky130.toml comparator_threshold -D histories=all` adds them. The results page "Comparator decision time on the extracted clock generator" (from `python studies/decision_on_generator.py`) runs the extracted generator and comparator together and checks the row against it.
+signoff/modulator_sky130.toml signs the comparator off. Its rows comparator_decision, comparator_memory, comparator_noise, comparator_supply, comparator_trnoise, comparator_kickback, comparator_clk1_load and comparator_clk2_load run on the extracted layout at every corner. The last two bound the charge that one CLK1 or CLK2 edge delivers into the comparator, divided by VDD, because the clock testbench loads CLK1 and CLK2 with that much for the comparator. The decision time and the memory come from `.venv/bin/python -m gossamer_charge.measure.comparator`, which searches the flip threshold to 2 uV by bisection over ngspice transients, after a settled start and after periods at +-1 mV and +-10 mV, and times four alternating decisions 1 mV either side of the threshold. A decision that does not happen, or ends on the wrong side, voids its run. Every deck of the command drives CLK1 and CLK2 through a copy of the clock generator's output stage (the kit's inv_1, nand2_1, inv_2 and buf_2, with the switch gate loads of the clock testbench), and holds CLK1 high for 44 ns, the generator's shortest at ss_cold, because the comparator decides 4 % to 7 % later on those edges than on ideal 0.1 ns ones. Y and YB carry 27 fF each, the switch control's decode inputs (bounded by the control_decision_load row at 17 fF) and 10 fF of wiring, because the comparator decides about 9 % later on that load than on the wiring alone. `--clocks ideal` gives the ideal edges instead, for comparison. In CI the command searches only after +-1 mV, as the configuration's `histories` entry says, because the thresholds after +-10 mV bound no row and cost a third of its time. `signoff sim signoff/modulator_sky130.toml comparator_threshold -D histories=all` adds them. The results page "Comparator decision time on the extracted clock generator" (from `python studies/decision_on_generator.py`) runs the extracted clock generator and switch control with the extracted comparator, its Y and YB on the block's decode inputs and its reset on YRST, and checks the row against it.
 
 ## Clock generator and switch control
 

@@ -4,7 +4,7 @@ Figures from the clean-clone CI run of commit 5ac30d2 (`signoff run signoff/modu
 
 The block clock_generator holds the four-phase clock generator and the switch control of the modulator, 171 sky130_fd_sc_hd cells placed and routed by OpenROAD into 51.3 um x 51.3 um. It passes DRC, LVS (the kit's cell netlists against the extraction), extraction and the LEF check in the same run. The README lists its outputs and what closes each switch.
 
-The control bench (`python -m gossamer_charge.measure.control`, run by signoff at every corner on the extracted netlist) drives CLK at 10.24 MHz and RST, and drives Y and YB from a fixed decision pattern. Each decision reaches Y a decision time after the block's own CLK1 falls, with the comparator_decision row's figure at the corner (1.215, 1.524 and 0.978 ns). The bench measures the applied delay on every Y edge and voids the run if it is more than 0.1 ns off, and the run gave 1.228, 1.534 and 0.993 ns. Every output carries its switches' gate load on both sides (results page "Gate loads of the switch control"), CLK1, CLK2 and YRST carry the comparator's inputs, and every output carries 20 fF of routing as an estimate.
+The control bench (`python -m gossamer_charge.measure.control`, run by signoff at every corner on the extracted netlist) drives CLK at 10.24 MHz and RST, and drives Y and YB from a fixed decision pattern. Each decision reaches Y a decision time after the block's own CLK1 falls, with the comparator_decision row's figure at the corner (1.331, 1.681 and 1.066 ns). The bench measures the applied delay on every Y edge and voids the run if it is more than 0.1 ns off, and the run gave 1.344, 1.688 and 1.081 ns. Every output carries its switches' gate load on both sides (results page "Gate loads of the switch control"), CLK1, CLK2 and YRST carry the comparator's inputs, and every output carries 20 fF of routing as an estimate.
 
 RST is high from the start and released while CLK is high. It is asserted again during a DAC window of stage 4 with Y high, released while CLK is low, and asserted a third time while CLK1, PHI2 and FBSHARE are high, until the end at 16.2 periods. The two decisions of each release period are high, so FBH would close there if the precharge followed Y. Every stage is given a Y-high and a Y-low decision. A gap row takes the least over the whole run, resets included, and a bench run in which any control never closes in normal operation is void.
 
@@ -14,7 +14,7 @@ Each figure is the least time between the closed spans of the two groups (negati
 
 | row | pair | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| control_share_gap | FIRSTk and SECONDk | 2.191 | 2.673 | 1.949 |
+| control_share_gap | FIRSTk and SECONDk | 2.192 | 2.673 | 1.949 |
 | control_input_share_gap | PHIk and FIRSTk | 2.514 | 3.096 | 2.193 |
 | control_input_bottom_gap | PHIk and BOTTOMk | 4.007 | 4.932 | 3.485 |
 | control_dac_gap | DACHk and DACLk | 346.07 | 346.96 | 345.50 |
@@ -22,7 +22,7 @@ Each figure is the least time between the closed spans of the two groups (negati
 | control_zero_gap | ZERO and SECONDk or FBSHARE | 1.661 | 2.048 | 1.445 |
 | control_precharge_gap | FBH and FBL | 3.233 | 3.919 | 2.798 |
 | control_feedback_gap | FBH or FBL and FBSHARE | 1.897 | 2.272 | 1.701 |
-| control_reset_precharge_gap | HOLDRST and FBSHARE | 3.473 | 4.218 | 3.032 |
+| control_reset_precharge_gap | HOLDRST and FBSHARE | 3.474 | 4.218 | 3.032 |
 
 The two DAC switches of one stage close in different rotations, so their gap is about 3.5 periods.
 
@@ -32,14 +32,14 @@ The two DAC switches of one stage close in different rotations, so their gap is 
 |---|---|---|---|---|
 | control_make_before_move (ns) | at least 0.5 | 1.460 | 1.802 | 1.259 |
 | control_dacw_phase (ns) | at least 0.5 | 1.713 | 2.163 | 1.451 |
-| control_clk1_phase (ns) | at least 1 | 1.906 | 2.263 | 1.708 |
+| control_clk1_phase (ns) | at least 1 | 1.906 | 2.262 | 1.708 |
 | control_phase_dead (ns) | at least 1 | 2.070 | 2.518 | 1.796 |
 | control_clock_dead (ns) | at least 1 | 1.800 | 2.199 | 1.558 |
-| control_dacw_delay, margin (ns) | at least 0 | 1.107 | 1.711 | 0.773 |
+| control_dacw_delay, margin (ns) | at least 0 | 0.992 | 1.554 | 0.685 |
 | control_window (ns) | at least 40.8 | 44.54 | 43.64 | 45.10 |
 | control_complement_skew (ns) | at most 0.5 | 0.211 | 0.278 | 0.220 |
 
-The DAC switch closes 4.32, 5.24 and 3.75 ns after CLK1 falls. The window leaves out the DAC window that the second RST cuts short.
+The DAC switch closes 4.32, 5.23 and 3.75 ns after CLK1 falls. The window leaves out the DAC window that the second RST cuts short.
 
 ## Reset
 
@@ -53,6 +53,10 @@ The DAC switch closes 4.32, 5.24 and 3.75 ns after CLK1 falls. The window leaves
 | control_first_clk1 (ns) | within +-2.5 | 0.132 | 0.228 | 0.090 |
 
 The reset state is read from 15 ns after RST rises to its fall. control_reset_open covers PHIk, DACHk, DACLk, SECONDk, FBSHARE and FBH with their complements, and control_reset_closed covers FIRSTk, BOTTOMk, HOLDRST and FBL with their complements, and YRST. ZERO is left out of both, because it keeps following CLK2 during RST, and it then joins C_H2 to C_H2Z while HOLDRST holds both at VCM. The switches that RST closes reach VDD/2 6.22, 7.61 and 5.40 ns after RST rises (reset_close_ns, printed but bound by no row). The first-share, bottom-plate and hold-plate reset switches open with the ring's release at a falling CLK edge, about half a period before PHI1 closes its first switches.
+
+## Decision inputs
+
+The comparator's Y and YB drive the decode gates of the block (four nand3_1 and one nand2_1 or a21oi_1 each). The control_decision_load testbench (benches/control_decision_load.sp) charges them through one edge with RST high and reads 16.19, 15.69 and 16.70 fF on YB, the larger of the two, against the row's 17 fF. The comparator's threshold command loads Y and YB with those 17 fF and 10 fF of wiring. With the 10 fF of wiring alone, it gave 1.215, 1.526 and 0.973 ns, about 9 % less than the comparator decides on the block's inputs (results page "Comparator decision time on the extracted clock generator").
 
 ## Current
 
