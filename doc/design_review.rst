@@ -363,25 +363,29 @@ below are still missing.
        extracted clock generator, the extracted comparator decides 4.6 % to
        7.0 % later, because the generator's CLK1 falls in about 220 ps under
        the comparator's 55 fF clock input and stays high for only 44.0 to
-       45.4 ns, so the preamplifier integrates for less time.
+       45.4 ns, so the preamplifier integrates for less time. Once the switch
+       control was built, the comparator's Y and YB also drive its decode
+       gates (about 16 fF each), and the comparator decides about 9 % later
+       than on the 10 fF that the threshold command had.
      - medium
      - The threshold command drives CLK1 and CLK2 through the generator's own
        output stage (inv_1, nand2_1, inv_2 and buf_2 from the kit, with the
        switch gate loads of the clock testbench and the comparator itself as
-       load), and holds CLK1 high for the generator's shortest 44.0 ns. The
-       clock testbench loads CLK1 and CLK2 with the comparator's clock inputs
-       as well (comparator_clk1_load and comparator_clk2_load bound them), and
-       its DACW row takes the new decision times.
-     - comparator_decision and control_dacw_delay rows; the study "Comparator
-       decision time on the extracted clock generator", which runs the
-       extracted generator and comparator together and must agree with the
-       row within 2 % at every corner
-     - Met. In the clean-clone CI run on commit c17dd1a the comparator_decision
-       row reads 1.215 ns at tt, 1.526 ns at ss_cold and 0.973 ns at ff_hot.
-       The study, driving the extracted comparator from the extracted
-       generator, gives 1.215, 1.525 and 0.978 ns, within 0.5 % of the row at
-       every corner, where the ideal edges were 4.6 % to 6.9 % short. The
-       control_dacw_delay margins left are 0.89, 1.47 and 0.57 ns.
+       load), holds CLK1 high for the generator's shortest 44.0 ns, and loads
+       Y and YB with 27 fF (the switch control's decode inputs, which the
+       control_decision_load row bounds at 17 fF, and 10 fF of wiring). The
+       control testbench gives Y the new decision times.
+     - comparator_decision, control_decision_load and control_dacw_delay
+       rows; the study "Comparator decision time on the extracted clock
+       generator", which runs the extracted clock generator and switch
+       control with the extracted comparator (Y and YB on the decode inputs,
+       its reset on YRST) and must agree with the row within 2 % at every
+       corner
+     - Met. In the clean-clone CI run on commit 817019d the comparator_decision
+       row reads 1.331 ns at tt, 1.681 ns at ss_cold and 1.066 ns at ff_hot.
+       The study gives 1.336, 1.681 and 1.074 ns, within 0.8 % of the row at
+       every corner. The control_dacw_delay margins left are 0.99, 1.55 and
+       0.69 ns, and 0.51 ns at the ff, -40 C crossing.
    * - R21
      - The four C_S were never reset. During RST every PHIk-gated switch is
        open, so each C_S floats at whatever the operating point leaves on it,

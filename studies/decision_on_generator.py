@@ -37,7 +37,7 @@ HEADER_BENCH = "comparator_noise"
 ROW = "comparator_decision"
 THRESHOLD_BENCH = "comparator_threshold"
 TOLERANCE = 0.02
-# The row's figures on ideal 0.1 ns CLK1 and CLK2 edges
+# The row's figures on ideal 0.1 ns CLK1 and CLK2 edges, with 10 fF on Y and YB (commit 44015d6)
 IDEAL_EDGES = {"tt": 1.147e-9, "ss_cold": 1.419e-9, "ff_hot": 0.933e-9}
 
 PERIOD = clock.PERIOD
@@ -622,7 +622,8 @@ def page(results: dict[str, Result], measured: dict[str, float], invocation: str
               f"high for {PERIOD / 2 * 1e9:.2f} ns.", "",
               "## Comparison", "",
               f"The row is read from {source}. The ideal-edge figures are the comparator_decision row on ideal "
-              f"{comparator.EDGE * 1e9:g} ns CLK1 and CLK2 edges. The comparator command loads Y and YB with "
+              f"{comparator.EDGE * 1e9:g} ns CLK1 and CLK2 edges, measured on commit 44015d6 with 10 fF on Y and YB, "
+              "so they differ from the generator-driven figures in the load as well. The comparator command loads Y and YB with "
               f"{comparator.LOAD * 1e15:g} fF, which stands for the block's inputs (at most "
               f"{comparator.DECISION_INPUTS * 1e15:g} fF, the control_decision_load row) and the "
               f"{comparator.WIRING * 1e15:g} fF of wiring, while here they drive the block's inputs themselves.", ""]

@@ -1,4 +1,4 @@
-Figures from the clean-clone CI run of commit 5ac30d2 (`signoff run signoff/modulator_sky130.toml`, control bench), unless a line says otherwise.
+Figures from the clean-clone CI run of commit 817019d (`signoff run signoff/modulator_sky130.toml`, control and control_decision_load benches), unless a line says otherwise.
 
 # Switch control on the extracted layout
 
@@ -64,7 +64,7 @@ control_current reads 32.33, 31.89 and 32.98 uA against the row's 20 uA, and sta
 
 ## CPU time
 
-Each control run took 278 to 318 CPU-s (`signoff sim signoff/modulator_sky130.toml control --corner CORNER -j 1` under `/usr/bin/time`, three runs sharing the machine with a fourth), against 61 to 78 CPU-s for the clock bench that it replaces. The clean-clone CI run of 5ac30d2 took 608 s and 39.8 CPU-minutes in all on eight cores.
+Each control run took 278 to 318 CPU-s (`signoff sim signoff/modulator_sky130.toml control --corner CORNER -j 1` under `/usr/bin/time`, three runs sharing the machine with a fourth), against 61 to 78 CPU-s for the clock bench that it replaces. The clean-clone CI run of 817019d took 652 s and 44.2 CPU-minutes in all on eight cores, beside a study on two of them.
 
 ## Crossings
 
