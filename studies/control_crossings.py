@@ -1,12 +1,12 @@
 """Switch control at the corner crossings"""
 
 import argparse
-import csv
-import io
 import resource
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from gossamer_charge.measure import clock
 
 from bench_runs import ROOT, RUNS, BenchError, run_script, run_sim, signoff_version, source_state, write_report
 
@@ -36,26 +36,22 @@ def rows(config: Path = ROOT / CONFIG) -> dict[str, dict]:
     return found
 
 
-def read_values(path: Path, names: list[str]) -> dict[str, float]:
-    """Each named row's one value in signoff's values table, refused where any is missing, repeated or not a number."""
+def read_values(path: Path, rows_wanted: dict[str, dict]) -> dict[str, float]:
+    """Each wanted row's one value in signoff's values table, refused where any is missing, repeated, in another unit
+    or not a number."""
     try:
         text = path.read_text()
     except OSError as error:
         raise BenchError(f"no values table: {error}") from None
     found: dict[str, float] = {}
-    for entry in csv.DictReader(io.StringIO(text)):
-        name = entry.get("row")
-        if name not in names:
-            continue
-        if name in found:
-            raise BenchError(f"{path} gives {name} twice")
+    for name, row in rows_wanted.items():
         try:
-            found[name] = float(entry["value"])
-        except (TypeError, ValueError):
-            raise BenchError(f"{path} gives {name} as {entry.get('value')!r}, not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{path} has no value for {', '.join(missing)}")
+            values = clock.row_values(text, name, row.get("unit", ""), positive=False)
+        except ValueError as error:
+            raise BenchError(f"{path}: {error}") from None
+        if len(values) != 1:
+            raise BenchError(f"{path} has {len(values)} values for {name}, not one")
+        found[name] = next(iter(values.values()))
     return found
 
 
@@ -78,11 +74,13 @@ def limit(row: dict) -> str:
 
 def run_crossing(key: str, corner: str, change: str, reuse: bool, reuse_comparator: bool) -> tuple[float, dict[str, float]]:
     """Decision time of the comparator and every control row at one crossing."""
-    control_rows = [name for name in rows() if name != DECISION_ROW]
+    specification = rows()
+    control_rows = {name: row for name, row in specification.items() if name != DECISION_ROW}
     comparator_out, control_out = FOLDER / key / "comparator", FOLDER / key / "control"
     if not (reuse or reuse_comparator):
         run_sim(f"signoff sim {CONFIG} comparator_threshold --corner {corner} --at {change} -j 1", comparator_out)
-    decision = read_values(comparator_out / "spec" / "values.csv", [DECISION_ROW])[DECISION_ROW]
+    decision = read_values(comparator_out / "spec" / "values.csv",
+                           {DECISION_ROW: specification[DECISION_ROW]})[DECISION_ROW]
     if not reuse:
         run_sim(f"signoff sim {CONFIG} control --corner {corner} --at {change} -j 1 -D decisions={corner}={decision:g}",
                 control_out)

@@ -302,13 +302,8 @@ def test_time_going_back_is_refused(tmp_path):
 
 
 @pytest.fixture
-def inputs(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
-        monkeypatch.delenv(variable, raising=False)
-    for name in ("cells.spice", "header.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    return ["--decision", "tt=1.147", "--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "header.spice"),
-            "--folder", str(tmp_path / "run"), "--corner", "tt"]
+def inputs(bench_files):
+    return ["--decision", "tt=1.147", *bench_files, "--corner", "tt"]
 
 
 @pytest.mark.parametrize("vdd", ["nan", "inf", "0", "-1.8"])
@@ -409,6 +404,15 @@ def test_transition_without_both_levels_fails():
 def test_row_values_refuse_a_bad_entry(text, words):
     with pytest.raises(ValueError, match=words):
         clock.row_values(text)
+
+
+def test_row_values_take_zero_and_negative_figures_when_asked():
+    text = "row,where,value,unit\ncontrol_first_clk1,tt,-2.43,ns\ncontrol_first_clk1,ss_cold,0,ns\n"
+    assert clock.row_values(text, "control_first_clk1", positive=False) == {"tt": -2.43, "ss_cold": 0.0}
+    with pytest.raises(ValueError, match="above zero"):
+        clock.row_values(text, "control_first_clk1")
+    with pytest.raises(ValueError, match="not a number"):
+        clock.row_values(text.replace("-2.43", "nan"), "control_first_clk1", positive=False)
 
 
 def test_row_values_keep_only_the_row_asked_for():

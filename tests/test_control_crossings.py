@@ -54,28 +54,41 @@ def test_verdict_just_past_each_limit(row, value, expected):
     assert study.verdict(row, value) == expected
 
 
+WANTED = {"control_share_gap": {"unit": "ns"}, "control_current": {"unit": "uA"}}
+
+
 def test_values_are_read_for_the_named_rows(tmp_path):
     path = values_file(tmp_path, "control_share_gap,ss_cold vdd=1.62,3.839,ns,layout\n"
                                  "control_current,ss_cold vdd=1.62,28.417,uA,layout\n"
                                  "comparator_memory,ss_cold vdd=1.62,0.0,uV,layout\n")
-    found = study.read_values(path, ["control_share_gap", "control_current"])
+    found = study.read_values(path, WANTED)
     print(found)
     assert found == {"control_share_gap": 3.839, "control_current": 28.417}
 
 
+def test_negative_and_unitless_values_are_read(tmp_path):
+    path = values_file(tmp_path, "control_first_clk1,tt,-2.43,ns,layout\ncontrol_first_phase,tt,1.0,,layout\n")
+    found = study.read_values(path, {"control_first_clk1": {"unit": "ns"}, "control_first_phase": {}})
+    print(found)
+    assert found == {"control_first_clk1": -2.43, "control_first_phase": 1.0}
+
+
 @pytest.mark.parametrize("text, words", [
-    ("control_share_gap,tt,2.1,ns,layout\n", "no value for control_current"),
+    ("control_share_gap,tt,2.1,ns,layout\n", "0 values for control_current"),
     ("control_share_gap,tt,2.1,ns,layout\ncontrol_share_gap,tt,2.2,ns,layout\ncontrol_current,tt,1,uA,layout\n",
      "twice"),
+    ("control_share_gap,tt,2.1,ns,layout\ncontrol_share_gap,ff_hot,2.2,ns,layout\ncontrol_current,tt,1,uA,layout\n",
+     "2 values for control_share_gap"),
     ("control_share_gap,tt,none,ns,layout\ncontrol_current,tt,1,uA,layout\n", "not a number"),
-    ("control_share_gap\n", "not a number"),
-], ids=["missing", "twice", "garbled_value", "short_line"])
+    ("control_share_gap,tt,2.1,us,layout\ncontrol_current,tt,1,uA,layout\n", "not ns"),
+    ("control_share_gap\n", "one field for each column"),
+], ids=["missing", "twice", "two_places", "garbled_value", "other_unit", "short_line"])
 def test_bad_values_are_refused(tmp_path, text, words):
     path = values_file(tmp_path, text)
     with pytest.raises(BenchError, match=words):
-        study.read_values(path, ["control_share_gap", "control_current"])
+        study.read_values(path, WANTED)
 
 
 def test_missing_values_file_is_refused(tmp_path):
     with pytest.raises(BenchError, match="no values table"):
-        study.read_values(tmp_path / "values.csv", ["control_current"])
+        study.read_values(tmp_path / "values.csv", {"control_current": {"unit": "uA"}})

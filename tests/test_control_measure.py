@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from gossamer_charge.blocks.clock_generator import CONTROL_OUTPUTS, CONTROL_PORTS, CONTROLS, STAGES
-from gossamer_charge.measure import control
+from gossamer_charge.measure import clock, control
 from gossamer_charge.measure.clock import EDGE, PERIOD, ClockError, Edges
 from gossamer_charge.measure.control import (DECISION_SLACK, DECISIONS, RESET_CLOSED, RESET_OPEN, RESET_SETTLE, RESETS,
                                              STOP, build_deck, closed_intervals, figures, loads, make_before_move,
@@ -249,10 +249,25 @@ class Drawing:
         # Hold the given levels while RST is high, over a little more than the span that the bench reads
         for (name, index), voltage in self.levels.items():
             asserted, release = ASSERTED[index], RELEASED[index]
-            begin = 0.0 if asserted <= 0 else asserted + RESET_SETTLE / NS - 0.1
+            opened = name.removesuffix("B") in RESET_OPEN
+            settle = clock.CLEAR_ALLOWANCE if opened else RESET_SETTLE
+            begin = 0.0 if asserted <= 0 else asserted + settle / NS - 0.1
             end = END if release is None else release + 0.04
             waves[name] = numpy.where((grid >= begin) & (grid <= end), voltage, waves[name])
         return grid * NS, waves, numpy.full(grid.size, self.current * 1e-6)
+
+
+def test_open_control_is_read_from_the_clearing_allowance():
+    time, waves, supply = Drawing().waves()
+    asserted = ASSERTED[1] * NS
+    late = (time >= asserted + 3e-9) & (time <= asserted + 5e-9)
+    waves["PHI1"] = numpy.where(late, 0.2, waves["PHI1"])
+    waves["FIRST1"] = numpy.where(late, VDD - 0.3, waves["FIRST1"])
+    result = figures(time, waves, supply, VDD, DECISION * NS)
+    print(f"PHI1 at 0.2 V and FIRST1 0.3 V low from 3 to 5 ns after RST rises: open {result['reset_open_v']:.3f} V, "
+          f"closed {result['reset_closed_v']:.3f} V")
+    assert result["reset_open_v"] == pytest.approx(0.2, abs=1e-3)
+    assert result["reset_closed_v"] < 0.01
 
 
 def measure(given=None, **changes):
@@ -786,13 +801,8 @@ def test_bad_waves_file_is_refused(tmp_path, name, text):
 
 
 @pytest.fixture
-def inputs(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
-        monkeypatch.delenv(variable, raising=False)
-    for name in ("cells.spice", "header.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    return ["--decision", "tt=1.215,ss_cold=1.524", "--netlist", str(tmp_path / "cells.spice"), "--header",
-            str(tmp_path / "header.spice"), "--folder", str(tmp_path / "run")]
+def inputs(bench_files):
+    return ["--decision", "tt=1.215,ss_cold=1.524", *bench_files]
 
 
 def refused(arguments, capsys, says):

@@ -290,14 +290,16 @@ def _most(values: Sequence[float], what: str) -> float:
 # Deck
 
 
-def reset_source() -> str:
+def reset_source(resets: Sequence[tuple[float, float | None]] = RESETS) -> str:
+    """RST as a pwl source, high from each assertion to its release, or to the end where there is none."""
     points = []
-    for asserted, release in RESETS:
+    for asserted, release in resets:
         if asserted <= 0:
             points += ["0 {vdd}"]
         else:
             points += [f"{asserted:.12g} 0", f"{asserted + EDGE:.12g} {{vdd}}"]
-        points += [f"{release:.12g} {{vdd}}", f"{release + EDGE:.12g} 0"]
+        if release is not None:
+            points += [f"{release:.12g} {{vdd}}", f"{release + EDGE:.12g} 0"]
     return f"pwl({' '.join(points)})"
 
 
@@ -346,9 +348,9 @@ def decisions(text: str) -> dict[str, float]:
     return found
 
 
-def row_values(values: str, row: str = DECISION_ROW, unit: str = "ns") -> dict[str, float]:
-    """The figure of one row at each corner of signoff's values table, as printed, refused where it is not a
-    positive number in the unit or appears twice."""
+def row_values(values: str, row: str = DECISION_ROW, unit: str = "ns", positive: bool = True) -> dict[str, float]:
+    """The figure of one row at each corner of signoff's values table, as printed, refused where it is not a finite
+    number in the unit, above zero unless positive is false, or appears twice."""
     rows = list(csv.DictReader(io.StringIO(values)))
     if not rows or not {"row", "where", "value", "unit"} <= set(rows[0]):
         raise ValueError("the values table has no row, where, value and unit columns")
@@ -364,8 +366,9 @@ def row_values(values: str, row: str = DECISION_ROW, unit: str = "ns") -> dict[s
             value = float(entry["value"])
         except ValueError:
             raise ValueError(f"{row} at {entry['where']} reads {entry['value']!r}, not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{row} at {entry['where']} reads {entry['value']!r}, not a number above zero")
+        if not math.isfinite(value) or (positive and value <= 0):
+            raise ValueError(f"{row} at {entry['where']} reads {entry['value']!r}, not a number"
+                             f"{' above zero' if positive else ''}")
         if entry["where"] in measured:
             raise ValueError(f"{row} appears twice at {entry['where']}")
         measured[entry["where"]] = value
@@ -438,6 +441,25 @@ def print_figures(result: Mapping[str, float]) -> None:
         print(f"{name} = {int(value) if not suffix else format(value, FORMATS[suffix])}")
 
 
+def simulate(program: str, text: str, given: Mapping[str, str], cell: str, minutes: float,
+             measure: Callable[[Path], Mapping[str, float]]) -> int:
+    """Write the deck into the run folder, run ngspice on it and print the figures that measure reads from the
+    folder; a failed run or measurement prints its error and gives exit status 1."""
+    folder = Path(given["folder"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{program}.sp", folder / f"{program}.txt"
+    deck.write_text(text)
+    print(f"{program}: ngspice on {deck}", file=sys.stderr)
+    try:
+        ngspice.run(deck, log, f"{cell} at {given['corner']}", minutes=minutes)
+        result = measure(folder)
+    except SimulationError as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 1
+    print_figures(result)
+    return 0
+
+
 def main(argv: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gossamer_charge.measure.clock",
                                      description="Dead times, edge order, DAC window, reset state and current of the clock generator")
@@ -461,22 +483,10 @@ def main(argv: Sequence[str] | None = None) -> int:
 
     given, vdd, decision = bench_inputs(parser, arguments)
 
-    # Simulate and measure
-    folder = Path(given["folder"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    deck, log = folder / "clock.sp", folder / "clock.txt"
-    deck.write_text(build_deck(Path(given["netlist"]), Path(given["header"]), arguments.cell, arguments.step,
-                               arguments.reltol))
-    print(f"clock: ngspice on {deck}", file=sys.stderr)
-    try:
-        ngspice.run(deck, log, f"{arguments.cell} at {given['corner']}", minutes=arguments.minutes)
-        time, waves, supply = read_waves(folder / "waves.txt", vdd)
-        result = figures(time, waves, supply, vdd, decision)
-    except SimulationError as error:
-        print(f"clock: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+    text = build_deck(Path(given["netlist"]), Path(given["header"]), arguments.cell, arguments.step, arguments.reltol)
+    return simulate(
+        "clock", text, given, arguments.cell, arguments.minutes,
+        lambda folder: figures(*read_waves(folder / "waves.txt", vdd), vdd, decision))
 
 
 if __name__ == "__main__":

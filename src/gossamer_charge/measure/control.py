@@ -28,7 +28,8 @@ STOP = 16.2 * PERIOD
 # decisions of each release period are high, which the switch control must not pass on to C_FB
 DECISIONS = {1: 1, 2: 1, 3: 1, 4: 0, 5: 1, 6: 0, 7: 0, 8: 1, 9: 0, 10: 1, 13: 1, 14: 1, 15: 1}
 
-# Outputs that RST must open and close, from RESET_SETTLE after it rises to its fall
+# Outputs that RST must open, from the clock generator's CLEAR_ALLOWANCE after it rises to its fall, and close,
+# from RESET_SETTLE
 RESET_OPEN = tuple(f"{kind}{stage}" for kind in ("PHI", "DACH", "DACL", "SECOND") for stage in STAGES) + ("FBSHARE", "FBH")
 RESET_CLOSED = tuple(f"{kind}{stage}" for kind in ("FIRST", "BOTTOM") for stage in STAGES) + ("HOLDRST", "FBL", "YRST")
 RESET_SETTLE = 15e-9
@@ -219,13 +220,15 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
         at_start = asserted <= time[0]
         rst_up = float(time[0]) if at_start else clock._need(first_after(rst_rises, asserted - PERIOD / 4), "RST rising")
         rst_down = stop if release is None else clock._need(first_after(rst_falls, release - PERIOD / 4), "RST falling")
-        held = (time >= rst_up + (0.0 if at_start else RESET_SETTLE)) & (time <= rst_down)
-        if not held.any():
+        # Read the opened switches from the clock generator's clearing allowance, the closed ones once they settle
+        opened_span = (time >= rst_up + (0.0 if at_start else clock.CLEAR_ALLOWANCE)) & (time <= rst_down)
+        closed_span = (time >= rst_up + (0.0 if at_start else RESET_SETTLE)) & (time <= rst_down)
+        if not closed_span.any():
             raise ClockError(f"no sample while RST is high from {rst_up * 1e9:.1f} ns")
-        open_worst.append(max(max(float(waves[name][held].max()), vdd - float(waves[f"{name}B"][held].min()))
-                              for name in RESET_OPEN))
-        closed_worst.append(max(max(vdd - float(waves[name][held].min()),
-                                    float(waves[f"{name}B"][held].max()) if f"{name}B" in waves else -math.inf)
+        open_worst.append(max(max(float(waves[name][opened_span].max()),
+                                  vdd - float(waves[f"{name}B"][opened_span].min())) for name in RESET_OPEN))
+        closed_worst.append(max(max(vdd - float(waves[name][closed_span].min()),
+                                    float(waves[f"{name}B"][closed_span].max()) if f"{name}B" in waves else -math.inf)
                                 for name in RESET_CLOSED))
         if not at_start:
             settled = rst_up + RESET_SETTLE
@@ -268,18 +271,6 @@ def figures(time: numpy.ndarray, waves: Mapping[str, numpy.ndarray], supply: num
 # Deck
 
 
-def reset_source(resets: Sequence[tuple[float, float | None]] = RESETS) -> str:
-    points = []
-    for asserted, release in resets:
-        if asserted <= 0:
-            points += ["0 {vdd}"]
-        else:
-            points += [f"{asserted:.12g} 0", f"{asserted + EDGE:.12g} {{vdd}}"]
-        if release is not None:
-            points += [f"{release:.12g} {{vdd}}", f"{release + EDGE:.12g} 0"]
-    return f"pwl({' '.join(points)})"
-
-
 def pattern_source(decisions: Mapping[int, int] = DECISIONS) -> str:
     """Decision levels, each set a quarter period before the CLK1 fall that samples it."""
     points, level = ["0 0"], 0
@@ -303,7 +294,7 @@ def build_deck(netlist: Path, header: Path, cell: str, vdd: float, decision: flo
              "* Supply, clock and reset",
              "vpower vdd 0 {vdd}",
              f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2:.12g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.12g} {PERIOD:.12g})",
-             f"vreset rst 0 {reset_source()}", "",
+             f"vreset rst 0 {clock.reset_source(RESETS)}", "",
              "* Comparator: the pattern's level at each CLK1 fall reaches Y the decision time later, through an edge of",
              "* EDGE whose middle falls at the decision time; the block's YRST holds Y low",
              f"vpattern pattern 0 {pattern_source()}",
@@ -350,22 +341,11 @@ def main(argv: Sequence[str] | None = None) -> int:
         parser.error(f"routing load {arguments.wire:g} fF lies outside 0 to 1000 fF")
     given, vdd, decision = clock.bench_inputs(parser, arguments)
 
-    # Simulate and measure
-    folder = Path(given["folder"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    deck, log = folder / "control.sp", folder / "control.txt"
-    deck.write_text(build_deck(Path(given["netlist"]), Path(given["header"]), arguments.cell, vdd,
-                               decision, arguments.step, arguments.reltol, arguments.wire * 1e-15))
-    print(f"control: ngspice on {deck}", file=sys.stderr)
-    try:
-        ngspice.run(deck, log, f"{arguments.cell} at {given['corner']}", minutes=arguments.minutes)
-        time, waves, supply = read_waves(folder / "waves.txt", vdd)
-        result = figures(time, waves, supply, vdd, decision)
-    except SimulationError as error:
-        print(f"control: error: {error}", file=sys.stderr)
-        return 1
-    clock.print_figures(result)
-    return 0
+    text = build_deck(Path(given["netlist"]), Path(given["header"]), arguments.cell, vdd, decision, arguments.step,
+                      arguments.reltol, arguments.wire * 1e-15)
+    return clock.simulate(
+        "control", text, given, arguments.cell, arguments.minutes,
+        lambda folder: figures(*read_waves(folder / "waves.txt", vdd), vdd, decision))
 
 
 if __name__ == "__main__":

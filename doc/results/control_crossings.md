@@ -1,4 +1,4 @@
-Made by `python studies/control_crossings.py --reuse` (9e3c38b with local changes, signoff 1.6c).
+Made by `python studies/control_crossings.py --reuse` (f68da5e with local changes, signoff 1.6c).
 
 # Switch control at the corner crossings
 

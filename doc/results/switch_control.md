@@ -52,7 +52,7 @@ The DAC switch closes 4.32, 5.23 and 3.75 ns after CLK1 falls. The window leaves
 | control_first_phase | 1 | 1 | 1 | 1 |
 | control_first_clk1 (ns) | within +-2.5 | 0.132 | 0.228 | 0.090 |
 
-The reset state is read from 15 ns after RST rises to its fall. control_reset_open covers PHIk, DACHk, DACLk, SECONDk, FBSHARE and FBH with their complements, and control_reset_closed covers FIRSTk, BOTTOMk, HOLDRST and FBL with their complements, and YRST. ZERO is left out of both, because it keeps following CLK2 during RST, and it then joins C_H2 to C_H2Z while HOLDRST holds both at VCM. The switches that RST closes reach VDD/2 6.22, 7.61 and 5.40 ns after RST rises (reset_close_ns, printed but bound by no row). The first-share, bottom-plate and hold-plate reset switches open with the ring's release at a falling CLK edge, about half a period before PHI1 closes its first switches.
+control_reset_open covers PHIk, DACHk, DACLk, SECONDk, FBSHARE and FBH with their complements, read from 2 ns after RST rises to its fall, as the clock generator's own reset rows were. control_reset_closed covers FIRSTk, BOTTOMk, HOLDRST and FBL with their complements, and YRST, read from 15 ns after RST rises, because these switches close six delay cells late on purpose. ZERO is left out of both, because it keeps following CLK2 during RST, and it then joins C_H2 to C_H2Z while HOLDRST holds both at VCM. The switches that RST closes reach VDD/2 6.22, 7.61 and 5.40 ns after RST rises (reset_close_ns, printed but bound by no row). The first-share, bottom-plate and hold-plate reset switches open with the ring's release at a falling CLK edge, about half a period before PHI1 closes its first switches.
 
 ## Decision inputs
 
