@@ -22,6 +22,7 @@ views: $(VENV)/installed
 	$(PY) -m gossamer_charge.views $(SWEEPS) --out build
 	$(PY) -m gossamer_charge.blocks.comparator_layout cells/comparator.spice --out build
 	$(PY) -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build
+	$(PY) -m gossamer_charge.blocks.switch_cells spec/switch_cells_sky130.yaml --out build
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

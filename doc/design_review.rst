@@ -23,9 +23,10 @@ for DRC, LVS and extraction, and eight specification rows on its extracted
 layout), and the four-phase clock generator (placed and routed from kit cells by
 OpenROAD, signed off for DRC, LVS, extraction and LEF), and the switch control,
 placed and routed in the same block as the clock generator, with its ``control_``
-rows on the extracted layout. The sampling stages, the modulator top, its
-benches and three of the four planted faults are not built yet, so most covers
-below are still missing.
+rows on the extracted layout, and the sampling stage, feedback and reset cells,
+signed off for DRC, LVS, extraction and LEF, with the stage testbench's rows on
+their extracted layouts. The modulator top, its benches and two of the four
+planted faults are not built yet, so many covers below are still missing.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +63,11 @@ below are still missing.
        in the design study
      - Partly exists. The design study's beta sweep with noise gives 81.9 dB
        at beta 0.0175 against 79.1 dB at 0.01 (``python
-       studies/parameter_sweeps.py``). The sndr bench waits for the modulator
+       studies/parameter_sweeps.py``). C_FB is one 1 um x 1 um MIM in
+       feedback_cell, whose top plate carries 3.63 fF of extracted wiring
+       and the junctions of three 0.42 um switches, so beta lies above 0.0175
+       (results page "Sampling stage, feedback and reset cells"), where the
+       sweep with noise still rises. The sndr bench waits for the modulator
        top.
    * - R3
      - The cfb_halved fault cannot fail sndr_peak. Any legal halving of C_FB
@@ -87,12 +92,13 @@ below are still missing.
        are drawn as four fingers of at least 0.42 um, and the patch keeps one
        (about 5e-3 at ss_cold against about 1e-9).
      - sampling_switch_quarter fault, settle bench, four-finger switch drawing
-     - Partly exists. The switch primitive draws every finger as its own gate
-       stripe, and pytest tests it. The design study sizes the input and DAC
-       switches as four fingers of 0.5 um and predicts 5.2e-7 clean against
-       0.027 with one finger at ss_cold (``python studies/switch_sizing.py``).
-       The fault and the settle bench are not built yet and wait for the
-       modulator top.
+     - Partly exists. The sampling stage draws its input and DAC switches as
+       four fingers of 0.5 um, and the stage_residual row of the stage
+       testbench measures the sampling event at 3.95e-7 at ss_cold on the
+       extracted cells (``signoff run signoff/modulator_sky130.toml``). The
+       sampling_switch_quarter patch keeps one finger, and its fault entry
+       is judged against stage_residual until the settle bench of the
+       modulator top exists.
    * - R5
      - The settle figure divided each residual by the voltage across the
        switch when it closed, which is microvolts in normal operation. The
@@ -193,8 +199,10 @@ below are still missing.
        1.42 ns at ss_cold, the worst corner, in the comparator_decision row of
        ``signoff run signoff/modulator_sky130.toml`` on commit d183b46, inside
        the 6 ns assumed.
-       The DAC delay is not measured yet, and the settle bench waits for the
-       modulator top.
+       The stage testbench measures the sampling event on the extracted
+       stage and unit MIM at the capacitor-high corner at 3.95e-7 at ss_cold
+       over the 40.8 ns window (stage_residual row). The DAC delay is not
+       measured yet, and the settle bench waits for the modulator top.
    * - R12
      - About ten transistor-level runs of 32 to 64 periods take 60 to 120
        CPU-minutes, which fits the 60-minute CI limit only if they run in
@@ -219,9 +227,13 @@ below are still missing.
        and supply, and for the input switch over VCM - 0.4 V to VCM + 0.4 V.
        The model takes that curve, not a single number.
      - sndr bench, behavioural model
-     - Partly exists. The behavioural model takes the input switch's
-       injection as a curve against VIN. The bench that measures the curve is
-       not built yet, and the rule is written into the pending entry of
+     - Partly exists. The stage testbench measures the charge that reaches
+       an extracted C_H1 over VCM - 0.4 V to VCM + 0.4 V at every corner, and
+       each switch's injected charge, and the stage_input_error row holds the
+       curve's nonlinearity below 0.126 mV referred to C_S (0.110 mV at
+       ff_hot, the worst). spec/stage_injection_sky130.yaml keeps the curve
+       and the charges for the model. The sndr bench that gives them to the
+       model is not built yet, and the rule stays in the pending entry of
        sndr_peak.
    * - R14
      - The comparator's extracted layout had memory. Its flip threshold at tt
@@ -292,8 +304,12 @@ below are still missing.
        least 0.5 ns before its stage's input switch.
      - control_dacw_phase row on the decoded DAC and input controls; the stage
        bench's injection curve with and without the release order
-     - Open. control_dacw_phase is met at every corner and crossing. The
-       sampling stage and its bench are not built yet.
+     - Met on the stage. control_dacw_phase is met at every corner and
+       crossing. On the extracted stage the curve's nonlinearity with the DAC
+       switch opening 0.5 ns first is 0.072, 0.033 and 0.110 mV at tt,
+       ss_cold and ff_hot, against 1.40, 1.08 and 1.66 mV with the input
+       switch opening first (stage_input_error row and results page
+       "Sampling stage settling and injection").
    * - R17
      - The comparator's input steps at every edge of CLK1 and CLK2, and a
        continuous preamplifier carries part of the previous half into the

@@ -10,9 +10,12 @@ import yaml
 
 from bench_runs import (ROOT, BenchError, command_line, run_bench, run_folder, run_script, signoff_version,
                         source_state, write_report)
+from share_switch_flavour import run_folder as share_run_folder
+from share_switch_flavour import timed_bench
 
 COMMAND = "python studies/switch_gate_loads.py"
 BENCH = "switch_gate_loads"
+SHARE_BENCH = "share_gate_loads"
 OUT = ROOT / "doc" / "results" / "switch_gate_loads.md"
 RECORDS = ROOT / "spec" / "primitives_sky130.yaml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -25,21 +28,31 @@ MODULATOR_SIDES = 2
 # Switches of the bench, by the short name in its figures
 SWITCHES = {
     "input": ("tg_lvt_n50_p50_l15_35_f4", "input switch, each DAC switch"),
-    "share": ("tg_std_n100_p100_l15_15_f1", "share, bottom-to-VCM, leakage-reduction, feedback share, hold reset"),
+    "share": ("tg_lvt_n100_p100_l15_35_f1", "first share, second share, feedback share"),
+    "vcm": ("tg_std_n100_p100_l15_15_f1", "leakage-reduction, bottom-to-VCM, hold reset"),
     "zero": ("tg_lvt_n200_p200_l15_35_f4", "zeroing switch (C_H2 to C_H2Z)"),
     "precharge": ("tg_std_n42_p42_l15_15_f1", "feedback precharge switch"),
+}
+
+# Testbench and case of each switch. The gate-load testbench still names its standard 1 um gate share.
+SOURCES = {
+    "input": (BENCH, "input"),
+    "share": (SHARE_BENCH, "share"),
+    "vcm": (BENCH, "share"),
+    "zero": (BENCH, "zero"),
+    "precharge": (BENCH, "precharge"),
 }
 
 # Switches on each control output and side: (switch, count, driven inverted)
 CONTROLS = {
     "PHIk": (("input", 1, False),),
     "DACHk, DACLk": (("input", 1, False),),
-    "FIRSTk, SECONDk": (("share", 2, False), ("share", 1, True)),
-    "BOTTOMk": (("share", 1, False),),
+    "FIRSTk, SECONDk": (("share", 2, False), ("vcm", 1, True)),
+    "BOTTOMk": (("vcm", 1, False),),
     "ZERO": (("zero", 1, False),),
-    "FBSHARE": (("share", 2, False), ("share", 1, True)),
+    "FBSHARE": (("share", 2, False), ("vcm", 1, True)),
     "FBH, FBL": (("precharge", 1, False),),
-    "HOLDRST": (("share", 3, False),),
+    "HOLDRST": (("vcm", 3, False),),
 }
 
 # Hand check on the zeroing switch's nmos gates with A and B at the reference low
@@ -69,6 +82,26 @@ def figure_name(gate: str, edge: str, switch: str, level_mv: int) -> str:
 def figure_names() -> list[str]:
     return [figure_name(gate, edge, switch, level)
             for switch in SWITCHES for level in LEVELS_MV for gate in GATES for edge in EDGES]
+
+
+def bench_names(bench: str) -> list[str]:
+    """Names that one testbench prints for the switches it holds."""
+    return [figure_name(gate, edge, case, level) for source, case in SOURCES.values() if source == bench
+            for level in LEVELS_MV for gate in GATES for edge in EDGES]
+
+
+def by_switch(printed: dict[str, dict[str, float]]) -> dict[str, float]:
+    """Figures of every switch under its own name, from the figures that each testbench printed."""
+    figures = {}
+    for switch, (bench, case) in SOURCES.items():
+        for level in LEVELS_MV:
+            for gate in GATES:
+                for edge in EDGES:
+                    name = figure_name(gate, edge, case, level)
+                    if name not in printed.get(bench, {}):
+                        raise BenchError(f"{bench} printed no figure {name}")
+                    figures[figure_name(gate, edge, switch, level)] = printed[bench][name]
+    return figures
 
 
 def largest(values: dict) -> tuple:
@@ -231,8 +264,12 @@ def fixed(value: float) -> str:
 def main() -> int:
     started = os.times()
 
-    # Run every corner
-    figures = {corner: run_bench(BENCH, corner, VDD, figure_names()) for corner in CORNERS}
+    # Run both testbenches at every corner
+    figures = {}
+    for corner in CORNERS:
+        printed = {BENCH: run_bench(BENCH, corner, VDD, bench_names(BENCH)),
+                   SHARE_BENCH: timed_bench(SHARE_BENCH, corner, VDD, bench_names(SHARE_BENCH), {})}
+        figures[corner] = by_switch(printed)
     results = {corner: gate_loads(values) for corner, values in figures.items()}
     controls = control_loads(results)
     version = signoff_version()
@@ -276,9 +313,13 @@ def main() -> int:
              "the largest of the two edges and the three levels. It contains the intrinsic and overlap capacitance of "
              "the devices and the extracted wiring of the cell, in which the EN-to-ENB coupling counts twice because "
              "the two nets swing in opposite directions.", "",
-             f"Each corner is one run of `{command_line(BENCH, 'CORNER', VDD)}` on the extracted netlists, with the "
-             "kit's combined continuous models, and its log is kept in "
-             f"build/studies/{BENCH}/CORNER_vdd{VDD:g}/. Values are in fF.", "",
+             f"The {SHARE_BENCH} testbench applies the same drive and integration to the low-threshold share "
+             f"switch, {SWITCHES['share'][0]}, which the {BENCH} testbench does not hold. The standard 1 um gate "
+             f"that the {BENCH} testbench names share is the vcm switch here.", "",
+             f"Each corner is one run of `{command_line(BENCH, 'CORNER', VDD)}` and one of "
+             f"`{command_line(SHARE_BENCH, 'CORNER', VDD)} -j 1` on the extracted netlists, with the kit's combined "
+             f"continuous models, and their logs are kept in build/studies/{BENCH}/CORNER_vdd{VDD:g}/ and "
+             f"{share_run_folder(SHARE_BENCH, 'CORNER', VDD)}/. Values are in fF.", "",
              "## Loads of each switch", "",
              "| switch | cell | used as | gate | tt | ss_cold | ff_hot | level of the largest (V) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -330,7 +371,7 @@ def main() -> int:
               "netlists are not. Only the nmos side of one switch is checked by hand. The wiring between the switch "
               "control and the switches is not included, so the testbench must add it once the modulator is laid "
               "out.", "",
-              f"The study took {cpu:.0f} CPU seconds, nearly all of them in the three runs.", ""]
+              f"The study took {cpu:.0f} CPU seconds, nearly all of them in the six runs.", ""]
 
     write_report(OUT, lines)
     return 0 if agrees else 1

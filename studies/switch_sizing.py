@@ -34,9 +34,10 @@ class Switch:
 
 
 SWITCHES = {
-    "input": Switch("VIN to the C_S top plate", "lvt15_35", "tg_lvt_n50_p50_l15_35_f4", 2.0, tuple(range(300, 1101, 100))),
-    "dac": Switch("VREFP or VREFN to the C_S bottom plate", "lvt15_35", "tg_lvt_n50_p50_l15_35_f4", 2.0, (200, 1200)),
-    "share": Switch("C_S plates to the hold nodes and VCM", "std15_15", "tg_std_n100_p100_l15_15_f1", 1.0, (600, 700, 800)),
+    "input": Switch("VIN to the C_S bottom plate", "lvt15_35", "tg_lvt_n50_p50_l15_35_f4", 2.0, tuple(range(300, 1101, 100))),
+    "dac": Switch("VREFP or VREFN to the C_S top plate", "lvt15_35", "tg_lvt_n50_p50_l15_35_f4", 2.0, (200, 1200)),
+    "share": Switch("C_S top plate to the hold nodes, two in series", "lvt15_35", "tg_lvt_n100_p100_l15_35_f1", 1.0,
+                    (500, 600, 700, 800, 900)),
     "join": Switch("C_H2 to C_H2Z", "lvt15_35", "tg_lvt_n200_p200_l15_35_f4", 8.0, (600, 700, 800)),
     "feedback": Switch("VREF to C_FB", "std15_15", "tg_std_n42_p42_l15_15_f1", 0.42, (200, 1200)),
 }
@@ -58,7 +59,7 @@ def events(ron, c_s, quarter=False):
     rows = [
         ("sampling", half - DECISION_NS * 1e-9, sample, c_s, math.inf),
         ("C_S with C_H1", (PERIOD_NS - DEAD_NS) * 1e-9, 2 * share, c_s, c_h),
-        ("C_S with C_H2 and C_FB", half, share, c_s, c_h + c_fb),
+        ("C_S with C_H2 and C_FB", half, 2 * share, c_s, c_h + c_fb),
         ("C_H2 with C_H2Z", half, resistance(ron, SWITCHES["join"]), c_h, c_h),
         ("C_FB precharge", half, resistance(ron, SWITCHES["feedback"]), c_fb, math.inf),
     ]

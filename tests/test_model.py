@@ -28,10 +28,28 @@ def flipped_difference(values):
 def test_first_hold_follows_equation_2(gamma, rho):
     values = LoopValues.nominal(gamma=gamma, rho=rho)
     hold, _ = flipped_difference(values)
-    expected = -2 * values.vr * h1_impulse(gamma, rho, LENGTH - FLIP)
+
+    # Scale the DAC step by 1 + rho, because the top plate's parasitic holds VDAC as well
+    expected = -2 * values.vr * (1 + rho) * h1_impulse(gamma, rho, LENGTH - FLIP)
     print(f"gamma {gamma} rho {rho}: largest error {np.max(np.abs(hold[FLIP:] - expected)):.3g} V")
     assert np.max(np.abs(hold[:FLIP])) == 0
     np.testing.assert_allclose(hold[FLIP:], expected, rtol=1e-9, atol=1e-15)
+
+
+@pytest.mark.parametrize("rho", [0.0, 0.4])
+def test_input_path_follows_equation_2(rho):
+    values = LoopValues.nominal(rho=rho)
+    bits = np.zeros(LENGTH, dtype=int)
+    quiet = np.zeros((1, LENGTH))
+    pulse = quiet.copy()
+    pulse[0, FLIP] = 0.2
+    base = simulate(values, inputs=quiet, forced=bits, trace=True).first_hold[0]
+    moved = simulate(values, inputs=pulse, forced=bits, trace=True).first_hold[0]
+
+    # Expect half the 0.2 V pulse on the P side, without 1 + rho, because the parasitic holds VDAC and not VIN
+    expected = 0.1 * h1_impulse(100.0, rho, LENGTH - FLIP)
+    print(f"rho {rho}: largest input-path error {np.max(np.abs(moved[FLIP:] - base[FLIP:] - expected)):.3g} V")
+    np.testing.assert_allclose(moved[FLIP:] - base[FLIP:], expected, rtol=1e-9, atol=1e-15)
 
 
 @pytest.mark.parametrize("gamma, beta, zeta, rho", [(100.0, 0.0175, 0.5, 0.0), (100.0, 0.01, 0.6, 0.0), (50.0, 0.03, 0.5, 0.4)])
@@ -47,6 +65,44 @@ def test_comparator_input_follows_equation_9(gamma, beta, zeta, rho):
     expected = 2 * np.convolve(drive, response)[:LENGTH]
     print(f"gamma {gamma} beta {beta} zeta {zeta} rho {rho}: peak {np.max(np.abs(expected)):.3g} V")
     np.testing.assert_allclose(decision, expected, rtol=1e-8, atol=1e-15)
+
+
+# C_S = 1 and C_H1 = 100. In the model's signs the P side's top plate takes VDAC = -0.5 V (y = 1) and its
+# bottom plate VIN = -0.2 V (0.4 V differential), and C_H1 gains C_S (VDAC - VIN) + c_p VDAC:
+#   rho 0:      -0.3 / 101 = -2.970297e-3
+#   rho 0.25:   (-0.3 + 0.25 x (-0.5)) / 101.25 = -0.425 / 101.25 = -4.197531e-3
+#   y = 0:      (0.7 + 0.25 x 0.5) / 101.25 = 0.825 / 101.25 = 8.148148e-3
+# With the input switch on the top plate the parasitic would hold +0.2 V and give
+#   (-0.3 + 0.25 x 0.2) / 101.25 = -2.469136e-3 and 0.75 / 101.25 = 7.407407e-3.
+@pytest.mark.parametrize("rho, bit, by_hand, with_vin", [
+    (0.0, 1, -0.3 / 101, -0.3 / 101),
+    (0.25, 1, -0.425 / 101.25, -0.25 / 101.25),
+    (0.25, 0, 0.825 / 101.25, 0.75 / 101.25),
+])
+def test_top_plate_parasitic_carries_vdac(rho, bit, by_hand, with_vin):
+    values = LoopValues.nominal(gamma=100.0, rho=rho)
+    run = simulate(values, inputs=np.full((1, 16), 0.4), forced=np.full(16, bit), trace=True)
+    first = run.first_hold[0, 1]
+    print(f"rho {rho} y {bit}: first C_H1 value {first:.6e} V, by hand {by_hand:.6e} V, with VIN {with_vin:.6e} V")
+    assert run.first_hold[0, 0] == 0
+    assert first == pytest.approx(by_hand, rel=1e-12)
+    if rho:
+        assert abs(first - with_vin) > 1e-4
+
+
+# The same stage with residual_sample 0.01 and rho 0.25. From reset both plates sit at VCM, so the floating
+# top plate follows the bottom plate by 1/1.25 and starts DACW at 0.2 x 0.25/1.25 = 0.04 V across C_S.
+#   across: -0.3 + 0.01 x (0.04 + 0.3) = -0.2966 V, top plate: -0.5 + 0.0034 = -0.4966 V
+#   C_H1: (-0.2966 + 0.25 x (-0.4966)) / 101.25 = -0.42075 / 101.25 = -4.155556e-3
+# A start that ignores the bottom plate's move (0 V across C_S) would give
+#   (-0.297 + 0.25 x (-0.497)) / 101.25 = -0.42125 / 101.25 = -4.160494e-3
+def test_sampling_settles_from_the_floating_top_plate():
+    values = LoopValues.nominal(gamma=100.0, rho=0.25, residual_sample=0.01)
+    run = simulate(values, inputs=np.full((1, 16), 0.4), forced=np.ones(16), trace=True)
+    first = run.first_hold[0, 1]
+    print(f"settling from the floating plate: first C_H1 value {first:.6e} V")
+    assert first == pytest.approx(-0.42075 / 101.25, rel=1e-12)
+    assert abs(first - -0.42125 / 101.25) > 1e-6
 
 
 def test_plain_loop_agrees_bit_for_bit():
@@ -102,6 +158,7 @@ def test_mismatch_moves_every_stage():
 @pytest.mark.parametrize("change", [
     {"c_s": ((209e-15,) * 3, (209e-15,) * 4)},
     {"c_h1": (-1e-12, 1e-12)},
+    {"c_p": ((-1e-15,) + (0.0,) * 3, (0.0,) * 4)},
     {"residual_h1": 1.0},
     {"residual_h2": float("nan")},
     {"vr": 0.0},

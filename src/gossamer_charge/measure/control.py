@@ -62,11 +62,12 @@ def _pairs() -> dict[str, list[tuple[tuple[str, ...], tuple[str, ...]]]]:
 PAIRS = _pairs()
 
 # Gate loads of the switches on both sides, from the switch gate load study (largest corner), and the comparator's
-# clock and reset inputs
+# clock and reset inputs. FBSHARE takes the figure of the 1 um share path, which is above that of the feedback
+# cell's 0.42 um one.
 GATE_LOADS: dict[str, tuple[float, float]] = {
     "PHI": (7.50e-15, 9.88e-15), "DACH": (7.50e-15, 9.88e-15), "DACL": (7.50e-15, 9.88e-15),
-    "FIRST": (9.29e-15, 8.66e-15), "SECOND": (9.29e-15, 8.66e-15), "BOTTOM": (3.31e-15, 2.67e-15),
-    "ZERO": (22.6e-15, 30.1e-15), "FBSHARE": (9.29e-15, 8.66e-15), "FBH": (1.92e-15, 1.61e-15),
+    "FIRST": (9.51e-15, 12.3e-15), "SECOND": (9.51e-15, 12.3e-15), "BOTTOM": (3.31e-15, 2.67e-15),
+    "ZERO": (22.6e-15, 30.1e-15), "FBSHARE": (9.51e-15, 12.3e-15), "FBH": (1.92e-15, 1.61e-15),
     "FBL": (1.92e-15, 1.61e-15), "HOLDRST": (9.93e-15, 8.02e-15),
 }
 COMPARATOR_LOADS = clock.COMPARATOR_LOADS | {"YRST": 5e-15}

@@ -111,6 +111,7 @@ def simulate(values, amplitudes=None, n_samples: int = 1 << 16, signal_bin: int 
     total_h1 = c_h1 + c_s + c_p
     weight_h1, weight_across, weight_top = c_h1 / total_h1, c_s / total_h1, c_p / total_h1
     weight_join = c_h2 / (c_h2 + c_h2z)
+    weight_float = c_p / plate
     sigma_plate = np.sqrt(kt * plate * (total_h2 - plate) / total_h2)
     sigma_fb = np.sqrt(kt * c_fb * (total_h2 - c_fb) / total_h2)
     sigma_h1 = np.sqrt(kt * plate * c_h1 / total_h1)
@@ -140,7 +141,7 @@ def simulate(values, amplitudes=None, n_samples: int = 1 << 16, signal_bin: int 
     vz = np.zeros((2, count))
     dac = -reference
     f = reference.copy()
-    previous_vin = np.zeros((2, count))
+    sampled_top = np.zeros((2, count))
     bits = np.zeros((periods, count), dtype=np.int8)
     decisions = np.zeros((periods, count))
     first_hold = np.zeros((periods, count)) if trace else None
@@ -181,7 +182,7 @@ def simulate(values, amplitudes=None, n_samples: int = 1 << 16, signal_bin: int 
 
         # Share stage k1 with C_H1 over the whole period
         held = across[k1]
-        final = weight_h1[k1] * v1 + weight_across[k1] * held + weight_top[k1] * previous_vin
+        final = weight_h1[k1] * v1 + weight_across[k1] * held + weight_top[k1] * sampled_top
         if settling["h1"]:
             v1 = final + e_h1 * (v1 - final)
             held = final + e_h1 * (held - final)
@@ -212,7 +213,6 @@ def simulate(values, amplitudes=None, n_samples: int = 1 << 16, signal_bin: int 
             vz = vz + step_h2z
 
         # Precharge C_FB to -y
-        old_dac = dac
         dac = np.where(y, reference, -reference)
         f = -dac + e_fb * (f + dac) if settling["fb"] else -dac
         if constant_steps:
@@ -220,15 +220,21 @@ def simulate(values, amplitudes=None, n_samples: int = 1 << 16, signal_bin: int 
         if noisy:
             f = f + draws[step, 4] * sigma_precharge
 
-        # Sample VIN - VDAC on stage k0, first with the old decision, then the new one
+        # Sample VDAC - VIN on stage k0
+        # In the model's signs the top plate is driven to -dac and the bottom plate to -vin.
         vin = sign * half_inputs[n]
+        target = vin - dac
         if settling["sample"]:
-            early = vin - old_dac
-            settled = early + e_sample * (across[k0] - early)
-            target = vin - dac
-            sampled = target + e_sample * (settled - target)
+            # The top plate floats through CLK1 with the charge that the C_H2 share left, while the bottom
+            # plate moves from VCM to VIN, and DACW settles from that state.
+            start = across[k0] + weight_float[k0] * vin
+            left = e_sample * (start - target)
+            sampled, sampled_top = target + left, left - dac
         else:
-            sampled = vin - dac
+            sampled, sampled_top = target, -dac
+
+        # Add injection and kT/C charge
+        # They are booked on C_S alone, which is exact because C_H1 sees only the summing node's total charge.
         if constant_steps:
             sampled = sampled + step_sample[k0]
         if curve is not None:
@@ -236,7 +242,6 @@ def simulate(values, amplitudes=None, n_samples: int = 1 << 16, signal_bin: int 
         if noisy:
             sampled = sampled + draws[step, 5] * sigma_sample[k0]
         across[k0] = sampled
-        previous_vin = vin
 
     held_trace = None if first_hold is None else np.ascontiguousarray(first_hold.T)
     return Run(bits=np.ascontiguousarray(bits.T), decisions=np.ascontiguousarray(decisions.T),
@@ -289,16 +294,18 @@ def simulate_single(values: LoopValues, inputs) -> tuple[list[int], list[float]]
             leak_z = values.leakage_h2z[side] * leak_time / c_h2z if c_h2z else 0.0
             vz[side] = final + values.residual_h2z * (vz[side] - final) + leak_z
 
-            old_dac = dac[side]
             dac[side] = vr * side_sign[side] * (1.0 if y else -1.0)
             kick = values.injection_fb[side] / values.c_fb[side] if values.c_fb[side] else 0.0
             f[side] = -dac[side] + values.residual_fb * (f[side] + dac[side]) + kick
 
+            # Float the top plate while the bottom plate moves to VIN, then drive it to VDAC in DACW
             vin = 0.5 * side_sign[side] * differential
-            early = vin - old_dac
-            settled = early + values.residual_sample * (across[side][k0] - early)
-            target = vin - dac[side]
+            c_s, c_p = values.c_s[side][k0], values.c_p[side][k0]
+            bottom, reference = -vin, -dac[side]
+            summing = c_s * across[side][k0] + c_p * top[side][k0]
+            floating = (summing + c_s * bottom) / (c_s + c_p)
+            settled = reference + values.residual_sample * (floating - reference)
             charge = values.injection_sample[side] + (float(curve(vin)) if curve is not None else 0.0)
-            across[side][k0] = target + values.residual_sample * (settled - target) + charge / values.c_s[side][k0]
-            top[side][k0] = vin
+            across[side][k0] = settled - bottom + charge / c_s
+            top[side][k0] = settled
     return bits, decisions

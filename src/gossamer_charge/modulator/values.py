@@ -25,10 +25,16 @@ def _pair(value) -> Pair:
 class LoopValues:
     """One side is index 0 (P), the other index 1 (N). Farads, volts, amperes, coulombs and seconds.
 
-    c_p is the parasitic of each C_S top plate, which travels with the plate: it holds VIN after
-    sampling and the shared node's voltage after each charge-sharing event. Fixed parasitics of
-    the hold nodes belong in c_h1, c_h2 and c_h2z. Residuals are e^(-T/tau) of each event, and an
-    injection is the charge that opening switches leave on the named node (positive into it).
+    c_p is the parasitic of each C_S top plate (the summing plate), which travels with the plate. It
+    holds the DAC reference after sampling and the shared node's voltage after each charge-sharing
+    event. The P side's stages take the N input and pass the lower reference when y is high, so C_S
+    keeps the loop's sign. With vin the side's half input and dac the reference that y selects (+vr
+    for y = 1 on the P side), C_S holds vin - dac with its top plate at -dac and its bottom plate at
+    -vin (volts from VCM). The top plate floats during the CLK1 half of sampling while the bottom
+    plate moves to VIN, so the sampling residual acts on the state that the C_H2 share left. Fixed
+    parasitics of the hold nodes belong in c_h1, c_h2 and c_h2z. Residuals are e^(-T/tau) of each
+    event, and an injection is the charge that opening switches leave on the named node (positive
+    into it).
     """
 
     c_s: PerStage

@@ -1,0 +1,2 @@
+kit: sky130A
+primitives: [unclosed

@@ -1,6 +1,6 @@
 # gossamer-charge
 
-gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model, the design study, the comparator and the clock generator with the switch control of the modulator exist, and its other circuits are not built yet.
+gossamer-charge is a Python 3.11 library of typed layout primitives for analog design on open PDKs, and a passive switched-capacitor delta-sigma modulator built from them. Each primitive turns one frozen parameter record into a SPICE subcircuit, a GDS layout and a LEF abstract. The first release targets SKY130 (sky130A). The behavioural model, the design study, and the modulator's comparator, clock generator with the switch control, and sampling stage, feedback and reset cells exist. The modulator's top cell is not built yet.
 
 ## Getting started
 
@@ -97,6 +97,29 @@ Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the de
 
 The control_ rows of clock_generator come from `python -m gossamer_charge.measure.control` on the extracted block. Its testbench drives CLK and RST, and drives Y and YB through XSPICE bridges from a fixed decision pattern, each decision a decision time after the block's own CLK1 falls. The decision times are the comparator_decision row's figures, held in the configuration's `decisions` entry, which `make check-decisions` compares with the row of the same run. Every output carries the gate load of its switches on both sides (results page "Gate loads of the switch control", `python studies/switch_gate_loads.py`), the comparator's inputs, and 20 fF of routing as an estimate until the modulator is extracted (`--wire` changes it). RST is released once while CLK is high and once while it is low, and asserted in normal operation once in a DAC window with Y high and once while CLK1 is high. `python studies/control_crossings.py` runs the comparator and the control testbench at the corner crossings outside CI (results page "Switch control at the corner crossings"). The control_long_ rows of clock_generator_long come from `python -m gossamer_charge.measure.clock`, which loads the generator's outputs with fixed switch gate loads. The results pages "Clock generator on the extracted layout" and "Clock generator dead time against Liberty delays" describe the generator alone.
 
+## Sampling stage, feedback and reset cells
+
+Each side of the modulator places four copies of sampling_stage, one feedback_cell and one reset_cell, all drawn from the switch primitive and, for C_FB, the MIM primitive. Both sides use the same cells. Each cell's VREFP pin is the reference that Y high selects, so the top wires one side's VREFP and VREFN pins the other way round and gives that side's stages the other input.
+
+| cell | switch | joins | closed by |
+|---|---|---|---|
+| sampling_stage | INPUT (tg_lvt_n50_p50_l15_35_f4) | VIN to BOT, the C_S bottom plate | PHI |
+| | DACH, DACL (tg_lvt_n50_p50_l15_35_f4) | VREFP or VREFN to TOP, the C_S top (summing) plate | DACH, DACL |
+| | FIRST_NEAR, FIRST_FAR (tg_lvt_n100_p100_l15_35_f1) | TOP to CH1 through FIRST_MID | FIRST |
+| | FIRST_LEAK (tg_std_n100_p100_l15_15_f1) | FIRST_MID to VCM | FIRSTB |
+| | SECOND_NEAR, SECOND_FAR, SECOND_LEAK | the same to CH2 through SECOND_MID | SECOND, SECONDB |
+| | BOTTOM (tg_std_n100_p100_l15_15_f1) | BOT to VCM | BOTTOM |
+| feedback_cell | C_FB (mim_w1_l1) | CFB to VCM | |
+| | PRECHARGE_H, PRECHARGE_L (tg_std_n42_p42_l15_15_f1) | VREFP or VREFN to CFB | FBH, FBL |
+| | SHARE_NEAR, SHARE_FAR (tg_lvt_n42_p42_l15_35_f1) | CFB to CH2 through SHARE_MID | FBSHARE |
+| | SHARE_LEAK (tg_std_n42_p42_l15_15_f1) | SHARE_MID to VCM | FBSHAREB |
+| reset_cell | RESET_H1, RESET_H2, RESET_H2Z (tg_std_n100_p100_l15_15_f1) | CH1, CH2 and CH2Z to VCM | HOLDRST |
+| | ZERO (tg_lvt_n200_p200_l15_35_f4) | CH2 to CH2Z | ZERO |
+
+Every switch takes a control on its nmos gates and the complement on its pmos gates, and each middle (leakage-reduction) switch is driven the other way round, so it holds its node at VCM while its share path is open. Each cell is one record in spec/switch_cells_sky130.yaml that names its switches and capacitor as cells of spec/primitives_sky130.yaml. `python -m gossamer_charge.blocks.switch_cells spec/switch_cells_sky130.yaml --out build` (run by `make views`) writes the SPICE (the primitives' subcircuits and the cell), the GDS and the LEF of each. The switches stand in one row, every pin is strapped on met2 to a met3 track, the supplies and controls run in a channel below the row and the plates and references in one above it, and the quiet nets (VCM, VREFP, VREFN) lie between the plate tracks. In the feedback cell, the three switches on C_FB share one met1 bar that a via stack takes to the MIM's top plate, so the node's wiring stays near 3.6 fF. The results page "Sampling stage, feedback and reset cells" gives the areas and the extracted plate capacitances.
+
+The stage testbench (`python -m gossamer_charge.measure.stage`, the stage bench of the modulator configuration) joins the extracted cells to extracted MIM units and prints the residual of each event, the charge that each switch injects when it opens, and the charge that reaches C_H1 over the input range, with the DAC switch opening before the input switch and, for comparison, after it (results page "Sampling stage settling and injection"). `python -m gossamer_charge.measure.stage --tables ... --out spec/stage_injection_sky130.yaml` turns the values of such a run into the table that the behavioural model and the sndr bench take. The share switches' flavour was chosen by `python studies/share_switch_flavour.py` (design study, "Share switches").
+
 ## Layout of the repository
 
 | path | contents |
@@ -104,10 +127,10 @@ The control_ rows of clock_generator come from `python -m gossamer_charge.measur
 | src/gossamer_charge/kits | layer map, rule values, devices and corners of each kit |
 | src/gossamer_charge/layout | drawing on klayout.db and the LEF writer |
 | src/gossamer_charge/primitives | one module per primitive |
-| src/gossamer_charge/blocks | generators of the modulator's blocks (the comparator's layout, the clock generator and switch control, and their OpenROAD flow) |
+| src/gossamer_charge/blocks | generators of the modulator's blocks (the comparator's layout, the clock generator and switch control with their OpenROAD flow, and the sampling stage, feedback and reset cells) |
 | src/gossamer_charge/modulator | behavioural model, closed forms, the conventional loop and the specification records |
-| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check, comparator threshold and decision time, clock and switch control timing, ngspice runs |
-| spec | parameter sweeps and the modulator's operating point and design values |
+| src/gossamer_charge/measure | SNDR estimator, capacitor ratios, guard-ring check, comparator threshold and decision time, clock and switch control timing, the stage testbench, ngspice runs |
+| spec | parameter sweeps, the block records, the modulator's operating point and design values, and the stage's injection table |
 | cells | hand-written schematics of blocks (the comparator) |
 | benches | ngspice testbenches run through `signoff sim` |
 | studies | scripts of the design study and the paper's studies |

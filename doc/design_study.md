@@ -44,16 +44,31 @@ The sizes come from the single-pole model e^(-T/tau) with the series form, at ss
 
 | switch | cell | node range | event | residual at ss_cold, series form | paper's form |
 |---|---|---|---|---|---|
-| input (VIN to the C_S top plate) | tg_lvt_n50_p50_l15_35_f4 | 0.3 V to 1.1 V | sampling, with the DAC switch in series, 40.8 ns | 5.2e-7 | 5.2e-7 |
-| DAC (VREFP or VREFN to the bottom plate) | tg_lvt_n50_p50_l15_35_f4 | 0.2 V and 1.2 V | as above | | |
-| charge sharing (both plates) | tg_std_n100_p100_l15_15_f1 | 0.6 V to 0.8 V | C_S with C_H1, two in series, 95.7 ns | 3.9e-10 | 0.81 |
-| charge sharing | tg_std_n100_p100_l15_15_f1 | 0.6 V to 0.8 V | C_S with C_H2 and C_FB, 46.8 ns | 6.2e-10 | 0.81 |
+| input (VIN to the C_S bottom plate) | tg_lvt_n50_p50_l15_35_f4 | 0.3 V to 1.1 V | sampling, with the DAC switch in series, 40.8 ns | 5.2e-7 | 5.2e-7 |
+| DAC (VREFP or VREFN to the top plate) | tg_lvt_n50_p50_l15_35_f4 | 0.2 V and 1.2 V | as above | | |
+| charge sharing, two in series | tg_lvt_n100_p100_l15_35_f1 | 0.5 V to 0.9 V | C_S with C_H1, 95.7 ns | 7.2e-14 | 0.74 |
+| charge sharing, two in series | tg_lvt_n100_p100_l15_35_f1 | 0.5 V to 0.9 V | C_S with C_H2 and C_FB, 46.8 ns | 3.7e-7 | 0.86 |
 | join | tg_lvt_n200_p200_l15_35_f4 | 0.6 V to 0.8 V | C_H2 with C_H2Z, 46.8 ns | 3.4e-5 | 0.077 |
 | feedback precharge | tg_std_n42_p42_l15_15_f1 | 0.2 V and 1.2 V | VREF onto C_FB, 46.8 ns | below 1e-100 | below 1e-100 |
 
 Every event meets the 1e-4 target at ss_cold and 1.8 V. The paper's form would ask for switches about a hundred times larger on the hold capacitors. The input and DAC switches are four fingers of 0.5 um, which their settling needs anyway.
 
-At ss_cold and 1.62 V, which is outside the signed-off corners but is a crossing and the supply of the sndr_supply stretch row, the standard sharing gate reaches 281 kOhm per um at 0.8 V, and the sharing and join events leave residuals of 0.5 and 0.22 in this model. The stretch row is therefore expected to fail with these sizes. The fix is low-threshold sharing switches or a narrower node range, and it waits for the leakage measurement at ff_hot, which decides whether low-threshold switches may touch the hold capacitors.
+### Share switches
+
+Each share path (the C_S top plate to C_H1, the C_S top plate to C_H2, and C_FB to C_H2) is two gates in series, and while the path is open a middle switch, driven inverted, ties the node between them to VCM. The series gates of the stage's share paths use tg_lvt_n100_p100_l15_35_f1. The middle switches, the bottom-to-VCM switches and the hold reset keep tg_std_n100_p100_l15_15_f1, because one side of each sits at VCM, which fixes the overdrive of the device that conducts. The feedback cell's share path takes the same flavours at 0.42 um (tg_lvt_n42_p42_l15_35_f1 in series, tg_std_n42_p42_l15_15_f1 in the middle), because every junction on the C_FB node adds to C_FB, and a few femtofarads settle through it in well under a nanosecond. The figures below come from `python studies/share_switch_flavour.py`, and its page gives every level and corner.
+
+| figure | standard gates | lvt gates | testbench run |
+|---|---|---|---|
+| leakage into 20.9 pF at ff_hot with the middle switch, worst over C_S at 0.2, 0.7 and 1.2 V and the hold node at 0.6 to 0.8 V | -86.7 fA, -0.41 nV per period | -555 fA, -2.59 nV per period | `signoff sim signoff/primitives_sky130.toml share_leakage --corner ff_hot --at vdd=1.8 -j 1` |
+| the same without the middle switch | -87.3 fA | -1495 fA | as above |
+| series R_on at ss_cold and 1.62 V, worst from 0.5 V to 0.9 V | 2546 kOhm at 0.875 V | 56.0 kOhm at 0.85 V | `signoff sim signoff/primitives_sky130.toml share_ron --corner ss_cold --at vdd=1.62 -j 1` |
+| series R_on at ss_cold and 1.8 V, worst from 0.5 V to 0.9 V | 116 kOhm at 0.9 V | 13.1 kOhm at 0.9 V | `signoff sim signoff/primitives_sky130.toml share_ron --corner ss_cold --at vdd=1.8 -j 1` |
+| residuals of C_S with C_H1 and of C_S with C_H2 and C_FB, 1.62 V | 0.83 and 0.91 | 2.6e-4 and 0.018 | from the row above, C_series 206.9 fF |
+| the same at 1.8 V | 0.019 and 0.14 | 4.3e-16 and 3e-8 | |
+| peak SNDR with ff_hot leakage on C_H1 and C_H2 (81.9 dB without) | 81.5 dB | 81.4 dB | behavioural loop, 2^16 periods |
+| peak SNDR with the 1.62 V residuals | 50.7 dB | 81.4 dB | as above |
+
+The leakage of both flavours is the junction leakage of the inner gate's hold-side diffusions, below 2 pA at ff_hot, and the loop cannot see it. Identical loops with independent noise spread by 1 dB, and even 100 nA of constant differential leakage on both hold nodes keeps 79.8 dB. The middle switch only matters for the lvt gates, whose worst current it lowers 2.7 times. The on-resistance decides the flavour. At ss_cold and 1.62 V the standard path, with neither of its devices on near 0.875 V, takes the loop to 50.7 dB against the specification's 65 dB for the sndr_supply stretch row. The lvt path keeps 81.4 dB. Its worst residual there, 0.018, lies above the specification's 1e-3 for settling_error, but that row is judged at 1.8 V, where the lvt path leaves 3e-8. Note that the sizing table above takes one standard gate for the C_H2 event over 0.6 V to 0.8 V. Over 0.5 V to 0.9 V the standard path of two gates would leave 0.14 even at 1.8 V. The join event (C_H2 with C_H2Z, 0.22 at 1.62 V in the sizing model) is not changed by this choice.
 
 ## Comparator noise target
 
@@ -89,13 +104,12 @@ The loop is run with the ss_cold residuals of the chosen switches, kT/C and 90 u
 |---|---|---|---|---|
 | none | | 82.2 dB | 3.4e-5 | meets sndr_peak and settling_error |
 | cfb_halved | beta from 0.0175 to 0.0111 | 80.1 dB | 3.4e-5 | escapes both rows |
-| sampling_switch_quarter | sampling residual from 5.2e-7 to 0.027 | 81.3 dB | 0.027 | caught by settling_error only |
+| sampling_switch_quarter | sampling residual from 5.2e-7 to 0.027 | 82.8 dB | 0.027 | caught by settling_error only |
 
 The cfb_halved fault is expected to escape, as the plan says, and it stays a fault entry that is listed as a miss with its measured SNDR. The sampling_switch_quarter fault should be caught by settling_error, because one finger of four leaves a residual 27 times the specification's 1e-3.
 
 ## Open points
 
 - The windows assume a 6 ns comparator and DAC delay and 2 ns of dead time. The comparator's extracted layout decides 1 mV either side of its threshold within 1.42 ns at ss_cold (the comparator_decision row of `signoff run signoff/modulator_sky130.toml` on commit d183b46), so the comparator's share fits. The DAC delay is not measured yet.
-- The 1.62 V supply breaks the standard sharing switches near 0.8 V, as described above.
 - The extracted C_S is 3.7 % above the plan's 209 fF at tt. The loop runs above use 209 fF, and the later benches take the extracted values.
 - Leakage, injection (including the input switch's signal-dependent charge) and the settling of the real switches are not in these loop runs. They enter through the sndr bench, which is not built yet.

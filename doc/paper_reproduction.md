@@ -6,9 +6,9 @@ Every loop run below uses 2^16 samples at fs = 10.24 MHz and OSR 256, a tone at 
 
 ## Closed forms
 
-Before any sweep, the model is held to the paper's transfer functions in pytest. With the loop opened (the decisions forced) and one decision flipped, the response of C_H1 equals the impulse response of equation 2 for rho of 0, 0.1 and 0.4, and the response at the comparator input equals equation 9 driven by that first-stage response and the flipped C_FB charge, to a relative error of 1e-8. The plain one-amplitude loop agrees with the vectorised loop bit for bit. The conventional loop, with its comparator replaced by a linear gain, matches equations 5 to 8 to 1e-12.
+Before any sweep, the model is held to the paper's transfer functions in pytest. With the loop opened (the decisions forced) and one decision flipped, the response of C_H1 equals (1 + rho) times the impulse response of equation 2 for rho of 0, 0.1 and 0.4. A pulse at the input gives exactly the impulse response of equation 2 at C_H1 for rho of 0 and 0.4. Both hold to a relative error of 1e-9. The response at the comparator input equals equation 9 driven by (1 + rho) times the first-stage response and by the flipped C_FB charge, to a relative error of 1e-8. The plain one-amplitude loop agrees with the vectorised loop bit for bit. The conventional loop, with its comparator replaced by a linear gain, matches equations 5 to 8 to 1e-12.
 
-Note that the model's rho is the parasitic of the C_S top plate, which carries the voltage of that plate from one event to the next. It holds VIN after sampling, so the input path of the first stage has a gain of (1 + rho)/(gamma + rho + 1) instead of the 1/(gamma + rho + 1) of equation 2, and the drive into the second stage carries the same factor (1 + rho). Equation 2 holds exactly for the DAC path. Equation 9 holds exactly at rho = 0 and with the factor (1 + rho) on its numerator otherwise.
+Note that the model's rho is the parasitic of the C_S top plate, which is the summing plate and carries its voltage from one event to the next. The DAC switch drives this plate to VREFP or VREFN during the DAC window, and the input switch drives the bottom plate, so the parasitic holds VDAC after sampling and never VIN. Equation 2 therefore holds exactly for the input path, while the DAC path of the first stage has a gain of (1 + rho)/(gamma + rho + 1) instead of 1/(gamma + rho + 1). The parasitic also carries the first stage's voltage into the second stage. Equation 9 holds exactly at rho = 0, and otherwise once the first stage's drive into it is scaled by (1 + rho). The C_FB charge enters equation 9 without that factor.
 
 ## Inter-stage loading (Fig. 4)
 
@@ -34,28 +34,29 @@ The paper reports that loading costs up to 10 dB and that gain boosting makes it
 | zeta, gamma 100, beta 0.01 | best at zeta = 0.5 | best at zeta = 0.5 (95.3 dB), 94.7 dB at 0.4, 93.0 dB at 0.6 |
 | feedback against none, zeta 0.5 to 0.6 | up to 35 dB better | 29.9 dB better at zeta 0.5, 30.8 dB at 0.6 |
 | beta, gamma 100, noise-free | best at 0.01, falls fast below 0.009 and slowly above 0.015 | 92.3 dB at 0.008, 95.3 dB at 0.01, 97.3 dB at 0.0175, 92.3 dB at 0.02, 80.4 dB at 0.03 |
-| rho, gamma 100, beta 0.01 | 3 dB lost at rho = 0.4 | 8.8 dB lost at rho = 0.4 |
+| rho, gamma 100, beta 0.01 | 3 dB lost at rho = 0.4 | 12.4 dB lost at rho = 0.4, 24.0 dB at rho = 1 |
 | beta with noise | not given | 79.1 dB at 0.01, 81.9 dB at 0.0175, 83.2 dB at 0.03 |
 
-The gamma and zeta trends and the plateau near 95 dB agree with the paper. The noise-free beta sweep falls off sharply below 0.009 as the paper says, but its best point lies at 0.0175 rather than 0.01, and it falls faster above 0.02 than the paper describes. The loss from rho is about three times the paper's, because the model's parasitic carries VIN into the first stage and the first stage's voltage into the second (see Closed forms), while equation 2 treats it as a capacitor that brings no charge. With noise, beta = 0.0175 beats beta = 0.01 by 2.8 dB, which the plan relies on, and the sweep's best lies at 0.03.
+The gamma and zeta trends and the plateau near 95 dB agree with the paper. The noise-free beta sweep falls off sharply below 0.009 as the paper says, but its best point lies at 0.0175 rather than 0.01, and it falls faster above 0.02 than the paper describes. The loss from rho is about four times the paper's, because equation 2 treats the parasitic as a capacitor that brings no charge, while in the model it brings VDAC into the first stage and the first stage's voltage into the second (see Closed forms). The DAC path then has (1 + rho) times the gain of the input path, so the input is small against the effective reference, and the best amplitude moves up with rho (0.6 V at rho = 0.4, and 0.8 V, the end of the input range, at rho = 1). With noise, beta = 0.0175 beats beta = 0.01 by 2.8 dB, which the plan relies on, and the sweep's best lies at 0.03.
 
 ## Settling knee (Fig. 12)
 
-`python studies/settling_knee.py` applies the same residual e^(-T/tau) to every event.
+`python studies/settling_knee.py` applies the same residual e^(-T/tau) to every event. For the sampling event, the residual acts on the state that the floating top plate reaches while the bottom plate moves to VIN, which starts from the charge that the second share left.
 
 | residual | noise-free, beta 0.01 | with kT/C and 90 uVrms, beta 0.0175 |
 |---|---|---|
 | 1e-6 | 95.7 dB | 83.0 dB |
-| 1e-4 | 95.9 dB | 82.3 dB |
-| 1e-3 | 96.1 dB | 82.0 dB |
-| 2e-3 | 93.6 dB | 82.7 dB |
-| 1e-2 | 83.7 dB | 83.4 dB |
-| 3e-2 | 75.4 dB | 75.6 dB |
-| 1e-1 | 74.4 dB | 68.1 dB |
+| 1e-4 | 95.6 dB | 82.8 dB |
+| 1e-3 | 96.3 dB | 81.7 dB |
+| 2e-3 | 95.2 dB | 82.4 dB |
+| 5e-3 | 95.5 dB | 82.2 dB |
+| 1e-2 | 84.5 dB | 81.9 dB |
+| 3e-2 | 74.0 dB | 75.1 dB |
+| 1e-1 | 69.4 dB | 63.2 dB |
 
-The noise-free loop holds its SNDR up to a residual of 1e-3 and falls beyond it, which is the paper's knee. With noise the knee moves out to about 1e-2, because the noise floor hides the first losses.
+The noise-free loop holds its SNDR up to a residual of 5e-3 and loses 11 dB at 1e-2, so its knee lies between 5e-3 and 1e-2, above the paper's 1e-3. With noise the loop stays within 1.3 dB of its figure at 1e-6 up to a residual of 1e-2 and falls beyond it, because the noise hides the first losses.
 
-The paper writes tau = R_on (C_S + C_H). The transistor-level transient of one extracted switch joining two extracted MIM units (`python studies/switch_settling.py`) follows the series form R_on C_S C_H / (C_S + C_H) instead: at ss_cold with C_H about 95 times C_S, the measured tail time constant is 0.857 ns against 0.798 ns for the series form and 77.8 ns for the paper's form. The model therefore reproduces the knee with the residual as its input, and the design study sizes the switches with the series form.
+The paper writes tau = R_on (C_S + C_H). The transistor-level transient of one extracted switch joining two extracted MIM units (`python studies/switch_settling.py`) follows the series form R_on C_S C_H / (C_S + C_H) instead: at ss_cold with C_H about 95 times C_S, the measured tail time constant is 0.857 ns against 0.798 ns for the series form and 77.8 ns for the paper's form. The model therefore takes the residual itself as its input, and the design study sizes the switches with the series form.
 
 ## Noise (Section II-D)
 

@@ -65,12 +65,12 @@ Made by `python studies/parameter_sweeps.py` (seed 1, 2^16 periods, OSR 256, sig
 | rho | peak SNDR (dB) | at amplitude (V) |
 |---|---|---|
 | 0 | 95.3 | 0.5 |
-| 0.1 | 93.4 | 0.4 |
-| 0.2 | 92.0 | 0.4 |
-| 0.4 | 86.5 | 0.2 |
-| 0.6 | 83.0 | 0.3 |
-| 0.8 | 81.5 | 0.2 |
-| 1 | 79.1 | 0.2 |
+| 0.1 | 90.7 | 0.5 |
+| 0.2 | 87.5 | 0.5 |
+| 0.4 | 82.9 | 0.6 |
+| 0.6 | 77.8 | 0.7 |
+| 0.8 | 73.1 | 0.6 |
+| 1 | 71.3 | 0.8 |
 
 ## Beta with kT/C noise (300 K) and 90 uVrms comparator noise, gamma 100, zeta 0.5
 

@@ -1,4 +1,4 @@
-Made by `python studies/switch_gate_loads.py` (working tree 11bab42 with local changes, signoff 1.6c).
+Made by `python studies/switch_gate_loads.py` (working tree 5d449ba with local changes, signoff 1.6c).
 
 # Gate loads of the switch control
 
@@ -8,7 +8,9 @@ The switch control drives every switch of the sampling stages and feedback cells
 
 The switch_gate_loads testbench drives EN and ENB of each transmission gate as complementary 0.2 ns ramps from separate sources, with A and B held at 0.2, 0.7 and 1.2 V (the reference low, the filter common mode and the reference high). Each source's current is integrated from 1 ns before to 10 ns after the turn-on edge and the turn-off edge, and the charge is divided by VDD. A gate's load is the largest of the two edges and the three levels. It contains the intrinsic and overlap capacitance of the devices and the extracted wiring of the cell, in which the EN-to-ENB coupling counts twice because the two nets swing in opposite directions.
 
-Each corner is one run of `signoff sim signoff/primitives_sky130.toml switch_gate_loads --corner CORNER --at vdd=1.8` on the extracted netlists, with the kit's combined continuous models, and its log is kept in build/studies/switch_gate_loads/CORNER_vdd1.8/. Values are in fF.
+The share_gate_loads testbench applies the same drive and integration to the low-threshold share switch, tg_lvt_n100_p100_l15_35_f1, which the switch_gate_loads testbench does not hold. The standard 1 um gate that the switch_gate_loads testbench names share is the vcm switch here.
+
+Each corner is one run of `signoff sim signoff/primitives_sky130.toml switch_gate_loads --corner CORNER --at vdd=1.8` and one of `signoff sim signoff/primitives_sky130.toml share_gate_loads --corner CORNER --at vdd=1.8 -j 1` on the extracted netlists, with the kit's combined continuous models, and their logs are kept in build/studies/switch_gate_loads/CORNER_vdd1.8/ and build/studies/share_switch/share_gate_loads/CORNER_vdd1.8/. Values are in fF.
 
 ## Loads of each switch
 
@@ -16,8 +18,10 @@ Each corner is one run of `signoff sim signoff/primitives_sky130.toml switch_gat
 |---|---|---|---|---|---|---|---|
 | input | tg_lvt_n50_p50_l15_35_f4 | input switch, each DAC switch | EN | 3.64 | 3.52 | 3.75 | 0.2 |
 | input | tg_lvt_n50_p50_l15_35_f4 | input switch, each DAC switch | ENB | 4.39 | 3.82 | 4.94 | 1.2 |
-| share | tg_std_n100_p100_l15_15_f1 | share, bottom-to-VCM, leakage-reduction, feedback share, hold reset | EN | 1.62 | 1.58 | 1.65 | 0.2 |
-| share | tg_std_n100_p100_l15_15_f1 | share, bottom-to-VCM, leakage-reduction, feedback share, hold reset | ENB | 1.25 | 1.16 | 1.34 | 1.2 |
+| share | tg_lvt_n100_p100_l15_35_f1 | first share, second share, feedback share | EN | 1.66 | 1.61 | 1.71 | 0.2 |
+| share | tg_lvt_n100_p100_l15_35_f1 | first share, second share, feedback share | ENB | 1.98 | 1.71 | 2.24 | 1.2 |
+| vcm | tg_std_n100_p100_l15_15_f1 | leakage-reduction, bottom-to-VCM, hold reset | EN | 1.62 | 1.58 | 1.65 | 0.2 |
+| vcm | tg_std_n100_p100_l15_15_f1 | leakage-reduction, bottom-to-VCM, hold reset | ENB | 1.25 | 1.16 | 1.34 | 1.2 |
 | zero | tg_lvt_n200_p200_l15_35_f4 | zeroing switch (C_H2 to C_H2Z) | EN | 10.9 | 10.4 | 11.3 | 0.2 |
 | zero | tg_lvt_n200_p200_l15_35_f4 | zeroing switch (C_H2 to C_H2Z) | ENB | 12.9 | 10.8 | 15.0 | 1.2 |
 | precharge | tg_std_n42_p42_l15_15_f1 | feedback precharge switch | EN | 0.94 | 0.92 | 0.96 | 0.2 |
@@ -33,12 +37,12 @@ Each switch is counted twice, once for the P side and once for the N side of the
 |---|---|---|---|---|---|
 | PHIk | 1 input | 7.50 | ff_hot | 9.88 | ff_hot |
 | DACHk, DACLk | 1 input | 7.50 | ff_hot | 9.88 | ff_hot |
-| FIRSTk, SECONDk | 2 share, 1 share inverted | 9.29 | ff_hot | 8.66 | ff_hot |
-| BOTTOMk | 1 share | 3.31 | ff_hot | 2.67 | ff_hot |
+| FIRSTk, SECONDk | 2 share, 1 vcm inverted | 9.51 | ff_hot | 12.3 | ff_hot |
+| BOTTOMk | 1 vcm | 3.31 | ff_hot | 2.67 | ff_hot |
 | ZERO | 1 zero | 22.6 | ff_hot | 30.1 | ff_hot |
-| FBSHARE | 2 share, 1 share inverted | 9.29 | ff_hot | 8.66 | ff_hot |
+| FBSHARE | 2 share, 1 vcm inverted | 9.51 | ff_hot | 12.3 | ff_hot |
 | FBH, FBL | 1 precharge | 1.92 | ff_hot | 1.61 | ff_hot |
-| HOLDRST | 3 share | 9.93 | ff_hot | 8.02 | ff_hot |
+| HOLDRST | 3 vcm | 9.93 | ff_hot | 8.02 | ff_hot |
 
 ## Hand check
 
@@ -61,4 +65,4 @@ The hand figure takes the channel as inverted over the whole swing. The channel 
 
 The supply is 1.8 V at every corner. Only the three node levels above are run, and the schematic netlists are not. Only the nmos side of one switch is checked by hand. The wiring between the switch control and the switches is not included, so the testbench must add it once the modulator is laid out.
 
-The study took 16 CPU seconds, nearly all of them in the three runs.
+The study took 31 CPU seconds, nearly all of them in the six runs.
