@@ -94,8 +94,9 @@ planted faults are not built yet, so many covers below are still missing.
      - sampling_switch_quarter fault, settle bench, four-finger switch drawing
      - Partly exists. The sampling stage draws its input and DAC switches as
        four fingers of 0.5 um, and the stage_residual row of the stage
-       testbench measures the sampling event at 3.95e-7 at ss_cold on the
-       extracted cells (``signoff run signoff/modulator_sky130.toml``). The
+       testbench measures the sampling event at 3.96e-7 at ss_cold on the
+       extracted cells (clean-clone CI run of commit fe602fe), and the patch
+       leaves 0.024 at ss_cold, so the fault is caught. The
        sampling_switch_quarter patch keeps one finger, and its fault entry
        is judged against stage_residual until the settle bench of the
        modulator top exists.
@@ -200,7 +201,7 @@ planted faults are not built yet, so many covers below are still missing.
        ``signoff run signoff/modulator_sky130.toml`` on commit d183b46, inside
        the 6 ns assumed.
        The stage testbench measures the sampling event on the extracted
-       stage and unit MIM at the capacitor-high corner at 3.95e-7 at ss_cold
+       stage and unit MIM at the capacitor-high corner at 3.96e-7 at ss_cold
        over the 40.8 ns window (stage_residual row). The DAC delay is not
        measured yet, and the settle bench waits for the modulator top.
    * - R12
@@ -230,8 +231,8 @@ planted faults are not built yet, so many covers below are still missing.
      - Partly exists. The stage testbench measures the charge that reaches
        an extracted C_H1 over VCM - 0.4 V to VCM + 0.4 V at every corner, and
        each switch's injected charge, and the stage_input_error row holds the
-       curve's nonlinearity below 0.126 mV referred to C_S (0.110 mV at
-       ff_hot, the worst). spec/stage_injection_sky130.yaml keeps the curve
+       curve's nonlinearity below 0.126 mV referred to C_S (0.109 mV at
+       ff_hot, the worst, in the clean-clone CI run of commit fe602fe). spec/stage_injection_sky130.yaml keeps the curve
        and the charges for the model. The sndr bench that gives them to the
        model is not built yet, and the rule stays in the pending entry of
        sndr_peak.
@@ -306,9 +307,9 @@ planted faults are not built yet, so many covers below are still missing.
        bench's injection curve with and without the release order
      - Met on the stage. control_dacw_phase is met at every corner and
        crossing. On the extracted stage the curve's nonlinearity with the DAC
-       switch opening 0.5 ns first is 0.072, 0.033 and 0.110 mV at tt,
-       ss_cold and ff_hot, against 1.40, 1.08 and 1.66 mV with the input
-       switch opening first (stage_input_error row and results page
+       switch opening 0.5 ns first is 0.071, 0.032 and 0.109 mV at tt,
+       ss_cold and ff_hot, against 1.40, 1.08 and 1.67 mV with the input
+       switch opening first, in the clean-clone CI run of commit fe602fe (stage_input_error row and results page
        "Sampling stage settling and injection").
    * - R17
      - The comparator's input steps at every edge of CLK1 and CLK2, and a

@@ -577,9 +577,9 @@ def main() -> int:
               + (f"Both flavours meet them, and the {chosen} flavour is kept. "
                  if meets(outcome[other][0], peak_limit) and meets(outcome[other][1], supply_limit)
                  else f"Only the {chosen} flavour meets both. ")
-              + (f"The {chosen} cell is used for the first share, the second share and the feedback share, whose plates "
-                 "start at VREFN or VREFP and settle near VCM, so the weak region of the standard gate lies in their "
-                 "path. The middle switches, the bottom-to-VCM switches and the hold reset keep standard devices. One "
+              + (f"The {chosen} flavour is used for the first share, the second share and the feedback share (the "
+                 "last at 0.42 um), whose plates start at VREFN or VREFP and settle near VCM, so the weak region of the "
+                 "standard gate lies in their path. The middle switches, the bottom-to-VCM switches and the hold reset keep standard devices. One "
                  "side of each is at VCM, so the device that conducts keeps an overdrive of VDD - VCM on the nfet or "
                  "VCM on the pfet, and standard devices leak less." if chosen == "lvt" else
                  "Every share switch stays standard, as the plan's rule for switches near VCM asks."), ""]

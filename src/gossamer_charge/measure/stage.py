@@ -747,6 +747,8 @@ def tables(values: Mapping[str, Mapping[str, float]], source: str, command: str,
              f"# From {source}, {revision}",
              "# Charges in C, positive into the named node; inputs in V from VCM; the curve's errors are the charge into",
              "# C_H1 less C_S (VDAC - VIN) and the top plate's share, so their slope and offset belong to the DAC constants",
+             "# The inputs are the stage's VIN pin; a side whose stages take the other input sees the curve at minus its",
+             "# own half input",
              "corners:"]
     names = [f"inject_{injection.name}_{node}_fc" for injection in injections() for node in injection.nodes]
     for corner in sorted(values):

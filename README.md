@@ -14,7 +14,7 @@ From a fresh clone, with the tools listed under Required tools on the machine, s
 
     source .venv/bin/activate
 
-`make check` builds the views, runs pytest, checks the guard ring of every layout that marks one (`make check-rings`), runs `signoff run` on each configuration in signoff/, and prints signoff/pending. On a fresh clone of commit 817019d, with an empty HOME, the whole of `.ci/run` took 652 s and 44.2 CPU-minutes (user plus system, from `/usr/bin/time`) on this 8-core machine, beside a study on two cores. On commit 5ac30d2, which differs by the comparator's heavier Y and YB load and the control_decision_load bench, it took 608 s and 39.8 CPU-minutes on eight cores, and 1190 s and 36.3 CPU-minutes pinned to two cores with `taskset -c 0,1`, while other runs used the remaining cores. Most of it goes into the switch control's testbench (about 300 CPU-s per corner), the comparator's threshold command and transient noise bench, and the clock bench of clock_generator_long. The results page "CPU time of the bench runs" gives each bench's time at each corner on commit c17dd1a, before the switch control (`python studies/bench_cpu.py`), and the page "Switch control on the extracted layout" gives the control bench's. CI runs `.ci/run`, which installs what it needs and calls `make setup`, `make views` and `make check`.
+`make check` builds the views, runs pytest, checks the guard ring of every layout that marks one (`make check-rings`), runs `signoff run` on each configuration in signoff/, and prints signoff/pending. On a fresh clone of commit fe602fe, with an empty HOME, the whole of `.ci/run` took 763 s and 58.1 CPU-minutes (user plus system, from `/usr/bin/time`) on this 8-core machine. Most of it goes into the switch control's testbench (about 300 CPU-s per corner), the comparator's threshold command and transient noise bench, the clock bench of clock_generator_long, and the stage testbench (about 50 CPU-s per corner, run once more at every corner for the sampling_switch_quarter fault). The results page "CPU time of the bench runs" gives each bench's time at each corner on commit c17dd1a, before the switch control (`python studies/bench_cpu.py`), and the pages "Switch control on the extracted layout" and "Sampling stage settling and injection" give those of the control and stage benches. CI runs `.ci/run`, which installs what it needs and calls `make setup`, `make views` and `make check`.
 
 ## Required tools
 

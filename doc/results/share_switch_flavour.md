@@ -123,7 +123,7 @@ Every case draws the same noise, and the measured leakage moves the peak SNDR by
 | std | 81.5 | 50.7 |
 | lvt | 81.4 | 81.4 |
 
-The sndr_peak row needs 70 dB at ff_hot, and the sndr_supply stretch row needs 65 dB at ss_cold and 1.62 V. Only the lvt flavour meets both. The lvt cell is used for the first share, the second share and the feedback share, whose plates start at VREFN or VREFP and settle near VCM, so the weak region of the standard gate lies in their path. The middle switches, the bottom-to-VCM switches and the hold reset keep standard devices. One side of each is at VCM, so the device that conducts keeps an overdrive of VDD - VCM on the nfet or VCM on the pfet, and standard devices leak less.
+The sndr_peak row needs 70 dB at ff_hot, and the sndr_supply stretch row needs 65 dB at ss_cold and 1.62 V. Only the lvt flavour meets both. The lvt flavour is used for the first share, the second share and the feedback share (the last at 0.42 um), whose plates start at VREFN or VREFP and settle near VCM, so the weak region of the standard gate lies in their path. The middle switches, the bottom-to-VCM switches and the hold reset keep standard devices. One side of each is at VCM, so the device that conducts keeps an overdrive of VDD - VCM on the nfet or VCM on the pfet, and standard devices leak less.
 
 ## Hand check
 

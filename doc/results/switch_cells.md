@@ -1,4 +1,4 @@
-Figures from `signoff run signoff/modulator_sky130.toml --only drc,lvs,pex,lef` on the working tree of commit 5d449ba with the changes of this page, unless a line says otherwise.
+Figures from the clean-clone CI run of commit fe602fe (`signoff run signoff/modulator_sky130.toml`), unless a line says otherwise.
 
 # Sampling stage, feedback and reset cells
 
