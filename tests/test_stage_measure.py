@@ -438,3 +438,32 @@ def test_model_constants_are_the_operating_point():
     assert stage.VREFP - stage.VCM == pytest.approx(0.5)
     assert stage.VCM - stage.VREFN == pytest.approx(0.5)
     assert numpy.allclose(curve_inputs(9), numpy.linspace(-0.4, 0.4, 9))
+
+
+# Command inputs
+
+
+def test_command_takes_its_inputs_from_signoff_or_refuses(tmp_path, monkeypatch, capsys, bench_files):
+    print("stage: inputs from the options, the environment, or a refusal")
+    for variable in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(variable, raising=False)
+    with pytest.raises(SystemExit) as stopped:
+        stage.main([*bench_files])
+    assert stopped.value.code == 2
+    assert "no corner: pass --corner or set $SIGNOFF_CORNER" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        stage.main(["--netlist", str(tmp_path / "absent.spice"), *bench_files[2:], "--corner", "tt"])
+    assert "absent.spice does not exist" in capsys.readouterr().err
+
+
+def test_signoff_inputs_prefer_the_option_to_the_environment(tmp_path, monkeypatch):
+    print("stage: option before environment")
+    parser = stage.argparse.ArgumentParser()
+    ngspice.add_signoff_arguments(parser, ("folder", "corner"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    given = ngspice.signoff_inputs(parser, parser.parse_args(["--corner", "tt"]), ("folder", "corner"))
+    assert given == {"folder": str(tmp_path), "corner": "tt"}
+    monkeypatch.setenv("SIGNOFF_CORNER", "")
+    with pytest.raises(SystemExit):
+        ngspice.signoff_inputs(parser, parser.parse_args([]), ("folder", "corner"))

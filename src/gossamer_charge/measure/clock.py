@@ -7,7 +7,6 @@ import csv
 import dataclasses
 import io
 import math
-import os
 import sys
 from collections.abc import Callable, Mapping, Sequence
 from pathlib import Path
@@ -390,16 +389,15 @@ def stale_decisions(values: str, configured: Mapping[str, float], tolerance: flo
     return problems
 
 
+BENCH_INPUTS = ("netlist", "header", "folder", "corner", "vdd")
+
+
 def add_bench_arguments(parser: argparse.ArgumentParser, minutes: float = MINUTES) -> None:
     """Options of a testbench command that signoff runs, each with its signoff environment variable."""
     parser.add_argument("--cell", default="clock_generator")
     parser.add_argument("--decision", required=True,
                         help="the comparator's decision time at each corner in ns, as tt=1.147,ss_cold=1.419,ff_hot=0.933")
-    parser.add_argument("--netlist", help="netlist with the cell (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", help="model lines of the corner, setting vdd (default $SIGNOFF_HEADER)")
-    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    ngspice.add_signoff_arguments(parser, BENCH_INPUTS)
     parser.add_argument("--step", default=STEP)
     parser.add_argument("--reltol", type=float, default=RELTOL)
     parser.add_argument("--minutes", type=float, default=minutes, help=f"longest ngspice run (default {minutes:g})")
@@ -408,18 +406,7 @@ def add_bench_arguments(parser: argparse.ArgumentParser, minutes: float = MINUTE
 def bench_inputs(parser: argparse.ArgumentParser, arguments: argparse.Namespace) -> tuple[dict[str, str], float, float]:
     """The run's files, corner and supply, from the options or signoff's environment, and the decision time at the
     corner; anything missing or garbled stops the command through the parser."""
-    given = {}
-    for what, variable in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"), ("folder", "SIGNOFF_DIR"),
-                           ("corner", "SIGNOFF_CORNER"), ("vdd", "SIGNOFF_VDD")):
-        value = getattr(arguments, what)
-        if value is None:
-            value = os.environ.get(variable)
-        if value in (None, ""):
-            parser.error(f"no {what}: pass --{what} or set ${variable}")
-        given[what] = value
-    for what in ("netlist", "header"):
-        if not Path(given[what]).is_file():
-            parser.error(f"{what} {given[what]} does not exist")
+    given = ngspice.signoff_inputs(parser, arguments, BENCH_INPUTS)
     try:
         vdd = float(given["vdd"])
     except ValueError:

@@ -6,7 +6,6 @@ import argparse
 import dataclasses
 import functools
 import itertools
-import os
 import sys
 import threading
 import time
@@ -18,7 +17,7 @@ from ..blocks import clock_generator
 from ..errors import KitError
 from . import ngspice
 from .clock import LOADS
-from .ngspice import SimulationError, spice_number
+from .ngspice import SimulationError, add_signoff_arguments, signoff_inputs, spice_number
 
 PERIOD = 97.65625e-9
 GAP = 1.5e-9
@@ -37,6 +36,7 @@ LOAD = WIRING + DECISION_INPUTS
 # A 50 ps step at reltol 1e-4 kept thresholds within 1 uV and decision times within 2 ps of a 10 ps step on an
 # extracted comparator; at ngspice's default reltol the thresholds moved by about 5 uV
 STEP = "50p"
+BENCH_INPUTS = ("netlist", "header", "folder")
 LARGEST_STEP = "50p"
 RELTOL = 1e-4
 # CLK1 and CLK2 come through the clock generator's own output stage with the switch gate loads, because the
@@ -459,19 +459,10 @@ class Bench:
 # Command
 
 
-def _given(parser: argparse.ArgumentParser, option: str | None, variable: str, what: str) -> Path:
-    value = option or os.environ.get(variable)
-    if not value:
-        parser.error(f"no {what}: pass --{what} or set ${variable}")
-    return Path(value)
-
-
 def main(argv: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gossamer_charge.measure.comparator",
                                      description="Flip threshold, memory and decision time of the comparator")
-    parser.add_argument("--netlist", help="netlist with the comparator subcircuit (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", help="model lines of the corner, setting vdd (default $SIGNOFF_HEADER)")
-    parser.add_argument("--folder", help="run folder, one subfolder for each ngspice run (default $SIGNOFF_DIR)")
+    add_signoff_arguments(parser, BENCH_INPUTS)
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice processes at a time (default {JOBS})")
     parser.add_argument("--step", default=STEP, help=f"transient output step (default {STEP})")
     parser.add_argument("--clocks", choices=("generator", "ideal"), default="generator",
@@ -483,12 +474,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     # Check the inputs
-    netlist = _given(parser, arguments.netlist, "SIGNOFF_NETLIST", "netlist")
-    header = _given(parser, arguments.header, "SIGNOFF_HEADER", "header")
-    folder = _given(parser, arguments.folder, "SIGNOFF_DIR", "folder").resolve()
-    for what, path in (("netlist", netlist), ("header", header)):
-        if not path.is_file():
-            parser.error(f"{what} {path} does not exist")
+    given = signoff_inputs(parser, arguments, BENCH_INPUTS)
+    netlist, header, folder = Path(given["netlist"]), Path(given["header"]), Path(given["folder"]).resolve()
     for what in ("step", "largest_step"):
         given = getattr(arguments, what)
         value = spice_number(given)

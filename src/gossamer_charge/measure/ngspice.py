@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import argparse
 import math
 import os
 import re
@@ -26,6 +27,41 @@ VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)[^\S\n]*$", re.MULTILINE)
 
 class SimulationError(ValueError):
     """An ngspice run or log that gives no trustworthy value."""
+
+
+# Inputs of a testbench command that signoff runs, each with its environment variable
+SIGNOFF_INPUTS = {
+    "netlist": ("SIGNOFF_NETLIST", "netlist with the cells"),
+    "header": ("SIGNOFF_HEADER", "model lines of the corner, setting vdd"),
+    "folder": ("SIGNOFF_DIR", "run folder"),
+    "corner": ("SIGNOFF_CORNER", "corner name"),
+    "vdd": ("SIGNOFF_VDD", "supply in V"),
+}
+
+
+def add_signoff_arguments(parser: argparse.ArgumentParser, names: Iterable[str]) -> None:
+    """An option for each named input, defaulting to signoff's environment."""
+    for name in names:
+        variable, meaning = SIGNOFF_INPUTS[name]
+        parser.add_argument(f"--{name}", help=f"{meaning} (default ${variable})")
+
+
+def signoff_inputs(parser: argparse.ArgumentParser, arguments: argparse.Namespace, names: Iterable[str]) -> dict[str, str]:
+    """Each named input from its option or signoff's environment; a missing one, or a netlist or header that is no
+    file, stops the command through the parser."""
+    given = {}
+    for name in names:
+        variable = SIGNOFF_INPUTS[name][0]
+        value = getattr(arguments, name)
+        if value is None:
+            value = os.environ.get(variable)
+        if value in (None, ""):
+            parser.error(f"no {name}: pass --{name} or set ${variable}")
+        given[name] = str(value)
+    for name in ("netlist", "header"):
+        if name in given and not Path(given[name]).is_file():
+            parser.error(f"{name} {given[name]} does not exist")
+    return given
 
 
 def spice_number(word: str) -> float | None:

@@ -23,6 +23,7 @@ from .comparator import CLK1_HIGH
 from .ngspice import SimulationError
 
 MINUTES = 10
+BENCH_INPUTS = ("netlist", "header", "folder", "corner")
 EDGE = 0.2e-9
 # Each control source drives its pins through this much, which keeps ngspice's time step finite at the edges; with
 # a gate load of some 10 fF it adds a few ps to the 0.2 ns ramp
@@ -788,10 +789,7 @@ def revision(root: Path) -> str:
 def main(argv: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gossamer_charge.measure.stage",
                                      description="Settling, injection and input curve of the extracted sampling stage")
-    parser.add_argument("--netlist", help="netlist with the cells (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", help="model lines of the corner, setting vdd (default $SIGNOFF_HEADER)")
-    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
+    ngspice.add_signoff_arguments(parser, BENCH_INPUTS)
     parser.add_argument("--references", default=",".join(CURVE_REFERENCES))
     parser.add_argument("--points", type=int, default=CURVE_POINTS)
     parser.add_argument("--minutes", type=float, default=MINUTES, help="longest ngspice run")
@@ -829,16 +827,7 @@ def main(argv: Sequence[str] | None = None) -> int:
         print(f"stage: wrote {arguments.out} for {', '.join(sorted(values))}")
         return 0
 
-    given = {}
-    for what, variable in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"), ("folder", "SIGNOFF_DIR"),
-                           ("corner", "SIGNOFF_CORNER")):
-        value = getattr(arguments, what) or os.environ.get(variable)
-        if not value:
-            parser.error(f"no {what}: pass --{what} or set ${variable}")
-        given[what] = value
-    for what in ("netlist", "header"):
-        if not Path(given[what]).is_file():
-            parser.error(f"{what} {given[what]} does not exist")
+    given = ngspice.signoff_inputs(parser, arguments, BENCH_INPUTS)
     folder = Path(given["folder"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 

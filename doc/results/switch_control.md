@@ -60,7 +60,7 @@ The comparator's Y and YB drive the decode gates of the block (four nand3_1 and 
 
 ## Current
 
-control_current reads 32.33, 31.89 and 32.98 uA against the row's 20 uA, and stands in signoff/pending. The same tt netlist with no routing on the outputs (`python -m gossamer_charge.measure.control --wire 0`, on the extracted netlist and header of a `signoff sim signoff/modulator_sky130.toml control --corner tt` run of 5ac30d2) draws 24.86 uA, so the routing estimate carries about 7.5 uA. The clock generator alone drew 19.7 to 20.4 uA on its fixed loads before the switch control was added.
+control_current reads 32.33, 31.89 and 32.98 uA against the row's 20 uA, and stands in signoff/pending. With the gate loads of the low-threshold share switches (FIRSTk, SECONDk and FBSHARE at 9.51 fF and 12.3 fF), the clean-clone CI run of commit fe602fe reads 32.55, 32.10 and 33.20 uA, and every other figure on this page stays within its last printed digit. The same tt netlist with no routing on the outputs (`python -m gossamer_charge.measure.control --wire 0`, on the extracted netlist and header of a `signoff sim signoff/modulator_sky130.toml control --corner tt` run of 5ac30d2) draws 24.86 uA, so the routing estimate carries about 7.5 uA. The clock generator alone drew 19.7 to 20.4 uA on its fixed loads before the switch control was added.
 
 ## CPU time
 
