@@ -56,7 +56,8 @@ planted faults are not built yet, so many covers below are still missing.
        10 um unit moves by about 15 % over the capacitor corners, which the
        0.5 % cap_ratio row can never hold.
      - high
-     - C_FB is one minimum MIM and its wiring (beta about 0.0175). It is left
+     - C_FB is one minimum MIM and its wiring (beta 0.0175 in the plan, about
+       0.029 or more as laid out). It is left
        out of cap_ratio, and beta is taken from the extracted values at every
        corner.
      - sndr bench printing beta per corner, beta sweep with comparator noise
@@ -65,10 +66,10 @@ planted faults are not built yet, so many covers below are still missing.
        at beta 0.0175 against 79.1 dB at 0.01 (``python
        studies/parameter_sweeps.py``). C_FB is one 1 um x 1 um MIM in
        feedback_cell, whose top plate carries 3.63 fF of extracted wiring
-       and the junctions of three 0.42 um switches, so beta lies above 0.0175
-       (results page "Sampling stage, feedback and reset cells"), where the
-       sweep with noise still rises. The sndr bench waits for the modulator
-       top.
+       and the junctions of three 0.42 um switches, so beta is about 0.029
+       before the junctions and more with them (results page "Sampling stage,
+       feedback and reset cells"), near or past the peak of the sweep with
+       noise at 0.03. The sndr bench waits for the modulator top.
    * - R3
      - The cfb_halved fault cannot fail sndr_peak. Any legal halving of C_FB
        leaves beta near 0.011, where the probe still gives about 80 dB,

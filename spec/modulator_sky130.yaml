@@ -23,7 +23,7 @@ design:
   units_h2z: 100
   feedback_width_um: 1.0
   feedback_length_um: 1.0
-  beta: 0.0175
+  beta: 0.0175  # the plan's value; the laid-out C_FB node gives about 0.029 or more
   comparator_noise_vrms: 90.0e-6
   settling_target: 1.0e-4
   input_switch: tg_lvt_n50_p50_l15_35_f4

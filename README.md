@@ -93,7 +93,7 @@ The block clock_generator also holds the switch control, which decodes these clo
 
 Stage indices run modulo 4. RST opens every input, DAC, second-share and feedback-share switch at once, since it clears the phase ring and a flop (run) that gates DACW and FBSHARE. The first-share, bottom-plate, hold-plate reset, FBL and YRST outputs close six delay cells later, so no conflicting pair meets while the phases clear. The hold plates and the first shares are released with the ring's release, half a period before PHI1. FBL and YRST are released only by the first ring clock, so C_FB holds the reference that Y low selects, and Y stays low, through the half period in which the comparator would already decide.
 
-Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells, and `decode: true` adds the switch control. clock_generator_long is the generator alone, with a longer dead time. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract.
+Each variant is a `ClockGenerator` record in spec/clock_sky130.yaml, with the delays counted in kit delay cells, and `decode: true` adds the switch control. clock_generator_long is the generator alone, with a longer dead time. `python -m gossamer_charge.blocks.clock_generator spec/clock_sky130.yaml --layout --out build` (run by `make views`) writes the structural Verilog (which OpenROAD reads, but Icarus Verilog and Yosys refuse, because each delay cell's instance has the name of its output net) and the SPICE of each record, which includes the kit's own cell netlists, and places and routes the Verilog with OpenROAD (`python -m gossamer_charge.blocks.stdcell_layout`, on src/gossamer_charge/blocks/stdcell_flow.tcl) without resizing or buffering, so the layout holds exactly the record's cells. klayout.db merges the routed DEF with the kit's cell GDS into build/gds, and OpenROAD writes the LEF abstract.
 
 The control_ rows of clock_generator come from `python -m gossamer_charge.measure.control` on the extracted block. Its testbench drives CLK and RST, and drives Y and YB through XSPICE bridges from a fixed decision pattern, each decision a decision time after the block's own CLK1 falls. The decision times are the comparator_decision row's figures, held in the configuration's `decisions` entry, which `make check-decisions` compares with the row of the same run. Every output carries the gate load of its switches on both sides (results page "Gate loads of the switch control", `python studies/switch_gate_loads.py`), the comparator's inputs, and 20 fF of routing as an estimate until the modulator is extracted (`--wire` changes it). RST is released once while CLK is high and once while it is low, and asserted in normal operation once in a DAC window with Y high and once while CLK1 is high. `python studies/control_crossings.py` runs the comparator and the control testbench at the corner crossings outside CI (results page "Switch control at the corner crossings"). The control_long_ rows of clock_generator_long come from `python -m gossamer_charge.measure.clock`, which loads the generator's outputs with fixed switch gate loads. The results pages "Clock generator on the extracted layout" and "Clock generator dead time against Liberty delays" describe the generator alone.
 
