@@ -94,7 +94,7 @@ Mismatch between the stages costs about 3 dB at the kit's figure and 7 dB at twi
 
 ## Feedback capacitor
 
-With kT/C and 90 uVrms comparator noise, the peak SNDR is 79.1 dB at beta = 0.01 and 81.9 dB at beta = 0.0175 (`python studies/parameter_sweeps.py`), which agrees with the plan's 80.6 dB and 82.7 dB. The same sweep keeps rising to 83.2 dB at beta = 0.03 and falls beyond it, so the noisy optimum lies above the plan's 0.0175 in this run. C_FB stays one minimum MIM with its wiring: the laid-out C_FB node gives beta of about 0.029 before the switches' junctions are counted, and more with them (results page "Sampling stage, feedback and reset cells"), so it lies near or past this sweep's peak at 0.03, where a larger C_FB only loses (74.0 dB at 0.05). The sndr bench takes beta from the extracted values.
+With kT/C and 90 uVrms comparator noise, the peak SNDR is 79.1 dB at beta = 0.01 and 81.9 dB at beta = 0.0175 (`python studies/parameter_sweeps.py`), which agrees with the plan's 80.6 dB and 82.7 dB. The same sweep keeps rising to 83.2 dB at beta = 0.03 and falls beyond it, so the noisy optimum lies above the plan's 0.0175 in this run. C_FB stays one minimum MIM with its wiring: the laid-out C_FB node gives beta of about 0.029 before the switches' junctions are counted, and more with them (results page "Sampling stage, feedback and reset cells"), so it lies near or past this sweep's peak at 0.03, where a larger C_FB only loses (74.0 dB at 0.05). The sndr bench, which is not built yet, is to take beta from the extracted values.
 
 ## Predicted outcome of the planted faults
 

@@ -47,7 +47,7 @@ The figures are the sum of the wiring capacitances on each net in the extracted 
 
 The stage testbench reads the top plate's parasitic at 15.1 fF at tt (results page "Sampling stage settling and injection"). That is the 9.45 fF of wiring plus the junctions of the four switches on TOP, so the two agree in size. Over the four stages of a side, the stage cells add about 34 fF to C_H1 and 30 fF to C_H2, about 0.16 % of each, and no more than 0.1 fF couples CH1 to CH2 in one stage.
 
-C_FB is the MIM (2.65 fF at tt by the plan), 3.63 fF of wiring and the junctions of three 0.42 um switches, which is more than the plan's 1 fF for wiring and junctions together. Beta is therefore about 0.029 from the MIM and its wiring alone (6.28 fF on the extracted C_S of 216.7 fF at tt, design study "Which time constant the circuit follows"), and higher with the switches' junctions, against the plan's 0.0175. That lies near or past the peak of the behavioural sweep with comparator noise at beta = 0.03 (design study, "Feedback capacitor"), and the sndr bench takes beta from the extracted values at every corner.
+C_FB is the MIM (2.65 fF at tt by the plan), 3.63 fF of wiring and the junctions of three 0.42 um switches, which is more than the plan's 1 fF for wiring and junctions together. Beta is therefore about 0.029 from the MIM and its wiring alone (6.28 fF on the extracted C_S of 216.7 fF at tt, design study "Which time constant the circuit follows"), and higher with the switches' junctions, against the plan's 0.0175. That lies near or past the peak of the behavioural sweep with comparator noise at beta = 0.03 (design study, "Feedback capacitor"), and the sndr bench, which is not built yet, is to take beta from the extracted values at every corner.
 
 ## Control loads
 
